@@ -1,0 +1,189 @@
+lonmdac amplify-phase loop gain, differential and common mode, by tian's method
+.include stage/lonmdac.spice
+.include benches/testbed.spice
+* 1 tohm from every node lets the operating point converge with nodes that float in power-down
+.options method=gear rshunt=1e12
+
+.param transient=1 bit0=0 bit1=0 bit2=0 bit3=0 bit4=1
+.param hold_sump=0.35 hold_sumn=0.35 hold_yp=0.6 hold_yn=0.6 hold_cmc=0.45
+
+vsupply vdd 0 {vdd}
+
+* the transient circuit, then, after a reset with transient=0, the frozen one
+.if (transient == 1)
+* transient: decision forced to 0, residue about 0.4 vref, trim code 16, 0, 16, 31 in periods 1 to 4
+vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n 200n)
+vclock2 clock2 0 pulse(0 {vdd} 97.5n 0.2n 0.2n 94.8n 200n)
+vpd pd 0 pwl(0 {vdd} 90n {vdd} 90.2n 0)
+vtest test 0 {vdd}
+vhigh high 0 {vdd}
+vtrim0 trim0 0 pwl(0 0 810n 0 812n {vdd})
+vtrim1 trim1 0 pwl(0 0 810n 0 812n {vdd})
+vtrim2 trim2 0 pwl(0 0 810n 0 812n {vdd})
+vtrim3 trim3 0 pwl(0 0 810n 0 812n {vdd})
+vtrim4 trim4 0 pwl(0 {vdd} 410n {vdd} 412n 0 610n 0 612n {vdd})
+xtb vdd 0 sigp sign clock1 clock2 pd trim0 trim1 trim2 trim3 trim4 test
++ high high high 0 0 0 testbed
+bsigp sigp 0 v = 0.6 + 0.05 * v(xtb.vrefsense)
+bsign sign 0 v = 0.6 - 0.05 * v(xtb.vrefsense)
+
+.else
+vcode0 code0 0 {bit0 * vdd}
+vcode1 code1 0 {bit1 * vdd}
+vcode2 code2 0 {bit2 * vdd}
+vcode3 code3 0 {bit3 * vdd}
+vcode4 code4 0 {bit4 * vdd}
+vholdsump holdsump 0 {hold_sump}
+vholdsumn holdsumn 0 {hold_sumn}
+vholdyp holdyp 0 {hold_yp}
+vholdyn holdyn 0 {hold_yn}
+vholdcmc holdcmc 0 {hold_cmc}
+
+* four copies, so that one ac run gives both injections of both modes
+xdv vdd 0 code0 code1 code2 code3 code4 holdsump holdsumn holdyp holdyn holdcmc frozen voltagep=1 voltagen=-1
+xdi vdd 0 code0 code1 code2 code3 code4 holdsump holdsumn holdyp holdyn holdcmc frozen currentp=1 currentn=-1
+xcv vdd 0 code0 code1 code2 code3 code4 holdsump holdsumn holdyp holdyn holdcmc frozen voltagep=1 voltagen=1
+xci vdd 0 code0 code1 code2 code3 code4 holdsump holdsumn holdyp holdyn holdcmc frozen currentp=1 currentn=1
+.endif
+
+* frozen amplify state: ph2 and ph2d high, ph1 phases low, decisions forced
+.subckt frozen vdd vss code0 code1 code2 code3 code4 holdsump holdsumn holdyp holdyn holdcmc
++ voltagep=0 voltagen=0 currentp=0 currentn=0
+vrefp refp_source vss 0.85
+vrefn refn_source vss 0.35
+vcm cm_source vss 0.6
+rrefp refp_source vrefp 25
+rrefn refn_source vrefn 25
+rcm cm_source vcm 25
+vinp inp_source vss {0.6 + 0.025}
+vinn inn_source vss {0.6 - 0.025}
+rinp inp_source inp 50
+rinn inn_source inn 50
+vhigh high vss {vdd}
+xbias vdd vss vss high ibota ibcmfb bias
+xcore vdd vss sump sumn otap otan outp outn cmc yp yn vrefn vcm bcfp bcfn bp1 bp2 bp3 bp4 bp5 bp6 bn1 bn2 bn3 bn4 bn5 bn6
++ vss high vss high vss vss high code0 code1 code2 code3 code4 ibota ibcmfb vss high core
+xsamplep vdd vss inp vss high high bcfp bp1 bp2 bp3 bp4 bp5 bp6 bootsw
+xsamplen vdd vss inn vss high high bcfn bn1 bn2 bn3 bn4 bn5 bn6 bootsw
+xdrive1 vdd vss vss vss high high vss high vss vrefp vrefn bp1 bn1 d0 dacdrv
+xdrive2 vdd vss vss vss high high vss high vss vrefp vrefn bp2 bn2 d1 dacdrv
+xdrive3 vdd vss vss vss high high vss high vss vrefp vrefn bp3 bn3 d2 dacdrv
+xdrive4 vdd vss vss vss high vss vss high vss vrefp vrefn bp4 bn4 d3 dacdrv
+xdrive5 vdd vss vss vss high vss vss high vss vrefp vrefn bp5 bn5 d4 dacdrv
+xdrive6 vdd vss vss vss high vss vss high vss vrefp vrefn bp6 bn6 d5 dacdrv
+
+* loop break at the amplifier outputs: + side on the load, - side on the amplifier
+vprobep outp otap dc 0 ac {voltagep}
+vproben outn otan dc 0 ac {voltagen}
+iprobep vss outp dc 0 ac {currentp}
+iproben vss outn dc 0 ac {currentn}
+
+* capacitor-only nodes held at their transient values through 10 meg, not 1 tohm: gate current of
+* 10 to 30 pA would move a node held through 1 tohm by volts, and cmc by enough to shift the output
+* common mode by tens of mV; every hold pole stays under 100 kHz, far below both crossovers
+rholdsump sump holdsump 10meg
+rholdsumn sumn holdsumn 10meg
+rholdyp yp holdyp 10meg
+rholdyn yn holdyn 10meg
+rholdcmc cmc holdcmc 10meg
+
+* next stage in its sampling phase
+vnextcm nextcm vss 0.6
+xtopp topp high nextcm vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xtopn topn high nextcm vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xswitchpn outp high loadp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xswitchpp outp vss loadp vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xswitchnn outn high loadn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xswitchnp outn vss loadn vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xloadp topp loadp cap_cmim w=18.26u l=18.26u m=1
+xloadn topn loadn cap_cmim w=18.26u l=18.26u m=1
+xnext1 vdd vss outp outn nextcm nextcm vss nextp1 nextn1 strongarm
+xnext2 vdd vss outp outn nextcm nextcm vss nextp2 nextn2 strongarm
+xnext3 vdd vss outp outn nextcm nextcm vss nextp3 nextn3 strongarm
+xnext4 vdd vss outp outn nextcm nextcm vss nextp4 nextn4 strongarm
+xnext5 vdd vss outp outn nextcm nextcm vss nextp5 nextn5 strongarm
+xnext6 vdd vss outp outn nextcm nextcm vss nextp6 nextn6 strongarm
+.ends frozen
+
+.control
+save v(xtb.outp) v(xtb.outn) v(xtb.xdut.sump) v(xtb.xdut.sumn) v(xtb.xdut.yp) v(xtb.xdut.yn) v(xtb.xdut.cmc)
+tran 5n 1u
+let common = (v(xtb.outp) + v(xtb.outn)) / 2
+
+* one frozen state per trim code, at the end of ph2 of periods 2, 3 and 4
+foreach code 0 16 31
+  setplot tran1
+  let freeze = 591e-9
+  set low = 0
+  set top = 0
+  if $code = 16
+    let freeze = 791e-9
+    set top = 1
+  end
+  if $code = 31
+    let freeze = 991e-9
+    set low = 1
+    set top = 1
+  end
+  meas tran held_sump find v(xtb.xdut.sump) at=$&freeze
+  meas tran held_sumn find v(xtb.xdut.sumn) at=$&freeze
+  meas tran held_yp find v(xtb.xdut.yp) at=$&freeze
+  meas tran held_yn find v(xtb.xdut.yn) at=$&freeze
+  meas tran held_cmc find v(xtb.xdut.cmc) at=$&freeze
+  meas tran transient_common find common at=$&freeze
+  set transient = "$&transient_common"
+  alterparam transient=0
+  alterparam hold_sump=$&held_sump
+  alterparam hold_sumn=$&held_sumn
+  alterparam hold_yp=$&held_yp
+  alterparam hold_yn=$&held_yn
+  alterparam hold_cmc=$&held_cmc
+  alterparam bit0=$low
+  alterparam bit1=$low
+  alterparam bit2=$low
+  alterparam bit3=$low
+  alterparam bit4=$top
+  reset
+  delete all
+  save v(xdv.outp) v(xdv.outn) v(xdi.outp) v(xdi.outn) v(xcv.outp) v(xcv.outn) v(xci.outp) v(xci.outn)
+  + v.xdv.vprobep#branch v.xdv.vproben#branch v.xdi.vprobep#branch v.xdi.vproben#branch
+  + v.xcv.vprobep#branch v.xcv.vproben#branch v.xci.vprobep#branch v.xci.vproben#branch
+
+  op
+  let dc_common = (v(xdv.outp) + v(xdv.outn)) / 2
+  let common_gap_mv = (dc_common - $transient) * 1e3
+  echo code $code: common mode $transient V in the transient, $&dc_common V at the frozen operating point
+  echo "common_gap_mv = $&common_gap_mv"
+  ac dec 20 10k 10g
+  foreach weight -1 1
+    let y1 = (v(xdv.outp) + $weight * v(xdv.outn)) / 2
+    let p1 = (i(v.xdv.vprobep) + $weight * i(v.xdv.vproben)) / 2
+    let y2 = (v(xdi.outp) + $weight * v(xdi.outn)) / 2
+    let p2 = (i(v.xdi.vprobep) + $weight * i(v.xdi.vproben)) / 2
+    if $weight = 1
+      let y1 = (v(xcv.outp) + v(xcv.outn)) / 2
+      let p1 = (i(v.xcv.vprobep) + i(v.xcv.vproben)) / 2
+      let y2 = (v(xci.outp) + v(xci.outn)) / 2
+      let p2 = (i(v.xci.vprobep) + i(v.xci.vproben)) / 2
+    end
+    let gain = -1 / (1 - 1 / (2 * (p1 * y2 - y1 * p2) + y1 + p2))
+    let magnitude = abs(gain)
+    let phase = 180 / pi * cph(gain)
+    let phase = phase - 360 * floor((phase[0] + 180) / 360)
+    meas ac crossover when magnitude = 1 fall = 1
+    meas ac crossing_phase find phase when magnitude = 1 fall = 1
+    meas ac low_gain find magnitude at = 100k
+    let margin = 180 + crossing_phase
+    let crossover_mhz = crossover / 1e6
+    let low_gain_db = 20 * log10(low_gain)
+    if $weight = -1
+      echo code $code differential loop: $&low_gain_db dB at 100 kHz, crossover $&crossover_mhz MHz
+      echo "pm_deg = $&margin"
+    else
+      echo code $code common-mode loop: $&low_gain_db dB at 100 kHz, crossover $&crossover_mhz MHz
+      echo "cm_pm_deg = $&margin"
+    end
+  end
+end
+.endc
+.end

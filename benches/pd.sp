@@ -1,0 +1,49 @@
+lonmdac power-down current with the clock running
+.include stage/lonmdac.spice
+.include benches/testbed.spice
+* 1 tohm from every node lets the operating point converge with nodes that float in power-down
+.options method=gear rshunt=1e12
+
+vsupply vdd 0 {vdd}
+vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n 200n)
+vclock2 clock2 0 pulse(0 {vdd} 97.5n 0.2n 0.2n 94.8n 200n)
+vpd pd 0 {vdd}
+vtest test 0 0
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 {vdd}
+xtb vdd 0 sigp sign clock1 clock2 pd trim0 trim1 trim2 trim3 trim4 test
++ test test test test test test testbed
+vsigp sigp 0 sin(0.6 0.245 2.3meg)
+vsign sign 0 sin(0.6 -0.245 2.3meg)
+
+.control
+save vsupply#branch v.xtb.vrefp#branch v.xtb.vrefn#branch v.xtb.vcm#branch
++ v(xtb.xdut.xcore.xota.gp) v(xtb.xdut.xcore.xota.gn)
+tran 5n 2.4u
+
+* every pin by magnitude, so currents that leave through another pin cannot cancel
+meas tran supply_a avg i(vsupply) from=2u to=2.4u
+meas tran refp_a avg i(v.xtb.vrefp) from=2u to=2.4u
+meas tran refn_a avg i(v.xtb.vrefn) from=2u to=2.4u
+meas tran common_a avg i(v.xtb.vcm) from=2u to=2.4u
+let supply_ua = abs(supply_a) * 1e6
+let vrefp_ua = abs(refp_a) * 1e6
+let vrefn_ua = abs(refn_a) * 1e6
+let vcm_ua = abs(common_a) * 1e6
+let current_ua = supply_ua + vrefp_ua + vrefn_ua + vcm_ua
+echo "supply_ua = $&supply_ua"
+echo "vrefp_ua = $&vrefp_ua"
+echo "vrefn_ua = $&vrefn_ua"
+echo "vcm_ua = $&vcm_ua"
+echo "current_ua = $&current_ua"
+
+* second-stage gates must sit at vdd, so the output devices are off
+meas tran gate_p find v(xtb.xdut.xcore.xota.gp) at=2.4u
+meas tran gate_n find v(xtb.xdut.xcore.xota.gn) at=2.4u
+echo "second_stage_gate_v = $&gate_p"
+echo "second_stage_gate_v = $&gate_n"
+.endc
+.end

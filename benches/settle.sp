@@ -1,0 +1,48 @@
+lonmdac residue settling against a 1 us amplify phase
+.include stage/lonmdac.spice
+.include benches/testbed.spice
+* 1 tohm from every node lets the operating point converge with nodes that float in power-down
+.options method=gear rshunt=1e12
+.param amplify=95n period={amplify + 105n}
+
+vsupply vdd 0 {vdd}
+vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n {period})
+vclock2 clock2 0 pulse(0 {vdd} 97.5n 0.2n 0.2n {amplify - 0.2n} {period})
+* asleep at the start; the release at 90 ns starts the clocks at 200 ns through the init phase
+vpd pd 0 pwl(0 {vdd} 90n {vdd} 90.2n 0)
+vtest test 0 0
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 {vdd}
+xtb vdd 0 sigp sign clock1 clock2 pd trim0 trim1 trim2 trim3 trim4 test
++ test test test test test test testbed
+bsigp sigp 0 v = 0.6 + 0.5 * v(fraction) * v(xtb.vrefsense)
+bsign sign 0 v = 0.6 - 0.5 * v(fraction) * v(xtb.vrefsense)
+
+* full scale of alternating sign, then large residues of both signs; one warm-up period
+vfraction fraction 0 pwl(0 0.98 {period + 110n} 0.98 {period + 112n} -0.98
++ {2 * period + 110n} -0.98 {2 * period + 112n} 0.98 {3 * period + 110n} 0.98 {3 * period + 112n} -0.98
++ {4 * period + 110n} -0.98 {4 * period + 112n} 0.36 {5 * period + 110n} 0.36 {5 * period + 112n} -0.36
++ {6 * period + 110n} -0.36 {6 * period + 112n} 0.6)
+
+.control
+save v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn)
+foreach amplify 95e-9 1000e-9
+  alterparam amplify = $amplify
+  reset
+  let period = $amplify + 105e-9
+  let stop = 8 * period
+  tran 5n $&stop
+  let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)
+  let conversion = 1
+  while conversion < 8
+    let held = conversion * period + $amplify + 101e-9
+    meas tran settle_residue find residue at=$&held
+    echo residue $amplify $&conversion $&settle_residue
+    let conversion = conversion + 1
+  end
+end
+.endc
+.end

@@ -1,0 +1,61 @@
+* lonmdac in its application: sources, clock buffers and the next stage as load
+.subckt testbed vdd vss sigp sign clock1 clock2 pd trim0 trim1 trim2 trim3 trim4
++ test force0 force1 force2 force3 force4 force5
+
+* references through 25 ohm
+vrefp refp_source vss 0.85
+vrefn refn_source vss 0.35
+vcm cm_source vss 0.6
+rrefp refp_source vrefp 25
+rrefn refn_source vrefn 25
+rcm cm_source vcm 25
+vnextcm nextcm vss 0.6
+
+* pin vref through a 50 ns low-pass, for test points that follow it without a loop through the pins
+evref vrefdiff vss vrefp vrefn 1
+rvref vrefdiff vrefsense 50k
+cvref vrefsense vss 1p
+
+* input through 50 ohm
+rinp sigp inp 50
+rinn sign inn 50
+
+* the bench's own cells run from their own supply, so that vdd carries the stage's current alone
+vbench bench vss {vdd}
+
+* clock pins from kit buffers
+xbuffer1 ph1 clock1 bench vss sg13g2_buf_4
+xbuffer2 ph2 clock2 bench vss sg13g2_buf_4
+
+xdut vdd vss inp inn outp outn vrefp vrefn vcm ph1 ph2 pd trim0 trim1 trim2 trim3 trim4
++ test force0 force1 force2 force3 force4 force5 d0 d1 d2 d3 d4 d5 lonmdac
+
+* decision outputs into kit inputs
+xread0 dr0 d0 bench vss sg13g2_inv_1
+xread1 dr1 d1 bench vss sg13g2_inv_1
+xread2 dr2 d2 bench vss sg13g2_inv_1
+xread3 dr3 d3 bench vss sg13g2_inv_1
+xread4 dr4 d4 bench vss sg13g2_inv_1
+xread5 dr5 d5 bench vss sg13g2_inv_1
+
+* next stage: 0.5 pF per side, bottom-plate sampled on ph2; its top plates open on the ph2 edge
+* and its input switches about 0.4 ns later, before ph2d opens this stage's loop
+xdelay2 ph2late ph2 bench vss sg13g2_dlygate4sd3_1
+xinvert2 ph2lateb ph2late bench vss sg13g2_inv_2
+xtopp topp ph2 nextcm vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xtopn topn ph2 nextcm vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xswitchpn outp ph2late loadp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xswitchpp outp ph2lateb loadp bench sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xswitchnn outn ph2late loadn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xswitchnp outn ph2lateb loadn bench sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xloadp topp loadp cap_cmim w=18.26u l=18.26u m=1
+xloadn topn loadn cap_cmim w=18.26u l=18.26u m=1
+
+* next stage sub-adc, clocked after the residue is sampled
+xnext1 bench vss outp outn nextcm nextcm ph1 nextp1 nextn1 strongarm
+xnext2 bench vss outp outn nextcm nextcm ph1 nextp2 nextn2 strongarm
+xnext3 bench vss outp outn nextcm nextcm ph1 nextp3 nextn3 strongarm
+xnext4 bench vss outp outn nextcm nextcm ph1 nextp4 nextn4 strongarm
+xnext5 bench vss outp outn nextcm nextcm ph1 nextp5 nextn5 strongarm
+xnext6 bench vss outp outn nextcm nextcm ph1 nextp6 nextn6 strongarm
+.ends testbed

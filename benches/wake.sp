@@ -1,0 +1,61 @@
+lonmdac wake-up: releases after and before a ph2 edge and before a ph1 edge
+.include stage/lonmdac.spice
+.include benches/testbed.spice
+* 1 tohm from every node lets the operating point converge with nodes that float in power-down
+.options method=gear rshunt=1e12
+
+vsupply vdd 0 {vdd}
+vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n 200n)
+vclock2 clock2 0 pulse(0 {vdd} 97.5n 0.2n 0.2n 94.8n 200n)
+vtest test 0 0
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 {vdd}
+xtb vdd 0 sigp sign clock1 clock2 pd trim0 trim1 trim2 trim3 trim4 test
++ test test test test test test testbed
+
+* input at 0.9 vref
+bsigp sigp 0 v = 0.6 + 0.45 * v(xtb.vrefsense)
+bsign sign 0 v = 0.6 - 0.45 * v(xtb.vrefsense)
+
+* asleep from the operating point; releases 1 ns after a ph2 edge, 5.5 ns before one (while ph1
+* is still high, so it is taken at that edge) and 1 ns before a ph1 edge
+vpd pd 0 pwl(0 {vdd} 1298.5n {vdd} 1298.7n 0 2710n 0 2710.2n {vdd}
++ 3892n {vdd} 3892.2n 0 5410n 0 5410.2n {vdd} 6599n {vdd} 6599.2n 0)
+
+.control
+save v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn)
+tran 5n 7.8u
+let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)
+let common = (v(xtb.outp) + v(xtb.outn)) / 2
+
+* every residue of each awake window, held on the load after ph2 falls
+let window = 0
+foreach release 1298.5e-9 3892e-9 6599e-9
+  let window = window + 1
+  echo release $&window $release
+  let held = 0
+  if window = 1
+    let held = 1796e-9
+    let last = 2596e-9
+  end
+  if window = 2
+    let held = 4196e-9
+    let last = 5396e-9
+  end
+  if window = 3
+    let held = 6996e-9
+    let last = 7796e-9
+  end
+  while held <= last + 1e-9
+    let sampled = held - 8e-9
+    meas tran wake_residue find residue at=$&held
+    meas tran wake_common find common at=$&sampled
+    echo residue $&window $&held $&wake_residue $&wake_common
+    let held = held + 200e-9
+  end
+end
+.endc
+.end

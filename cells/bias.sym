@@ -1,0 +1,33 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -50 60 -50 {}
+L 4 60 -50 60 50 {}
+L 4 60 50 -60 50 {}
+L 4 -60 50 -60 -50 {}
+L 4 -80 -30 -60 -30 {}
+L 4 -80 -10 -60 -10 {}
+L 4 -80 10 -60 10 {}
+L 4 -80 30 -60 30 {}
+L 4 60 -30 80 -30 {}
+L 4 60 -10 80 -10 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=vdd dir=inout}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=vss dir=inout}
+B 5 -82.5 7.5 -77.5 12.5 {name=pd dir=in}
+B 5 -82.5 27.5 -77.5 32.5 {name=pdb dir=in}
+B 5 77.5 -32.5 82.5 -27.5 {name=ib1 dir=out}
+B 5 77.5 -12.5 82.5 -7.5 {name=ib2 dir=out}
+T {vdd} -55 -35 0 0 0.15 0.15 {}
+T {vss} -55 -15 0 0 0.15 0.15 {}
+T {pd} -55 5 0 0 0.15 0.15 {}
+T {pdb} -55 25 0 0 0.15 0.15 {}
+T {ib1} 55 -35 0 1 0.15 0.15 {}
+T {ib2} 55 -15 0 1 0.15 0.15 {}
+T {@name} -60 -65 0 0 0.2 0.2 {}
+T {@symname} -60 55 0 0 0.2 0.2 {}

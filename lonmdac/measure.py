@@ -1,0 +1,162 @@
+"""Figures of the stage from the sample lines that the testbenches print."""
+
+import math
+import os
+import sys
+
+VDD_DEFAULT = 1.2
+
+
+class MeasureError(Exception):
+    pass
+
+
+def parse_records(text, tag, fields):
+    """Rows of floats from lines 'tag f1 f2 ...'; any bad row fails."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        if len(words) != len(fields) + 1:
+            raise MeasureError(f"line {number}: {len(words) - 1} values for {tag}, expected {len(fields)}")
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise MeasureError(f"line {number}: unreadable {tag} record: {line.strip()}")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"line {number}: non-finite value in {tag} record")
+        rows.append(dict(zip(fields, values)))
+    if not rows:
+        raise MeasureError(f"no {tag} records")
+    return rows
+
+
+def decision_code(levels, vdd):
+    """Thermometer levels of d[5:0] to D = ones - 3."""
+    return sum(1 for level in levels if level > vdd / 2) - 3
+
+
+def conversion_error(vin, code, residue, vref):
+    """Input-referred error of code and clipped residue against the sampled input."""
+    clipped = max(-vref, min(vref, residue))
+    return abs(code * vref / 4 + clipped / 4 - vin)
+
+
+CONV_FIELDS = ["period", "vin", "vref", "residue", "d0", "d1", "d2", "d3", "d4", "d5"]
+
+
+def conversions(text, vdd):
+    results = []
+    for row in parse_records(text, "sample", CONV_FIELDS):
+        code = decision_code([row[f"d{i}"] for i in range(6)], vdd)
+        error = conversion_error(row["vin"], code, row["residue"], row["vref"])
+        results.append(dict(row, code=code, error=error))
+    return results
+
+
+def worst(values, key):
+    """The entry with the largest key; ties keep the first."""
+    if not values:
+        raise MeasureError("nothing to pick a worst from")
+    best = values[0]
+    for value in values[1:]:
+        if key(value) > key(best):
+            best = value
+    return best
+
+
+def report_conv(text, vdd):
+    results = conversions(text, vdd)
+    lines = []
+    for result in results:
+        lines.append("point %d vin %.3f mV code %+d residue %.3f mV vref %.3f mV error %.4f mV" % (
+            result["period"], result["vin"] * 1e3, result["code"], result["residue"] * 1e3,
+            result["vref"] * 1e3, result["error"] * 1e3))
+    bad = worst(results, key=lambda result: result["error"])
+    lines.append("vref_mv = %.4f" % (results[-1]["vref"] * 1e3))
+    lines.append("error_mv = %.5f" % (bad["error"] * 1e3))
+    return lines
+
+
+def report_settle(text, vdd):
+    """Residue at the nominal amplify phase against the same conversion with a long one."""
+    rows = parse_records(text, "residue", ["amplify", "conversion", "residue"])
+    phases = sorted({row["amplify"] for row in rows})
+    if len(phases) != 2:
+        raise MeasureError(f"expected two amplify phases, found {len(phases)}")
+    nominal = {row["conversion"]: row["residue"] for row in rows if row["amplify"] == phases[0]}
+    settled = {row["conversion"]: row["residue"] for row in rows if row["amplify"] == phases[1]}
+    if set(nominal) != set(settled):
+        raise MeasureError("conversions of the two runs differ")
+    errors = []
+    lines = []
+    for conversion in sorted(nominal):
+        error = abs(nominal[conversion] - settled[conversion]) / 4
+        errors.append(error)
+        lines.append("conversion %d residue %.3f mV settled %.3f mV error %.4f mV" % (
+            conversion, nominal[conversion] * 1e3, settled[conversion] * 1e3, error * 1e3))
+    lines.append("error_mv = %.5f" % (max(errors) * 1e3))
+    return lines
+
+
+WAKE_LIMIT = 0.49e-3
+PH2_FALL_BEFORE_HOLD = 3.5e-9
+
+
+def report_wake(text, vdd):
+    """Time from release to the residue after which every residue is within the limit of steady."""
+    releases = {row["window"]: row["time"] for row in parse_records(text, "release", ["window", "time"])}
+    rows = parse_records(text, "residue", ["window", "time", "residue", "common"])
+    lines = []
+    times = []
+    first_errors = []
+    for window in sorted(releases):
+        residues = sorted((row for row in rows if row["window"] == window), key=lambda row: row["time"])
+        if len(residues) < 2:
+            raise MeasureError(f"window {window:g} has {len(residues)} residues")
+        steady = residues[-1]["residue"]
+        valid_from = None
+        for row in residues:
+            error = abs(row["residue"] - steady) / 4
+            lines.append("window %d residue at %.1f ns %.3f mV common %.1f mV error %.4f mV" % (
+                window, row["time"] * 1e9, row["residue"] * 1e3, row["common"] * 1e3, error * 1e3))
+            if error > WAKE_LIMIT:
+                valid_from = None
+            elif valid_from is None:
+                valid_from = row
+        first_errors.append(abs(residues[0]["residue"] - steady) / 4)
+        times.append(valid_from["time"] - PH2_FALL_BEFORE_HOLD - releases[window])
+    lines.append("first_error_mv = %.5f" % (max(first_errors) * 1e3))
+    lines.append("time_ns = %.2f" % (max(times) * 1e9))
+    return lines
+
+
+def read_log(folder):
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in REPORTS:
+        print("usage: python3 -m lonmdac.measure {%s}" % ",".join(REPORTS), file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", VDD_DEFAULT))
+    try:
+        lines = REPORTS[argv[1]](read_log(folder), vdd)
+    except MeasureError as error:
+        print(f"measure {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+REPORTS = {"conv": report_conv, "settle": report_settle, "wake": report_wake}
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,198 @@
+"""Production trim of the interstage gain."""
+
+import os
+import subprocess
+import sys
+import tempfile
+
+from lonmdac.measure import MeasureError, parse_records
+
+IDEAL_GAIN = 4.0
+CODES = 32
+CENTRE = 16
+PERIOD_NS = 200.0
+WARM_PERIODS = 2
+
+# forced decision (number of ones on force[5:0]) and the two dc inputs, as fractions of vref
+STEPS = [(3, -0.1, 0.1), (4, 0.15, 0.35)]
+DRIFT_STEPS = STEPS[:1]
+DRIFT_CONDITIONS = [(1.14, -40), (1.14, 125), (1.26, -40), (1.26, 125)]
+
+STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
+                        "sg13g2_stdcell.spice")
+
+
+class TrimError(Exception):
+    pass
+
+
+def gain_from_records(records, steps=STEPS):
+    """Mean residue step over input step, per forced decision."""
+    by_point = {}
+    for record in records:
+        by_point[(int(record["decision"]), int(record["side"]))] = record
+    gains = []
+    for ones, _, _ in steps:
+        low, high = by_point.get((ones, 0)), by_point.get((ones, 1))
+        if low is None or high is None:
+            raise TrimError(f"no residue pair for decision {ones - 3:+d}")
+        step_in = high["vin"] - low["vin"]
+        if step_in <= 0:
+            raise TrimError(f"input step for decision {ones - 3:+d} is not positive")
+        gains.append((high["residue"] - low["residue"]) / step_in)
+    return sum(gains) / len(gains)
+
+
+def gain_error_pct(gain):
+    return (gain / IDEAL_GAIN - 1) * 100
+
+
+def choose_code(measure):
+    """Pick the trim code from gains at codes 0, 16 and 31; measure(codes) returns the gain of each."""
+    first = measure([0, CENTRE, CODES - 1])
+    g0, g16, g31 = first[0], first[CENTRE], first[CODES - 1]
+    step = (g31 - g0) / (CODES - 1)
+    if step == 0:
+        raise TrimError("trim code does not move the gain")
+
+    # a binary-weighted code puts code 16 half way; a reversed bit order puts it next to code 1
+    predicted = g0 + step * CENTRE
+    if abs(g16 - predicted) > abs(step) * 2:
+        raise TrimError("gain at code 16 is %.3f steps off the line through codes 0 and 31: trim bits out of order"
+                        % ((g16 - predicted) / step))
+
+    code = round(CENTRE + (IDEAL_GAIN - g16) / step)
+    code = max(0, min(CODES - 1, code))
+    gain = measure([code])[code]
+    expected = g16 + step * (code - CENTRE)
+    if abs(gain - expected) > abs(step):
+        raise TrimError("gain at code %d is %.3f steps off its prediction" % (code, (gain - expected) / step))
+    return dict(code=code, gain=gain, step_pct=step / IDEAL_GAIN * 100, span_pct=(g31 - g0) / IDEAL_GAIN * 100)
+
+
+def stimulus(codes, steps, vdd):
+    """Testbench lines for gain measurements: per code, forced decisions and two dc inputs each."""
+    points = [(code, ones, side, value) for code in codes
+              for ones, low, high in steps for side, value in ((0, low), (1, high))]
+    periods = WARM_PERIODS + len(points)
+    fraction = []
+    forces = {bit: [] for bit in range(6)}
+    trims = {bit: [] for bit in range(5)}
+    previous = points[0]
+    for index, (code, ones, side, value) in enumerate(points):
+        period = WARM_PERIODS + index
+        change = (period - 1) * PERIOD_NS + 110
+        fraction.append("%gn %g %gn %g" % (change, previous[3], change + 2, value))
+        switch = period * PERIOD_NS + 10
+        for bit in range(6):
+            forces[bit].append("%gn %g %gn %g" % (switch, vdd if bit < previous[1] else 0, switch + 2, vdd if bit < ones else 0))
+        for bit in range(5):
+            trims[bit].append("%gn %g %gn %g" % (switch, vdd if (previous[0] >> bit) & 1 else 0,
+                                                 switch + 2, vdd if (code >> bit) & 1 else 0))
+        previous = (code, ones, side, value)
+    first_code, first_ones = points[0][0], points[0][1]
+    lines = ["vfraction fraction 0 pwl(0 %g %s)" % (points[0][3], " ".join(fraction))]
+    lines.append("voffset offset 0 0")
+    lines.append("vtestpin test 0 %g" % vdd)
+    for bit in range(6):
+        lines.append("vforce%d force%d 0 pwl(0 %g %s)" % (bit, bit, vdd if bit < first_ones else 0, " ".join(forces[bit])))
+    for bit in range(5):
+        lines.append("vtrim%d trim%d 0 pwl(0 %g %s)" % (bit, bit, vdd if (first_code >> bit) & 1 else 0,
+                                                       " ".join(trims[bit])))
+    return lines, points, periods
+
+
+def deck(header, netlist, root, codes, steps, vdd, temp):
+    lines, points, periods = stimulus(codes, steps, vdd)
+    text = ["trim gain measurement",
+            ".include %s" % header,
+            ".include %s" % netlist,
+            ".include %s" % os.path.join(root, "stage", "lonmdac.spice"),
+            ".include %s" % os.path.join(root, "benches", "testbed.spice"),
+            ".include %s" % STDCELLS,
+            ".temp %g" % temp,
+            ".param vdd=%g" % vdd,
+            ".options method=gear rshunt=1e12",
+            "vsupply vdd 0 {vdd}",
+            "vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n 200n)",
+            "vclock2 clock2 0 pulse(0 {vdd} 97.5n 0.2n 0.2n 94.8n 200n)",
+            "vpd pd 0 pwl(0 {vdd} 90n {vdd} 90.2n 0)",
+            "xtb vdd 0 sigp sign clock1 clock2 pd trim0 trim1 trim2 trim3 trim4 test force0 force1 force2 force3 force4 force5 testbed",
+            "bsigp sigp 0 v = 0.6 + 0.5 * (v(fraction) * v(xtb.vrefsense) + v(offset))",
+            "bsign sign 0 v = 0.6 - 0.5 * (v(fraction) * v(xtb.vrefsense) + v(offset))"]
+    text += lines
+    text += [".control",
+             "save v(xtb.inp) v(xtb.inn) v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn)",
+             "tran 5n %gn" % (periods * PERIOD_NS),
+             "let vin = v(xtb.inp) - v(xtb.inn)",
+             "let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)"]
+    for index, (code, ones, side, _) in enumerate(points):
+        period = WARM_PERIODS + index
+        text.append("meas tran trim_vin find vin at=%gn" % (period * PERIOD_NS + 94))
+        text.append("meas tran trim_residue find residue at=%gn" % (period * PERIOD_NS + 196))
+        text.append("echo step %d %d %d $&trim_vin $&trim_residue" % (code, ones, side))
+    text += [".endc", ".end"]
+    return "\n".join(text) + "\n"
+
+
+def simulate(folder, name, text):
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise TrimError(f"ngspice failed on {name} (exit {result.returncode})")
+    for line in log.splitlines():
+        if line.lower().startswith("error") or "failed" in line.lower() and "meas" in line.lower():
+            raise TrimError(f"ngspice reported an error on {name}: {line.strip()}")
+    return log
+
+
+def measure_with_ngspice(folder, header, netlist, root, vdd, temp, steps=STEPS):
+    def measure(codes):
+        name = "gain_%s_%gV_%gC" % ("_".join("%02d" % code for code in codes), vdd, temp)
+        log = simulate(folder, name, deck(header, netlist, root, codes, steps, vdd, temp))
+        try:
+            records = parse_records(log, "step", ["code", "decision", "side", "vin", "residue"])
+        except MeasureError as error:
+            raise TrimError(f"{name}: {error}")
+        gains = {}
+        for code in codes:
+            gains[code] = gain_from_records([record for record in records if int(record["code"]) == code], steps)
+            print("gain at code %d, %g V, %g C: %.5f" % (code, vdd, temp, gains[code]))
+        return gains
+    return measure
+
+
+def main():
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"trim: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    root = os.getcwd()
+    folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="trim")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    try:
+        found = choose_code(measure_with_ngspice(folder, header, netlist, root, vdd, temp))
+        drift = []
+        for corner_vdd, corner_temp in DRIFT_CONDITIONS:
+            measure = measure_with_ngspice(folder, header, netlist, root, corner_vdd, corner_temp, DRIFT_STEPS)
+            drift.append(abs(gain_error_pct(measure([found["code"]])[found["code"]])))
+    except TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    print("code = %d" % found["code"])
+    print("step_pct = %.4f" % found["step_pct"])
+    print("span_pct = %.4f" % found["span_pct"])
+    print("gain_error_pct = %.4f" % abs(gain_error_pct(found["gain"])))
+    print("drift_error_pct = %.4f" % max(drift))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,134 @@
+import pytest
+
+from lonmdac.measure import MeasureError, conversion_error, conversions, decision_code, report_conv, worst
+
+VDD = 1.2
+
+
+def record(period, vin, vref, residue, ones):
+    levels = " ".join("1.2" if bit < ones else "0.0" for bit in range(6))
+    return "sample %d %g %g %g %s" % (period, vin, vref, residue, levels)
+
+
+def test_code_counts_thermometer_ones():
+    assert decision_code([1.2, 1.2, 1.2, 1.2, 0, 0], VDD) == 1
+    assert decision_code([0.0] * 6, VDD) == -3
+    assert decision_code([1.19] * 6, VDD) == 3
+
+
+def test_exact_conversion_has_no_error():
+    vref = 0.4959
+    vin = 0.1
+    residue = 4 * vin - 1 * vref
+    assert conversion_error(vin, 1, residue, vref) == pytest.approx(0, abs=1e-12)
+
+
+def test_error_is_input_referred():
+    # a 2 mV residue error is 0.5 mV at the input; a factor of 2 either way fails
+    vref = 0.5
+    assert conversion_error(0.1, 1, 4 * 0.1 - vref + 0.002, vref) == pytest.approx(0.0005, rel=1e-9)
+
+
+def test_residue_clips_to_back_end_range():
+    # wrong code by one: residue beyond vref is clipped and the error shows
+    vref = 0.5
+    vin = 0.1285
+    residue = 4 * vin - 0 * vref
+    assert conversion_error(vin, 0, residue, vref) == pytest.approx(vin - vref / 4, rel=1e-9)
+
+
+def test_code_sign_matters():
+    vref = 0.5
+    vin = -0.1
+    assert conversion_error(vin, -1, 4 * vin + vref, vref) == pytest.approx(0, abs=1e-12)
+    assert conversion_error(vin, 1, 4 * vin + vref, vref) > 0.1
+
+
+def test_worst_picks_largest_in_either_order():
+    values = [dict(error=0.1), dict(error=0.3)]
+    assert worst(values, key=lambda v: v["error"])["error"] == 0.3
+    assert worst(values[::-1], key=lambda v: v["error"])["error"] == 0.3
+
+
+def test_report_prints_worst_error_in_mv():
+    vref = 0.5
+    text = "\n".join([record(2, 0.1, vref, 4 * 0.1 - vref + 0.001, 4),
+                      record(3, -0.1, vref, 4 * -0.1 + vref - 0.003, 2)])
+    lines = report_conv(text, VDD)
+    assert lines[-1] == "error_mv = 0.75000"
+    assert "vref_mv = 500.0000" in lines
+
+
+def test_missing_records_fail():
+    with pytest.raises(MeasureError):
+        conversions("nothing here\n", VDD)
+
+
+def test_garbled_record_fails():
+    with pytest.raises(MeasureError):
+        conversions("sample 2 0.1 0.5 abc 1.2 1.2 1.2 1.2 0 0\n", VDD)
+
+
+def test_short_record_fails():
+    with pytest.raises(MeasureError):
+        conversions("sample 2 0.1 0.5 0.1 1.2 1.2\n", VDD)
+
+
+def test_non_finite_record_fails():
+    with pytest.raises(MeasureError):
+        conversions("sample 2 0.1 nan 0.1 1.2 1.2 1.2 1.2 0 0\n", VDD)
+
+
+def settle_text(nominal, settled):
+    lines = []
+    for amplify, values in (("9.5e-08", nominal), ("1e-06", settled)):
+        for conversion, value in enumerate(values, 1):
+            lines.append("residue %s %d %g" % (amplify, conversion, value))
+    return "\n".join(lines)
+
+
+def test_settle_error_is_worst_quarter_difference_in_either_order():
+    from lonmdac.measure import report_settle
+    text = settle_text([0.46, -0.46], [0.4616, -0.4604])
+    assert report_settle(text, VDD)[-1] == "error_mv = 0.40000"
+    text = settle_text([-0.46, 0.46], [-0.4604, 0.4616])
+    assert report_settle(text, VDD)[-1] == "error_mv = 0.40000"
+
+
+def test_settle_needs_both_runs():
+    from lonmdac.measure import report_settle
+    with pytest.raises(MeasureError):
+        report_settle("residue 9.5e-08 1 0.46\n", VDD)
+
+
+def wake_text(residues):
+    lines = ["release 1 1.2985e-06"]
+    for index, value in enumerate(residues):
+        lines.append("residue 1 %g %g 0.6" % (1.796e-06 + index * 200e-9, value))
+    return "\n".join(lines)
+
+
+def test_wake_time_counts_from_release_to_first_valid_residue():
+    from lonmdac.measure import report_wake
+    lines = report_wake(wake_text([0.3001, 0.3, 0.3]), VDD)
+    assert lines[-1] == "time_ns = 494.00"
+    assert lines[-2] == "first_error_mv = 0.02500"
+
+
+def test_wake_bad_first_residues_move_the_time_and_show():
+    from lonmdac.measure import report_wake
+    lines = report_wake(wake_text([0.32, 0.31, 0.3, 0.3]), VDD)
+    assert lines[-1] == "time_ns = 894.00"
+    assert lines[-2] == "first_error_mv = 5.00000"
+
+
+def test_wake_late_excursion_restarts_the_count():
+    from lonmdac.measure import report_wake
+    lines = report_wake(wake_text([0.3, 0.31, 0.3, 0.3]), VDD)
+    assert lines[-1] == "time_ns = 894.00"
+
+
+def test_wake_without_release_fails():
+    from lonmdac.measure import report_wake
+    with pytest.raises(MeasureError):
+        report_wake("residue 1 1.8e-06 0.3 0.6\n", VDD)

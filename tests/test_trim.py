@@ -1,0 +1,83 @@
+import pytest
+
+from lonmdac.trim import CENTRE, IDEAL_GAIN, STEPS, TrimError, choose_code, gain_from_records, stimulus
+
+STEP = 0.0005
+
+
+def plant(error, reversed_bits=False):
+    """Gain against code of a binary trim with a known untrimmed error."""
+    def gain(code):
+        if reversed_bits:
+            code = int("{:05b}".format(code)[::-1], 2)
+        return IDEAL_GAIN * (1 + error - STEP * (code - CENTRE))
+    return lambda codes: {code: gain(code) for code in codes}
+
+
+@pytest.mark.parametrize("error", [0.0042, -0.0061, 0.0, 0.0003])
+def test_recovers_known_error_within_one_step(error):
+    found = choose_code(plant(error))
+    assert abs(found["gain"] / IDEAL_GAIN - 1) <= STEP
+    assert found["code"] == CENTRE + round(error / STEP)
+
+
+def test_step_and_span_are_reported():
+    found = choose_code(plant(0.001))
+    assert found["step_pct"] == pytest.approx(-STEP * 100)
+    assert found["span_pct"] == pytest.approx(-STEP * 31 * 100)
+
+
+def test_reversed_bit_order_is_caught():
+    with pytest.raises(TrimError):
+        choose_code(plant(0.002, reversed_bits=True))
+
+
+def test_dead_trim_is_caught():
+    with pytest.raises(TrimError):
+        choose_code(lambda codes: {code: IDEAL_GAIN for code in codes})
+
+
+def records(gain):
+    rows = []
+    for ones, low, high in STEPS:
+        for side, vin in ((0, low * 0.5), (1, high * 0.5)):
+            rows.append(dict(decision=ones, side=side, vin=vin, residue=gain * vin - (ones - 3) * 0.5))
+    return rows
+
+
+def test_gain_from_residue_steps():
+    assert gain_from_records(records(3.99)) == pytest.approx(3.99)
+
+
+def test_missing_residue_record_fails():
+    rows = records(4.0)[:-1]
+    with pytest.raises(TrimError):
+        gain_from_records(rows)
+
+
+def test_garbled_residue_record_fails():
+    from lonmdac.measure import MeasureError, parse_records
+    with pytest.raises(MeasureError):
+        parse_records("step 3 0 0.01 x\n", "step", ["decision", "side", "vin", "residue"])
+
+
+def test_stimulus_forces_each_decision_at_each_code():
+    lines, points, periods = stimulus([0, 16], STEPS, 1.2)
+    assert periods == 2 + len(points) == 2 + 2 * 2 * len(STEPS)
+    assert {(code, ones) for code, ones, _, _ in points} == {(c, o) for c in (0, 16) for o, _, _ in STEPS}
+    trim4 = next(line for line in lines if line.startswith("vtrim4"))
+    assert trim4.startswith("vtrim4 trim4 0 pwl(0 0 ") and trim4.endswith(" 1.2)")
+
+
+def test_stimulus_changes_are_steps_not_ramps():
+    # a level may only move within a 2 ns edge, never across a conversion
+    lines, _, _ = stimulus([0, 16, 31], STEPS, 1.2)
+    for line in lines:
+        if "pwl(" not in line:
+            continue
+        words = line[line.index("pwl(") + 4:-1].split()
+        points = [(float(t.rstrip("n")) if t != "0" else 0.0, float(v)) for t, v in zip(words[::2], words[1::2])]
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            assert t1 > t0
+            if v1 != v0:
+                assert t1 - t0 <= 2.0, line
