@@ -1,8 +1,9 @@
 lonmdac amplify-phase loop gain, differential and common mode, by tian's method
 .include stage/lonmdac.spice
 .include benches/testbed.spice
-* 1 tohm from every node lets the operating point converge with nodes that float in power-down
-.options method=gear rshunt=1e12
+* 1 tohm and 0.1 fF from every node: the operating point converges with the nodes that float in
+* power-down, and the time step holds through switch edges on the reference pins
+.options method=gear rshunt=1e12 cshunt=1e-16
 
 .param transient=1 bit0=0 bit1=0 bit2=0 bit3=0 bit4=1
 .param hold_sump=0.35 hold_sumn=0.35 hold_yp=0.6 hold_yn=0.6 hold_cmc=0.45
@@ -39,16 +40,18 @@ vholdyp holdyp 0 {hold_yp}
 vholdyn holdyn 0 {hold_yn}
 vholdcmc holdcmc 0 {hold_cmc}
 
-* four copies, so that one ac run gives both injections of both modes
+* six copies, so that one ac run gives both injections of all three loops
 xdv vdd 0 code0 code1 code2 code3 code4 holdsump holdsumn holdyp holdyn holdcmc frozen voltagep=1 voltagen=-1
 xdi vdd 0 code0 code1 code2 code3 code4 holdsump holdsumn holdyp holdyn holdcmc frozen currentp=1 currentn=-1
 xcv vdd 0 code0 code1 code2 code3 code4 holdsump holdsumn holdyp holdyn holdcmc frozen voltagep=1 voltagen=1
 xci vdd 0 code0 code1 code2 code3 code4 holdsump holdsumn holdyp holdyn holdcmc frozen currentp=1 currentn=1
+xfv vdd 0 code0 code1 code2 code3 code4 holdsump holdsumn holdyp holdyn holdcmc frozen firstvoltage=1
+xfi vdd 0 code0 code1 code2 code3 code4 holdsump holdsumn holdyp holdyn holdcmc frozen firstcurrent=1
 .endif
 
 * frozen amplify state: ph2 and ph2d high, ph1 phases low, decisions forced
 .subckt frozen vdd vss code0 code1 code2 code3 code4 holdsump holdsumn holdyp holdyn holdcmc
-+ voltagep=0 voltagen=0 currentp=0 currentn=0
++ voltagep=0 voltagen=0 currentp=0 currentn=0 firstvoltage=0 firstcurrent=0
 vrefp refp_source vss 0.85
 vrefn refn_source vss 0.35
 vcm cm_source vss 0.6
@@ -62,7 +65,7 @@ rinn inn_source inn 50
 vhigh high vss {vdd}
 xbias vdd vss vss high ibota ibcmfb bias
 xcore vdd vss sump sumn otap otan outp outn cmc yp yn vrefn vcm bcfp bcfn bp1 bp2 bp3 bp4 bp5 bp6 bn1 bn2 bn3 bn4 bn5 bn6
-+ vss high vss high vss vss high code0 code1 code2 code3 code4 ibota ibcmfb vss high core
++ vss high vss high vss vss high code0 code1 code2 code3 code4 ibota ibcmfb vss high cmd cmdin core
 xsamplep vdd vss inp vss high high bcfp bp1 bp2 bp3 bp4 bp5 bp6 bootsw
 xsamplen vdd vss inn vss high high bcfn bn1 bn2 bn3 bn4 bn5 bn6 bootsw
 xdrive1 vdd vss vss vss high high vss high vss vrefp vrefn bp1 bn1 d0 dacdrv
@@ -78,6 +81,10 @@ vproben outn otan dc 0 ac {voltagen}
 iprobep vss outp dc 0 ac {currentp}
 iproben vss outn dc 0 ac {currentn}
 
+* first-stage common-mode loop broken between its amplifier (cmd) and the current sources (cmdin)
+vprobefirst cmdin cmd dc 0 ac {firstvoltage}
+iprobefirst vss cmdin dc 0 ac {firstcurrent}
+
 * capacitor-only nodes held at their transient values through 10 meg, not 1 tohm: gate current of
 * 10 to 30 pA would move a node held through 1 tohm by volts, and cmc by enough to shift the output
 * common mode by tens of mV; every hold pole stays under 100 kHz, far below both crossovers
@@ -89,12 +96,13 @@ rholdcmc cmc holdcmc 10meg
 
 * next stage in its sampling phase
 vnextcm nextcm vss 0.6
-xtopp topp high nextcm vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xtopn topn high nextcm vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xswitchpn outp high loadp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xswitchpp outp vss loadp vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xswitchnn outn high loadn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xswitchnp outn vss loadn vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+vnexttop nexttop vss 0.35
+xtopp topp high nexttop vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xtopn topn high nexttop vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xswitchpn outp high loadp vss sg13_lv_nmos w=1u l=0.3u ng=1 m=1
+xswitchpp outp vss loadp vdd sg13_lv_pmos w=2u l=0.3u ng=1 m=1
+xswitchnn outn high loadn vss sg13_lv_nmos w=1u l=0.3u ng=1 m=1
+xswitchnp outn vss loadn vdd sg13_lv_pmos w=2u l=0.3u ng=1 m=1
 xloadp topp loadp cap_cmim w=18.26u l=18.26u m=1
 xloadn topn loadn cap_cmim w=18.26u l=18.26u m=1
 xnext1 vdd vss outp outn nextcm nextcm vss nextp1 nextn1 strongarm
@@ -148,6 +156,7 @@ foreach code 0 16 31
   save v(xdv.outp) v(xdv.outn) v(xdi.outp) v(xdi.outn) v(xcv.outp) v(xcv.outn) v(xci.outp) v(xci.outn)
   + v.xdv.vprobep#branch v.xdv.vproben#branch v.xdi.vprobep#branch v.xdi.vproben#branch
   + v.xcv.vprobep#branch v.xcv.vproben#branch v.xci.vprobep#branch v.xci.vproben#branch
+  + v(xfv.cmdin) v(xfi.cmdin) v.xfv.vprobefirst#branch v.xfi.vprobefirst#branch
 
   op
   let dc_common = (v(xdv.outp) + v(xdv.outn)) / 2
@@ -155,7 +164,7 @@ foreach code 0 16 31
   echo code $code: common mode $transient V in the transient, $&dc_common V at the frozen operating point
   echo "common_gap_mv = $&common_gap_mv"
   ac dec 20 10k 10g
-  foreach weight -1 1
+  foreach weight -1 1 0
     let y1 = (v(xdv.outp) + $weight * v(xdv.outn)) / 2
     let p1 = (i(v.xdv.vprobep) + $weight * i(v.xdv.vproben)) / 2
     let y2 = (v(xdi.outp) + $weight * v(xdi.outn)) / 2
@@ -165,6 +174,12 @@ foreach code 0 16 31
       let p1 = (i(v.xcv.vprobep) + i(v.xcv.vproben)) / 2
       let y2 = (v(xci.outp) + v(xci.outn)) / 2
       let p2 = (i(v.xci.vprobep) + i(v.xci.vproben)) / 2
+    end
+    if $weight = 0
+      let y1 = v(xfv.cmdin)
+      let p1 = i(v.xfv.vprobefirst)
+      let y2 = v(xfi.cmdin)
+      let p2 = i(v.xfi.vprobefirst)
     end
     let gain = -1 / (1 - 1 / (2 * (p1 * y2 - y1 * p2) + y1 + p2))
     let magnitude = abs(gain)
@@ -179,8 +194,13 @@ foreach code 0 16 31
     if $weight = -1
       echo code $code differential loop: $&low_gain_db dB at 100 kHz, crossover $&crossover_mhz MHz
       echo "pm_deg = $&margin"
-    else
-      echo code $code common-mode loop: $&low_gain_db dB at 100 kHz, crossover $&crossover_mhz MHz
+    end
+    if $weight = 1
+      echo code $code output common-mode loop: $&low_gain_db dB at 100 kHz, crossover $&crossover_mhz MHz
+      echo "cm_pm_deg = $&margin"
+    end
+    if $weight = 0
+      echo code $code first-stage common-mode loop: $&low_gain_db dB at 100 kHz, crossover $&crossover_mhz MHz
       echo "cm_pm_deg = $&margin"
     end
   end

@@ -1,8 +1,9 @@
 lonmdac residue settling against a 1 us amplify phase
 .include stage/lonmdac.spice
 .include benches/testbed.spice
-* 1 tohm from every node lets the operating point converge with nodes that float in power-down
-.options method=gear rshunt=1e12
+* 1 tohm and 0.1 fF from every node: the operating point converges with the nodes that float in
+* power-down, and the time step holds through switch edges on the reference pins
+.options method=gear rshunt=1e12 cshunt=1e-16
 .param amplify=95n period={amplify + 105n}
 
 vsupply vdd 0 {vdd}

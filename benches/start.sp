@@ -1,7 +1,8 @@
 lonmdac bias start-up from the zero-current state and from a supply ramp
 .include sg13g2_stdcell.spice
-* 1 tohm from every node lets the operating point converge with nodes that float in power-down
-.options method=gear rshunt=1e12
+* 1 tohm and 0.1 fF from every node: the operating point converges with the nodes that float in
+* power-down, and the time step holds through switch edges on the reference pins
+.options method=gear rshunt=1e12 cshunt=1e-16
 
 * release: supply settled, pd falls at 100 ns
 vsupply1 vdd1 0 {vdd}

@@ -10,6 +10,7 @@ rrefp refp_source vrefp 25
 rrefn refn_source vrefn 25
 rcm cm_source vcm 25
 vnextcm nextcm vss 0.6
+vnexttop nexttop vss 0.35
 
 * pin vref through a 50 ns low-pass, for test points that follow it without a loop through the pins
 evref vrefdiff vss vrefp vrefn 1
@@ -38,16 +39,17 @@ xread3 dr3 d3 bench vss sg13g2_inv_1
 xread4 dr4 d4 bench vss sg13g2_inv_1
 xread5 dr5 d5 bench vss sg13g2_inv_1
 
-* next stage: 0.5 pF per side, bottom-plate sampled on ph2; its top plates open on the ph2 edge
-* and its input switches about 0.4 ns later, before ph2d opens this stage's loop
+* next stage: 0.5 pF per side, bottom-plate sampled on ph2 with its top plates at 0.35 V; the top
+* plates open on the ph2 edge and the input switches about 0.4 ns later, before ph2d opens this
+* stage's loop
 xdelay2 ph2late ph2 bench vss sg13g2_dlygate4sd3_1
 xinvert2 ph2lateb ph2late bench vss sg13g2_inv_2
-xtopp topp ph2 nextcm vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xtopn topn ph2 nextcm vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xswitchpn outp ph2late loadp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xswitchpp outp ph2lateb loadp bench sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xswitchnn outn ph2late loadn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xswitchnp outn ph2lateb loadn bench sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xtopp topp ph2 nexttop vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xtopn topn ph2 nexttop vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xswitchpn outp ph2late loadp vss sg13_lv_nmos w=1u l=0.3u ng=1 m=1
+xswitchpp outp ph2lateb loadp bench sg13_lv_pmos w=2u l=0.3u ng=1 m=1
+xswitchnn outn ph2late loadn vss sg13_lv_nmos w=1u l=0.3u ng=1 m=1
+xswitchnp outn ph2lateb loadn bench sg13_lv_pmos w=2u l=0.3u ng=1 m=1
 xloadp topp loadp cap_cmim w=18.26u l=18.26u m=1
 xloadn topn loadn cap_cmim w=18.26u l=18.26u m=1
 

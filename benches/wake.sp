@@ -1,8 +1,9 @@
 lonmdac wake-up: releases after and before a ph2 edge and before a ph1 edge
 .include stage/lonmdac.spice
 .include benches/testbed.spice
-* 1 tohm from every node lets the operating point converge with nodes that float in power-down
-.options method=gear rshunt=1e12
+* 1 tohm and 0.1 fF from every node: the operating point converges with the nodes that float in
+* power-down, and the time step holds through switch edges on the reference pins
+.options method=gear rshunt=1e12 cshunt=1e-16
 
 vsupply vdd 0 {vdd}
 vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n 200n)

@@ -17,11 +17,11 @@ C {opin.sym} -600 -220 0 0 {name=p10 lab=t9}
 C {opin.sym} -600 -200 0 0 {name=p11 lab=t11}
 C {opin.sym} -600 -180 0 0 {name=p12 lab=t13}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=320u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {11 ohm tt; own well at vrefp} 40 -70 0 0 0.2 0.2 {}
+T {about 12 ohm tt; well at vdd} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=n0}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pd}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vrefp}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vrefp}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MN1 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {9 ohm tt at 0.35 V} 300 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=n16}

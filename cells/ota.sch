@@ -14,6 +14,9 @@ C {ipin.sym} -400 -280 0 0 {name=p7 lab=cmc}
 C {iopin.sym} -400 -260 0 0 {name=p8 lab=ibias}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=pd}
 C {ipin.sym} -400 -220 0 0 {name=p10 lab=pdb}
+C {opin.sym} -400 -200 0 0 {name=p11 lab=cmd}
+C {ipin.sym} -400 -180 0 0 {name=p12 lab=cmdin}
+T {first-stage cm loop out on cmd, back on cmdin; joined outside so it can be broken} -380 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB0 l=0.5u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 T {10 uA diode, two units} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
@@ -113,13 +116,13 @@ C {lab_pin.sym} 800 440 0 0 {name=l64 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 440 0 0 {name=M9 l=1u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 T {10 uA top source, 2 units} 1080 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 410 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 1020 440 0 0 {name=l66 lab=cmd}
+C {lab_pin.sym} 1020 440 0 0 {name=l66 lab=cmdin}
 C {lab_pin.sym} 1060 470 0 0 {name=l67 lab=tp}
 C {lab_pin.sym} 1060 440 0 0 {name=l68 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 440 0 0 {name=M10 l=1u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 T {10 uA top source, 2 units} 1340 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 410 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 1280 440 0 0 {name=l70 lab=cmd}
+C {lab_pin.sym} 1280 440 0 0 {name=l70 lab=cmdin}
 C {lab_pin.sym} 1320 470 0 0 {name=l71 lab=tn}
 C {lab_pin.sym} 1320 440 0 0 {name=l72 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=M11 l=4u w=6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}

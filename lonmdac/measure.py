@@ -105,12 +105,12 @@ PH2_FALL_BEFORE_HOLD = 3.5e-9
 
 
 def report_wake(text, vdd):
-    """Time from release to the residue after which every residue is within the limit of steady."""
+    """Worst residue error after each release against its steady value, and the wake-up time."""
     releases = {row["window"]: row["time"] for row in parse_records(text, "release", ["window", "time"])}
     rows = parse_records(text, "residue", ["window", "time", "residue", "common"])
     lines = []
+    errors = []
     times = []
-    first_errors = []
     for window in sorted(releases):
         residues = sorted((row for row in rows if row["window"] == window), key=lambda row: row["time"])
         if len(residues) < 2:
@@ -119,15 +119,15 @@ def report_wake(text, vdd):
         valid_from = None
         for row in residues:
             error = abs(row["residue"] - steady) / 4
+            errors.append(error)
             lines.append("window %d residue at %.1f ns %.3f mV common %.1f mV error %.4f mV" % (
                 window, row["time"] * 1e9, row["residue"] * 1e3, row["common"] * 1e3, error * 1e3))
             if error > WAKE_LIMIT:
                 valid_from = None
             elif valid_from is None:
                 valid_from = row
-        first_errors.append(abs(residues[0]["residue"] - steady) / 4)
         times.append(valid_from["time"] - PH2_FALL_BEFORE_HOLD - releases[window])
-    lines.append("first_error_mv = %.5f" % (max(first_errors) * 1e3))
+    lines.append("error_mv = %.5f" % (max(errors) * 1e3))
     lines.append("time_ns = %.2f" % (max(times) * 1e9))
     return lines
 

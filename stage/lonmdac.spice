@@ -8,7 +8,7 @@ xbias vdd vss pd pdb ibota ibcmfb bias
 
 * mdac core
 xcore vdd vss sump sumn outp outn outp outn cmc yp yn vrefn vcm bcfp bcfn bp1 bp2 bp3 bp4 bp5 bp6 bn1 bn2 bn3 bn4 bn5 bn6
-+ p1 p1b p1a p2d p2db init initb trim0 trim1 trim2 trim3 trim4 ibota ibcmfb pd pdb core
++ p1 p1b p1a p2d p2db init initb trim0 trim1 trim2 trim3 trim4 ibota ibcmfb pd pdb cmd cmd core
 
 * input sampling
 xsamplep vdd vss inp p1d p1db pd bcfp bp1 bp2 bp3 bp4 bp5 bp6 bootsw
@@ -40,10 +40,11 @@ cwcmp cmp vss 40f
 
 * mdac core: amplifier, common-mode feedback, capacitor and trim arrays; the amplifier drives
 * otap and otan, which the stage joins to outp and outn, so the loop testbench can break the loop there;
-* cmc, yp and yn are ports so that testbench can hold these capacitor-only nodes
+* cmc, yp and yn are ports so that testbench can hold these capacitor-only nodes, and the
+* amplifier's first-stage common-mode loop leaves on cmd and returns on cmdin for the same reason
 .subckt core vdd vss sump sumn otap otan outp outn cmc yp yn vrefn vcm bcfp bcfn bp1 bp2 bp3 bp4 bp5 bp6
-+ bn1 bn2 bn3 bn4 bn5 bn6 p1 p1b p1a p2d p2db init initb trim0 trim1 trim2 trim3 trim4 ibota ibcmfb pd pdb
-xota vdd vss sumn sump otap otan cmc ibota pd pdb ota
++ bn1 bn2 bn3 bn4 bn5 bn6 p1 p1b p1a p2d p2db init initb trim0 trim1 trim2 trim3 trim4 ibota ibcmfb pd pdb cmd cmdin
+xota vdd vss sumn sump otap otan cmc ibota pd pdb cmd cmdin ota
 xcmfb vdd vss outp outn vcm cmc p1 p1b p2d p2db init initb ibcmfb pd pdb cmfb
 xarray vdd vss sump sumn outp outn vrefn bcfp bcfn bp1 bp2 bp3 bp4 bp5 bp6 bn1 bn2 bn3 bn4 bn5 bn6
 + p1 p1b p1a p2d p2db caparray

@@ -112,20 +112,21 @@ def test_wake_time_counts_from_release_to_first_valid_residue():
     from lonmdac.measure import report_wake
     lines = report_wake(wake_text([0.3001, 0.3, 0.3]), VDD)
     assert lines[-1] == "time_ns = 494.00"
-    assert lines[-2] == "first_error_mv = 0.02500"
+    assert lines[-2] == "error_mv = 0.02500"
 
 
 def test_wake_bad_first_residues_move_the_time_and_show():
     from lonmdac.measure import report_wake
     lines = report_wake(wake_text([0.32, 0.31, 0.3, 0.3]), VDD)
     assert lines[-1] == "time_ns = 894.00"
-    assert lines[-2] == "first_error_mv = 5.00000"
+    assert lines[-2] == "error_mv = 5.00000"
 
 
 def test_wake_late_excursion_restarts_the_count():
     from lonmdac.measure import report_wake
     lines = report_wake(wake_text([0.3, 0.31, 0.3, 0.3]), VDD)
     assert lines[-1] == "time_ns = 894.00"
+    assert lines[-2] == "error_mv = 2.50000"
 
 
 def test_wake_without_release_fails():

@@ -1,0 +1,55 @@
+Design failures
+===============
+
+Each failure met while the first circuit was built, with its cause and fix. Figures come from schematic simulations at tt unless a corner is named.
+
+Amplifier gain of 70 dB
+   The first OTA reached only 70 dB. sg13_lv NMOS have an Early voltage of only 1.5 to 3.4 V at 0.26 V drain-source voltage, whatever their length, because of the halo implants. The folded-branch sinks were lengthened to 4 um, an NMOS cascode of 1 um was added with its own bias, and the output PMOS was widened at L = 0.35 um. The gain is now 82 dB at tt and 78 dB at ss_hot (ota testbench).
+
+First-stage common mode 55 mV off
+   The common-mode amplifier of the folded stage had its sense drains at vdd and its reference drain at a diode voltage, so the two halves ran at different drain voltages. A matching diode load on the sense side leaves 6 mV.
+
+Hold resistors of 1 Tohm in the loop testbench
+   The loop testbench holds capacitor-only nodes at their transient values. Through 1 Tohm, gate current of 15 to 30 pA moved the summing nodes by volts and the CMFB control node by enough to shift the output common mode by tens of mV. The holds are 10 Mohm, which puts every hold pole under 100 kHz, far below both crossovers.
+
+Comparator hysteresis
+   Without reset devices on the input-pair drains, the StrongARM kept 3 to 4 mV of offset that followed the previous decision. Reset PMOS on those nodes remove it.
+
+Comparator offset set by the latch
+   With 1 um / 0.13 um latch devices the latch alone gave 11 mV sigma, because the input pair gave a gain of only 1.2 before it. Latch devices of 3 um / 0.26 um and inputs of 6 um / 0.5 um give 5 to 6 mV sigma (20 fixed-seed samples at tt).
+
+Comparator kickback of 19 mV
+   The input pair's channel charge arrived through the 50 ohm source within 100 ps and moved the thresholds by about 19 mV. A weak tail device slows the edge and each ladder tap has 1.5 pF, which leaves about 2 mV.
+
+Clock delay node kicked by its load
+   A weak long-channel inverter drove the comparator clock directly, and the clock edges kicked its output beyond the rails. It now drives a small buffer, which sets the comparator clock's delayed edge at about 4 ns.
+
+Bottom plate below ground in the input switch
+   At turn-on the bootstrap capacitor reached the switch gate before the bottom plate was tied to the input, and the plate fell to -0.22 V. The device between the capacitor and the gate was widened and the plate pull-down is released by p1d; the dip is now -0.07 V.
+
+Input kick at switch turn-off
+   The bottom-plate pull-down of the bootstrapped switch fired while the gate was still high and kicked the 50 ohm input by 44 mV. A slow local inverter now delays the pull-down, which leaves 12 mV. The kick arrives while the comparators decide and is left to the redundancy.
+
+Residue read through a top-plate-sampled load
+   The first testbench sampled the residue on a plain switch and capacitor. That switch's charge injection depends on the output level and read 3 mV of differential error into every residue. The next stage is now bottom-plate sampled: its top plates open on the ph2 edge and its small input switches about 0.4 ns later, before ph2d opens this stage's loop. The held residue then agrees with the output at the end of ph2 within 0.1 mV.
+
+Common mode after wake-up
+   The CMFB's initialisation gates were too weak to pull the outputs to vcm against the amplifier in the first ph1, so the sensing capacitors stored an error of up to 0.3 V that the refresh removed over five periods. The gates were widened from 1 and 2 um to 8 and 16 um. The output common mode of the first residue after a release is now within 30 mV of vcm in the wake testbench at tt; one of its three releases still starts 0.1 V high (see the pending list).
+
+Simulation cost
+   The plan rested on 7.5 s of CPU for one conversion. With the time step held to 0.1 ns and reltol = 1e-4 one conversion cost 52 s. The maximum step is now 5 ns with ngspice's default reltol and the gear method; residues agree with the 0.3 ns run within 5 uV, and a conversion costs about 9 s at tt.
+
+Operating point in power-down
+   The testbenches start asleep, where some nodes float; at -40 C and with mismatch the operating point failed in gmin and source stepping. rshunt = 1e12 (1 Tohm from every node to ground) lets it converge and adds about 1 pA per node.
+
+Reference pins in the input source
+   Test points follow the pin Vref through a behavioural source. Tied to the pins directly, it closed a loop through the reference pins that stopped a mismatch run with a time step too small at a ph2 edge; the testbench now reads the pin Vref through a 50 ns low-pass.
+
+Trim stimulus ramped across conversions
+   The first trim deck gave each forced decision and trim code as single piecewise-linear points, so each level ramped over a whole period and the gain at code 31 read 1.46. Every level now changes within 2 ns at the start of its conversion, and a test checks the shape.
+
+Time step collapse on the reference pin
+   With the ladder's 320 um PMOS switch in its own well at vrefp, the transient stopped with a time step too small on the vrefp pin when the switch turned on at wake-up, at tt with 1.14 V and -40 C and in one of five mismatch samples. The well now sits at vdd, which costs a few ohms of on-resistance through body effect, and both cases run through.
+
+Time step collapse at DAC switching
+   With the ladder fixed, one conversion at tt still stopped with a time step too small on the vrefp pin at a ph2 edge, where six DAC switches close onto the reference. ngspice's cshunt option (0.1 fF from every node to ground) lets every testbench run through; the added capacitance is four orders below the smallest capacitor in the signal path.
