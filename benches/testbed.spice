@@ -12,10 +12,14 @@ rcm cm_source vcm 25
 vnextcm nextcm vss 0.6
 vnexttop nexttop vss 0.35
 
-* pin vref through a 50 ns low-pass, for test points that follow it without a loop through the pins
-evref vrefdiff vss vrefp vrefn 1
-rvref vrefdiff vrefsense 50k
-cvref vrefsense vss 1p
+* a replica ladder on its own 25 ohm sources gives the pin vref of this corner, which the test points
+* follow; taken from the stage's own pins it closes a loop that stalls the time step at ph2 edges
+vreplicap replica_refp_source vss 0.85
+vreplican replica_refn_source vss 0.35
+rreplicap replica_refp_source replica_refp 25
+rreplican replica_refn_source replica_refn 25
+xreplica bench vss replica_refp replica_refn vss bench replica3 replica5 replica7 replica9 replica11 replica13 ladder
+evref vrefsense vss replica_refp replica_refn 1
 
 * input through 50 ohm
 rinp sigp inp 50

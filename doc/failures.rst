@@ -43,13 +43,10 @@ Operating point in power-down
    The testbenches start asleep, where some nodes float; at -40 C and with mismatch the operating point failed in gmin and source stepping. rshunt = 1e12 (1 Tohm from every node to ground) lets it converge and adds about 1 pA per node.
 
 Reference pins in the input source
-   Test points follow the pin Vref through a behavioural source. Tied to the pins directly, it closed a loop through the reference pins that stopped a mismatch run with a time step too small at a ph2 edge; the testbench now reads the pin Vref through a 50 ns low-pass.
+   Test points follow the pin Vref through a behavioural source. Tied to the stage's pins, even through a low-pass, it stopped runs with a time step too small on vrefp at ph2 edges, where six DAC switches close onto the pin. The testbench now takes the pin Vref from a replica ladder on its own 25 ohm sources, which carries the same DC drop, and the error formula still reads Vref at the stage's pins at the end of ph2.
 
 Trim stimulus ramped across conversions
    The first trim deck gave each forced decision and trim code as single piecewise-linear points, so each level ramped over a whole period and the gain at code 31 read 1.46. Every level now changes within 2 ns at the start of its conversion, and a test checks the shape.
 
 Time step collapse on the reference pin
    With the ladder's 320 um PMOS switch in its own well at vrefp, the transient stopped with a time step too small on the vrefp pin when the switch turned on at wake-up, at tt with 1.14 V and -40 C and in one of five mismatch samples. The well now sits at vdd, which costs a few ohms of on-resistance through body effect, and both cases run through.
-
-Time step collapse at DAC switching
-   With the ladder fixed, one conversion at tt still stopped with a time step too small on the vrefp pin at a ph2 edge, where six DAC switches close onto the reference. ngspice's cshunt option (0.1 fF from every node to ground) lets every testbench run through; the added capacitance is four orders below the smallest capacitor in the signal path.

@@ -40,3 +40,28 @@ Release 0.1 is the whole stage at transistor level, converting at the typical co
 | d[5:0] | out | decisions (thermometer, pins d0 to d5), valid from 5 ns after ph2 rises to the end of ph2 |
 
 The code is D = (number of ones in d) - 3 and the residue is R = 4 Vin - D Vref.
+
+## Design
+
+The MDAC samples on 125 fF cap_cmim units, eight per side: two form Cf and six are DAC units, one per comparator, so the gain is (Cf + 6 Cu)/Cf = 4. The top plates sit at vrefn (0.35 V), so the top-plate switches are plain NMOS; the bottom plates are driven by a bootstrapped NMOS switch with one boosted gate for the seven plates of each side. In ph2 each DAC unit goes to vrefp or vrefn through a PMOS or NMOS switch that closes only once its comparator's decision is latched, and Cf flips around to the output through a transmission gate. The Cf, DAC and CMFB switches open on ph2d, about 1.5 ns after ph2 falls, so the next stage has sampled before this stage opens its loop.
+
+The OTA is a PMOS-input folded cascode with a common-source PMOS second stage and Miller compensation with an rppd nulling resistor. Its first-stage common mode has a local loop; the output common mode is set by a switched-capacitor CMFB refreshed in ph1 from vcm and a replica of the output sink. In the first ph1 after a release from power-down the CMFB's init phase resets the outputs to vcm and the control plates to the replica.
+
+The trim array adds or subtracts feedback capacitance in binary steps. Each output drives a 20 fF / 600 fF capacitive divider, and each trim unit's far plate sits on the same-side divider (adds feedback) or the opposite one (subtracts), selected statically by its code bit. Code 16 is nominal.
+
+The sub-ADC is an rppd ladder of sixteen 375 ohm units between the reference pins, with series switches that open in power-down and 1.5 pF on each tap, six StrongARM comparators with two input pairs each, and six latch-and-driver cells with the test multiplexer. A beta-multiplier biases the OTA and the CMFB replica with 10 uA each. The clock generator makes the gated and delayed phases from ph1 and ph2, samples a power-down release on a ph2 rising edge and starts the clocks at the next ph1 rising edge.
+
+| Cell | Contents | Devices |
+|---|---|---|
+| ota | folded-cascode two-stage OTA, first-stage common-mode loop, power-down | 37 MOS, 2 cap_cmim, 2 rppd |
+| cmfb | switched-capacitor CMFB, replica, init switches | 20 MOS, 4 cap_cmim |
+| caparray | 16 unit capacitors, top-plate, Cf and output reset switches | 8 MOS, 16 cap_cmim |
+| trimarray | 5-bit trim per side, output dividers, code complements | 54 MOS, 14 cap_cmim |
+| bootsw | bootstrapped bottom-plate switch, seven outputs | 21 MOS, 1 cap_cmim |
+| strongarm | StrongARM comparator, two input pairs | 17 MOS |
+| dacdrv | SR latch, test multiplexer, four DAC switches | 50 MOS |
+| ladder | 16-unit rppd ladder, power-down switches, tap capacitors | 2 MOS, 16 rppd, 6 cap_cmim |
+| bias | beta multiplier with start-up and power-down | 13 MOS, 1 rppd |
+| clkgen | clock gating, phase delays, init | 84 MOS |
+
+The leaf cells are xschem schematics with symbols in cells/, and the stage is hand-written SPICE in stage/lonmdac.spice, which also holds the MDAC core (ota, cmfb, caparray and trimarray with their wire loads) as one subcircuit and estimated wire loads on the nets between cells. The stage has 662 MOS devices. The schematics place every device with net labels on a grid and no wires; they were first laid out by a script and are edited as the source.
