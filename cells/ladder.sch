@@ -116,3 +116,11 @@ C {sg13g2_pr/cap_cmim.sym} 1820 440 0 0 {name=C13 model=cap_cmim w=31.6e-6 l=31.
 T {decoupling} 1860 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 410 0 0 {name=l51 lab=t13}
 C {lab_pin.sym} 1820 470 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CP model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {2 pF pin decoupling, dac reference edges} 40 530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 570 0 0 {name=l53 lab=vrefp}
+C {lab_pin.sym} 0 630 0 0 {name=l54 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 260 600 0 0 {name=CN model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {2 pF pin decoupling} 300 530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 570 0 0 {name=l55 lab=vrefn}
+C {lab_pin.sym} 260 630 0 0 {name=l56 lab=vss}

@@ -16,6 +16,8 @@ C {ipin.sym} -400 -240 0 0 {name=p9 lab=pd}
 C {ipin.sym} -400 -220 0 0 {name=p10 lab=pdb}
 C {opin.sym} -400 -200 0 0 {name=p11 lab=cmd}
 C {ipin.sym} -400 -180 0 0 {name=p12 lab=cmdin}
+C {ipin.sym} -400 -160 0 0 {name=p13 lab=p1}
+C {ipin.sym} -400 -140 0 0 {name=p14 lab=p1b}
 T {first-stage cm loop out on cmd, back on cmdin; joined outside so it can be broken} -380 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB0 l=0.5u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 T {10 uA diode, two units} 40 -70 0 0 0.2 0.2 {}
@@ -23,14 +25,14 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=ibias}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MB1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {one unit, 5 uA to vbn} 300 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MB1 l=0.5u w=2u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
+T {12 units, 60 uA: vbn gates (4 pF) settle in 50 ns at wake} 300 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vbn}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MB2 l=4u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sink unit, 5 uA} 560 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MB2 l=4u w=6u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
+T {12 sink units, 5 uA each} 560 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=vbn}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=vss}
@@ -255,3 +257,14 @@ C {lab_pin.sym} 1060 1290 0 0 {name=l153 lab=vcn}
 C {lab_pin.sym} 1020 1320 0 0 {name=l154 lab=pd}
 C {lab_pin.sym} 1060 1350 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 1060 1320 0 0 {name=l156 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=M30 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ph1: first-stage outputs joined, so the reset outputs stay balanced} 40 1470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1510 0 0 {name=l150 lab=gp}
+C {lab_pin.sym} -20 1540 0 0 {name=l151 lab=p1}
+C {lab_pin.sym} 20 1570 0 0 {name=l152 lab=gn}
+C {lab_pin.sym} 20 1540 0 0 {name=l153 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1540 0 0 {name=M31 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1510 0 0 {name=l154 lab=gp}
+C {lab_pin.sym} 240 1540 0 0 {name=l155 lab=p1b}
+C {lab_pin.sym} 280 1570 0 0 {name=l156 lab=gn}
+C {lab_pin.sym} 280 1540 0 0 {name=l157 lab=vdd}

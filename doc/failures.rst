@@ -50,3 +50,12 @@ Trim stimulus ramped across conversions
 
 Time step collapse on the reference pin
    With the ladder's 320 um PMOS switch in its own well at vrefp, the transient stopped with a time step too small on the vrefp pin when the switch turned on at wake-up, at tt with 1.14 V and -40 C and in one of five mismatch samples. The well now sits at vdd, which costs a few ohms of on-resistance through body effect, and both cases run through.
+
+Time step collapse on the reference pin at ff_cold
+   With the well moved and the test points on a replica, conv at ff_cold still stopped with a time step too small on vrefp as the comparators fired. The pin itself had only the device capacitance behind 25 ohm. The ladder cell now decouples each reference pin with 2 pF of cap_cmim, which steadies the DAC reference at every ph2 edge as well, and the run goes through.
+
+First residue after a release 1 ns before a ph1 edge
+   With the outputs shorted in ph1, the first stage had no feedback and saturated on its own offset, so one output PMOS pushed the common mode up. After a release just before a ph1 edge the init phase stored that error in the sensing capacitors, and the first residue came with its common mode 0.1 V high and up to 0.9 mV of error (ss_hot). The OTA now joins its first-stage outputs in ph1 with a small transmission gate; the first residue's common mode is within 10 mV of vcm.
+
+First residue after a release during ph1
+   A release 5.5 ns before a ph2 edge starts the clocks only 108 ns later. The OTA's sink bias line carries the gates of 18 long devices, about 4 pF, and its reference branch charged it with 5 uA, so it took some 400 ns to settle and the first residue was 1.2 mV off at ss_cold. The reference branch is now twelve units (60 uA at the same current density).

@@ -44,7 +44,7 @@ cwcmp cmp vss 40f
 * amplifier's first-stage common-mode loop leaves on cmd and returns on cmdin for the same reason
 .subckt core vdd vss sump sumn otap otan outp outn cmc yp yn vrefn vcm bcfp bcfn bp1 bp2 bp3 bp4 bp5 bp6
 + bn1 bn2 bn3 bn4 bn5 bn6 p1 p1b p1a p2d p2db init initb trim0 trim1 trim2 trim3 trim4 ibota ibcmfb pd pdb cmd cmdin
-xota vdd vss sumn sump otap otan cmc ibota pd pdb cmd cmdin ota
+xota vdd vss sumn sump otap otan cmc ibota pd pdb cmd cmdin p1 p1b ota
 xcmfb vdd vss outp outn vcm cmc p1 p1b p2d p2db init initb ibcmfb pd pdb cmfb
 xarray vdd vss sump sumn outp outn vrefn bcfp bcfn bp1 bp2 bp3 bp4 bp5 bp6 bn1 bn2 bn3 bn4 bn5 bn6
 + p1 p1b p1a p2d p2db caparray

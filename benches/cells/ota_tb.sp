@@ -44,7 +44,7 @@ vldn ldn 0 pwl(0 {vcmv} 100.5n {vcmv} 100.65n {vcmv-vdac} 195.5n {vcmv-vdac} 195
 * amplify stage, nominal timing
 iba iba 0 10u
 ibc ibc 0 10u
-xa vdda vss sp sn outp outn cmc iba pd0 pdb0 acmd acmd ota
+xa vdda vss sp sn outp outn cmc iba pd0 pdb0 acmd acmd 0 vdda ota
 xca vddc vss outp outn vcm cmc ph1 ph1b ph2 ph2b init initb ibc pd0 pdb0 cmfb
 cfa1 fa1 sn 250f
 cfa2 fa2 sp 250f
@@ -72,7 +72,7 @@ xra4 outn ph1b outp vddl sg13_lv_pmos w=2u l=0.3u ng=1 m=1
 * same stage, third amplify phase held open
 ibb ibb 0 10u
 ibbc ibbc 0 10u
-xb vddb vss lsp lsn loutp loutn lcmc ibb pd0 pdb0 bcmd bcmd ota
+xb vddb vss lsp lsn loutp loutn lcmc ibb pd0 pdb0 bcmd bcmd 0 vddb ota
 xcb vddb vss loutp loutn vcm lcmc lph1 lph1b lph2 lph2b init initb ibbc pd0 pdb0 cmfb
 cfb1 fb1 lsn 250f
 cfb2 fb2 lsp 250f
@@ -99,7 +99,7 @@ xrb4 loutn lph1b loutp vddl sg13_lv_pmos w=2u l=0.3u ng=1 m=1
 * Summing nodes and the control node are held through 100 Mohm (gate leakage moves them through more); vbat carries the refresh charge (vcm - vrep).
 ibl ibl 0 10u
 iblc iblc 0 10u
-xl vddl vss xp xn coutp coutn ccmc ibl pd0 pdb0 lcmd lcmd ota
+xl vddl vss xp xn coutp coutn ccmc ibl pd0 pdb0 lcmd lcmd 0 vddl ota
 xcl vddl vss coutp coutn vcm ccmc pd0 pdb0 pdb0 pd0 pd0 pdb0 iblc pd0 pdb0 cmfb
 vtp xp yp dc 0 ac 0.5
 vtn xn yn dc 0 ac 0.5 180
@@ -122,7 +122,7 @@ rbl3 bc ccmc 100meg
 
 * power-down copy, bias currents stopped
 * The copy holds ph1 high and leaks the control node through 1 Gohm, because its capacitor-only nodes give no operating point at -40 C.
-xd vddd vss vrn vrn doutp doutn dcmc idb pd1 pdb1 dcmd dcmd ota
+xd vddd vss vrn vrn doutp doutn dcmc idb pd1 pdb1 dcmd dcmd 0 vddd ota
 xcd vddd vss doutp doutn vcm dcmc vddd vss vss vddd vss vddd idbc pd1 pdb1 cmfb
 rdc dcmc vss 1g
 cld1 doutp 0 1.2p

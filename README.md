@@ -45,23 +45,48 @@ The code is D = (number of ones in d) - 3 and the residue is R = 4 Vin - D Vref.
 
 The MDAC samples on 125 fF cap_cmim units, eight per side: two form Cf and six are DAC units, one per comparator, so the gain is (Cf + 6 Cu)/Cf = 4. The top plates sit at vrefn (0.35 V), so the top-plate switches are plain NMOS; the bottom plates are driven by a bootstrapped NMOS switch with one boosted gate for the seven plates of each side. In ph2 each DAC unit goes to vrefp or vrefn through a PMOS or NMOS switch that closes only once its comparator's decision is latched, and Cf flips around to the output through a transmission gate. The Cf, DAC and CMFB switches open on ph2d, about 1.5 ns after ph2 falls, so the next stage has sampled before this stage opens its loop.
 
-The OTA is a PMOS-input folded cascode with a common-source PMOS second stage and Miller compensation with an rppd nulling resistor. Its first-stage common mode has a local loop; the output common mode is set by a switched-capacitor CMFB refreshed in ph1 from vcm and a replica of the output sink. In the first ph1 after a release from power-down the CMFB's init phase resets the outputs to vcm and the control plates to the replica.
+The OTA is a PMOS-input folded cascode with a common-source PMOS second stage and Miller compensation with an rppd nulling resistor. Its first-stage common mode has a local loop, and in ph1, while the outputs are shorted, a small transmission gate joins the first-stage outputs so that the stage cannot saturate on its own offset; the output common mode is set by a switched-capacitor CMFB refreshed in ph1 from vcm and a replica of the output sink. In the first ph1 after a release from power-down the CMFB's init phase resets the outputs to vcm and the control plates to the replica.
 
 The trim array adds or subtracts feedback capacitance in binary steps. Each output drives a 20 fF / 600 fF capacitive divider, and each trim unit's far plate sits on the same-side divider (adds feedback) or the opposite one (subtracts), selected statically by its code bit. Code 16 is nominal.
 
-The sub-ADC is an rppd ladder of sixteen 375 ohm units between the reference pins, with series switches that open in power-down and 1.5 pF on each tap, six StrongARM comparators with two input pairs each, and six latch-and-driver cells with the test multiplexer. A beta-multiplier biases the OTA and the CMFB replica with 10 uA each. The clock generator makes the gated and delayed phases from ph1 and ph2, samples a power-down release on a ph2 rising edge and starts the clocks at the next ph1 rising edge.
+The sub-ADC is an rppd ladder of sixteen 375 ohm units between the reference pins, with series switches that open in power-down, 1.5 pF on each tap and 2 pF on each reference pin, six StrongARM comparators with two input pairs each, and six latch-and-driver cells with the test multiplexer. A beta-multiplier biases the OTA and the CMFB replica with 10 uA each. The clock generator makes the gated and delayed phases from ph1 and ph2, samples a power-down release on a ph2 rising edge and starts the clocks at the next ph1 rising edge.
 
 | Cell | Contents | Devices |
 |---|---|---|
-| ota | folded-cascode two-stage OTA, first-stage common-mode loop, power-down | 37 MOS, 2 cap_cmim, 2 rppd |
+| ota | folded-cascode two-stage OTA, first-stage common-mode loop, ph1 balance switch, power-down | 39 MOS, 2 cap_cmim, 2 rppd |
 | cmfb | switched-capacitor CMFB, replica, init switches | 20 MOS, 4 cap_cmim |
 | caparray | 16 unit capacitors, top-plate, Cf and output reset switches | 8 MOS, 16 cap_cmim |
 | trimarray | 5-bit trim per side, output dividers, code complements | 54 MOS, 14 cap_cmim |
 | bootsw | bootstrapped bottom-plate switch, seven outputs | 21 MOS, 1 cap_cmim |
 | strongarm | StrongARM comparator, two input pairs | 17 MOS |
 | dacdrv | SR latch, test multiplexer, four DAC switches | 50 MOS |
-| ladder | 16-unit rppd ladder, power-down switches, tap capacitors | 2 MOS, 16 rppd, 6 cap_cmim |
+| ladder | 16-unit rppd ladder, power-down switches, tap and pin decoupling | 2 MOS, 16 rppd, 8 cap_cmim |
 | bias | beta multiplier with start-up and power-down | 13 MOS, 1 rppd |
 | clkgen | clock gating, phase delays, init | 84 MOS |
 
-The leaf cells are xschem schematics with symbols in cells/, and the stage is hand-written SPICE in stage/lonmdac.spice, which also holds the MDAC core (ota, cmfb, caparray and trimarray with their wire loads) as one subcircuit and estimated wire loads on the nets between cells. The stage has 662 MOS devices. The schematics place every device with net labels on a grid and no wires; they were first laid out by a script and are edited as the source.
+The leaf cells are xschem schematics with symbols in cells/, and the stage is hand-written SPICE in stage/lonmdac.spice, which also holds the MDAC core (ota, cmfb, caparray and trimarray with their wire loads) as one subcircuit and estimated wire loads on the nets between cells. The stage has 664 MOS devices. The schematics place every device with net labels on a grid and no wires; they were first laid out by a script and are edited as the source.
+
+## Use
+
+The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), xschem, Python 3 with pytest, and `signoff`, the sign-off command installed on the build machines, which judges every bench against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+
+```
+make sim      # netlists the cells, then converts every test point once at the typical corner
+make check    # unit tests, then signoff run on every configuration in signoff/
+```
+
+`make sim` runs the conv testbench at tt through `signoff sim` and prints, for each test point, the sampled input, the code, the residue, the pin Vref and the input-referred error. `make check` is what CI runs (.ci/run installs what it needs first). `make blocks` runs the block testbenches in benches/cells at tt outside signoff.
+
+| Path | Contents |
+|---|---|
+| cells/ | leaf cells, xschem schematics and symbols |
+| stage/lonmdac.spice | the stage and its MDAC core, instantiating the cells |
+| benches/ | testbenches of the stage (conv, settle, loop, wake, start, power, pd) and the shared testbed |
+| benches/cells/ | block testbenches and the switch sweep |
+| lonmdac/ | measurement code (measure.py) and the trim procedure (trim.py) |
+| signoff/ | configuration, the locked limits and the pending list |
+| doc/ | design review, design failures, switch sweep |
+
+Every testbench drives the inputs through 50 ohm and the references through 25 ohm, buffers the clock pins through kit standard cells, and loads the residue with the next stage: 0.5 pF of cap_cmim per side, bottom-plate sampled on ph2, and six StrongARM comparators. The residue is read on that load after the next stage has sampled it. The testbenches start asleep and release pd at 90 ns, so the first conversion goes through the CMFB's init phase as in use.
+
+The trim procedure (lonmdac/trim.py, bench trim) forces each decision through the test pins, measures the residue step between two DC inputs per decision at codes 0, 16 and 31, checks that code 16 lies on the line through the other two (a reversed bit order puts it next to code 1), picks the code nearest to a gain of four at 27 C and 1.2 V, verifies it, and then measures the gain with that code at 1.14 and 1.26 V and -40 and 125 C.
