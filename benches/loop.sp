@@ -1,9 +1,9 @@
 lonmdac amplify-phase loop gain, differential and common mode, by tian's method
 .include stage/lonmdac.spice
 .include benches/testbed.spice
-* 1 tohm and 0.1 fF from every node: the operating point converges with the nodes that float in
+* 1 tohm and 1 fF from every node: the operating point converges with the nodes that float in
 * power-down, and the time step holds through switch edges on the reference pins
-.options method=gear rshunt=1e12 cshunt=1e-16
+.options method=gear rshunt=1e12 cshunt=1e-15
 
 .param transient=1 bit0=0 bit1=0 bit2=0 bit3=0 bit4=1
 .param hold_sump=0.35 hold_sumn=0.35 hold_yp=0.6 hold_yn=0.6 hold_cmc=0.45
@@ -115,7 +115,7 @@ xnext6 vdd vss outp outn nextcm nextcm vss nextp6 nextn6 strongarm
 
 .control
 save v(xtb.outp) v(xtb.outn) v(xtb.xdut.sump) v(xtb.xdut.sumn) v(xtb.xdut.yp) v(xtb.xdut.yn) v(xtb.xdut.cmc)
-tran 5n 1u
+tran 2n 1u
 let common = (v(xtb.outp) + v(xtb.outn)) / 2
 
 * one frozen state per trim code, at the end of ph2 of periods 2, 3 and 4

@@ -1,9 +1,9 @@
 lonmdac power-down current with the clock running
 .include stage/lonmdac.spice
 .include benches/testbed.spice
-* 1 tohm and 0.1 fF from every node: the operating point converges with the nodes that float in
+* 1 tohm and 1 fF from every node: the operating point converges with the nodes that float in
 * power-down, and the time step holds through switch edges on the reference pins
-.options method=gear rshunt=1e12 cshunt=1e-16
+.options method=gear rshunt=1e12 cshunt=1e-15
 
 vsupply vdd 0 {vdd}
 vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n 200n)
@@ -23,7 +23,7 @@ vsign sign 0 sin(0.6 -0.245 2.3meg)
 .control
 save vsupply#branch v.xtb.vrefp#branch v.xtb.vrefn#branch v.xtb.vcm#branch
 + v(xtb.xdut.xcore.xota.gp) v(xtb.xdut.xcore.xota.gn)
-tran 5n 2.4u
+tran 2n 2.4u
 
 * every pin by magnitude, so currents that leave through another pin cannot cancel
 meas tran supply_a avg i(vsupply) from=2u to=2.4u

@@ -1,9 +1,9 @@
 lonmdac active power with a full-scale input near nyquist
 .include stage/lonmdac.spice
 .include benches/testbed.spice
-* 1 tohm and 0.1 fF from every node: the operating point converges with the nodes that float in
+* 1 tohm and 1 fF from every node: the operating point converges with the nodes that float in
 * power-down, and the time step holds through switch edges on the reference pins
-.options method=gear rshunt=1e12 cshunt=1e-16
+.options method=gear rshunt=1e12 cshunt=1e-15
 
 vsupply vdd 0 {vdd}
 vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n 200n)
@@ -25,7 +25,7 @@ vsign sign 0 sin(0.6 -0.245 2.3meg)
 
 .control
 save v(vdd) vsupply#branch v(xtb.vrefp) v(xtb.vrefn) v(xtb.vcm) v.xtb.vrefp#branch v.xtb.vrefn#branch v.xtb.vcm#branch
-tran 5n 2.4u
+tran 2n 2.4u
 
 * power into each pin, reference pins by magnitude
 let supply = -v(vdd) * i(vsupply)

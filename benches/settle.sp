@@ -1,9 +1,9 @@
 lonmdac residue settling against a 1 us amplify phase
 .include stage/lonmdac.spice
 .include benches/testbed.spice
-* 1 tohm and 0.1 fF from every node: the operating point converges with the nodes that float in
+* 1 tohm and 1 fF from every node: the operating point converges with the nodes that float in
 * power-down, and the time step holds through switch edges on the reference pins
-.options method=gear rshunt=1e12 cshunt=1e-16
+.options method=gear rshunt=1e12 cshunt=1e-15
 .param amplify=95n period={amplify + 105n}
 
 vsupply vdd 0 {vdd}
@@ -35,7 +35,7 @@ foreach amplify 95e-9 1000e-9
   reset
   let period = $amplify + 105e-9
   let stop = 8 * period
-  tran 5n $&stop
+  tran 2n $&stop
   let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)
   let conversion = 1
   while conversion < 8

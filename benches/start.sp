@@ -1,8 +1,8 @@
 lonmdac bias start-up from the zero-current state and from a supply ramp
 .include sg13g2_stdcell.spice
-* 1 tohm and 0.1 fF from every node: the operating point converges with the nodes that float in
+* 1 tohm and 1 fF from every node: the operating point converges with the nodes that float in
 * power-down, and the time step holds through switch edges on the reference pins
-.options method=gear rshunt=1e12 cshunt=1e-16
+.options method=gear rshunt=1e12 cshunt=1e-15
 
 * release: supply settled, pd falls at 100 ns
 vsupply1 vdd1 0 {vdd}
@@ -26,7 +26,7 @@ xload2b load2b load2b vdd2 vdd2 sg13_lv_pmos w=4u l=1u ng=1 m=1
 
 .control
 save vsense1a#branch vsense2a#branch vsense1b#branch vsense2b#branch
-tran 5n 5u
+tran 2n 5u
 
 * 500 ns after the release, and after vdd reaches its final value
 meas tran release_a find i(vsense1a) at=600n

@@ -1,9 +1,9 @@
 lonmdac wake-up: releases after and before a ph2 edge and before a ph1 edge
 .include stage/lonmdac.spice
 .include benches/testbed.spice
-* 1 tohm and 0.1 fF from every node: the operating point converges with the nodes that float in
+* 1 tohm and 1 fF from every node: the operating point converges with the nodes that float in
 * power-down, and the time step holds through switch edges on the reference pins
-.options method=gear rshunt=1e12 cshunt=1e-16
+.options method=gear rshunt=1e12 cshunt=1e-15
 
 vsupply vdd 0 {vdd}
 vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n 200n)
@@ -28,7 +28,7 @@ vpd pd 0 pwl(0 {vdd} 1298.5n {vdd} 1298.7n 0 2710n 0 2710.2n {vdd}
 
 .control
 save v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn)
-tran 5n 7.8u
+tran 2n 7.8u
 let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)
 let common = (v(xtb.outp) + v(xtb.outn)) / 2
 

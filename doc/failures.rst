@@ -34,10 +34,10 @@ Residue read through a top-plate-sampled load
    The first testbench sampled the residue on a plain switch and capacitor. That switch's charge injection depends on the output level and read 3 mV of differential error into every residue. The next stage is now bottom-plate sampled: its top plates open on the ph2 edge and its small input switches about 0.4 ns later, before ph2d opens this stage's loop. The held residue then agrees with the output at the end of ph2 within 0.1 mV.
 
 Common mode after wake-up
-   The CMFB's initialisation gates were too weak to pull the outputs to vcm against the amplifier in the first ph1, so the sensing capacitors stored an error of up to 0.3 V that the refresh removed over five periods. The gates were widened from 1 and 2 um to 8 and 16 um. The output common mode of the first residue after a release is now within 30 mV of vcm in the wake testbench at tt; one of its three releases still starts 0.1 V high (see the pending list).
+   The CMFB's initialisation gates were too weak to pull the outputs to vcm against the amplifier in the first ph1, so the sensing capacitors stored an error of up to 0.3 V that the refresh removed over five periods. The gates were widened from 1 and 2 um to 8 and 16 um; with the two OTA changes below, the first residue after every release in the wake testbench has the same common mode as the steady ones at every corner.
 
 Simulation cost
-   The plan rested on 7.5 s of CPU for one conversion. With the time step held to 0.1 ns and reltol = 1e-4 one conversion cost 52 s. The maximum step is now 5 ns with ngspice's default reltol and the gear method; residues agree with the 0.3 ns run within 5 uV, and a conversion costs about 9 s at tt.
+   The plan rested on 7.5 s of CPU for one conversion. With the time step held to 0.1 ns and reltol = 1e-4 one conversion cost 52 s. With a 5 ns maximum step, ngspice's default reltol and the gear method, residues agree with a 0.3 ns run within 5 uV and a conversion costs about 9 s at tt; the testbenches now use a 2 ns maximum step (see below), which costs about 15% more.
 
 Operating point in power-down
    The testbenches start asleep, where some nodes float; at -40 C and with mismatch the operating point failed in gmin and source stepping. rshunt = 1e12 (1 Tohm from every node to ground) lets it converge and adds about 1 pA per node.
@@ -49,10 +49,7 @@ Trim stimulus ramped across conversions
    The first trim deck gave each forced decision and trim code as single piecewise-linear points, so each level ramped over a whole period and the gain at code 31 read 1.46. Every level now changes within 2 ns at the start of its conversion, and a test checks the shape.
 
 Time step collapse on the reference pin
-   With the ladder's 320 um PMOS switch in its own well at vrefp, the transient stopped with a time step too small on the vrefp pin when the switch turned on at wake-up, at tt with 1.14 V and -40 C and in one of five mismatch samples. The well now sits at vdd, which costs a few ohms of on-resistance through body effect, and both cases run through.
-
-Time step collapse on the reference pin at ff_cold
-   With the well moved and the test points on a replica, conv at ff_cold still stopped with a time step too small on vrefp as the comparators fired. The pin itself had only the device capacitance behind 25 ohm. The ladder cell now decouples each reference pin with 2 pF of cap_cmim, which steadies the DAC reference at every ph2 edge as well, and the run goes through.
+   Runs stopped now and then with a time step too small on the vrefp pin, at a ph2 edge or as the comparators fired: at tt with 1.14 V and -40 C, at ff_cold, and in one of five mismatch samples. Three changes together cured every failing case seen. The ladder's 320 um PMOS switch moved from its own well at vrefp to a well at vdd (a few ohms more through body effect). Each reference pin got 2 pF of cap_cmim inside the ladder cell, which also steadies the DAC reference at every ph2 edge. The testbenches add 1 fF from every node to ground (ngspice's cshunt) and limit the time step to 2 ns; the added capacitance is two orders below the smallest capacitor in the signal path.
 
 First residue after a release 1 ns before a ph1 edge
    With the outputs shorted in ph1, the first stage had no feedback and saturated on its own offset, so one output PMOS pushed the common mode up. After a release just before a ph1 edge the init phase stored that error in the sensing capacitors, and the first residue came with its common mode 0.1 V high and up to 0.9 mV of error (ss_hot). The OTA now joins its first-stage outputs in ph1 with a small transmission gate; the first residue's common mode is within 10 mV of vcm.

@@ -112,7 +112,7 @@ def deck(header, netlist, root, codes, steps, vdd, temp):
             ".include %s" % STDCELLS,
             ".temp %g" % temp,
             ".param vdd=%g" % vdd,
-            ".options method=gear rshunt=1e12 cshunt=1e-16",
+            ".options method=gear rshunt=1e12 cshunt=1e-15",
             "vsupply vdd 0 {vdd}",
             "vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n 200n)",
             "vclock2 clock2 0 pulse(0 {vdd} 97.5n 0.2n 0.2n 94.8n 200n)",
@@ -123,7 +123,7 @@ def deck(header, netlist, root, codes, steps, vdd, temp):
     text += lines
     text += [".control",
              "save v(xtb.inp) v(xtb.inn) v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn)",
-             "tran 5n %gn" % (periods * PERIOD_NS),
+             "tran 2n %gn" % (periods * PERIOD_NS),
              "let vin = v(xtb.inp) - v(xtb.inn)",
              "let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)"]
     for index, (code, ones, side, _) in enumerate(points):
