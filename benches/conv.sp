@@ -1,9 +1,10 @@
 lonmdac conversion at test points around every threshold
 .include stage/lonmdac.spice
 .include benches/testbed.spice
-* 1 tohm and 1 fF from every node: the operating point converges with the nodes that float in
-* power-down, and the time step holds through switch edges on the reference pins
-.options method=gear rshunt=1e12 cshunt=1e-15
+* 1 tohm from every node lets the operating point converge with the nodes that float in
+* power-down; the 2 ns step limit of the transient keeps its time step from collapsing on the
+* reference pin at switch edges
+.options method=gear rshunt=1e12
 
 vsupply vdd 0 {vdd}
 vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n 200n)

@@ -1,9 +1,10 @@
 lonmdac residue settling against a 1 us amplify phase
 .include stage/lonmdac.spice
 .include benches/testbed.spice
-* 1 tohm and 1 fF from every node: the operating point converges with the nodes that float in
-* power-down, and the time step holds through switch edges on the reference pins
-.options method=gear rshunt=1e12 cshunt=1e-15
+* 1 tohm from every node lets the operating point converge with the nodes that float in
+* power-down; the 2 ns step limit of the transient keeps its time step from collapsing on the
+* reference pin at switch edges
+.options method=gear rshunt=1e12
 .param amplify=95n period={amplify + 105n}
 
 vsupply vdd 0 {vdd}

@@ -1,8 +1,9 @@
 lonmdac bias start-up from the zero-current state and from a supply ramp
 .include sg13g2_stdcell.spice
-* 1 tohm and 1 fF from every node: the operating point converges with the nodes that float in
-* power-down, and the time step holds through switch edges on the reference pins
-.options method=gear rshunt=1e12 cshunt=1e-15
+* 1 tohm from every node lets the operating point converge with the nodes that float in
+* power-down; the 2 ns step limit of the transient keeps its time step from collapsing on the
+* reference pin at switch edges
+.options method=gear rshunt=1e12
 
 * release: supply settled, pd falls at 100 ns
 vsupply1 vdd1 0 {vdd}

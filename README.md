@@ -90,3 +90,22 @@ make check    # unit tests, then signoff run on every configuration in signoff/
 Every testbench drives the inputs through 50 ohm and the references through 25 ohm, buffers the clock pins through kit standard cells, and loads the residue with the next stage: 0.5 pF of cap_cmim per side, bottom-plate sampled on ph2, and six StrongARM comparators. The residue is read on that load after the next stage has sampled it. The testbenches start asleep and release pd at 90 ns, so the first conversion goes through the CMFB's init phase as in use.
 
 The trim procedure (lonmdac/trim.py, bench trim) forces each decision through the test pins, measures the residue step between two DC inputs per decision at codes 0, 16 and 31, checks that code 16 lies on the line through the other two (a reversed bit order puts it next to code 1), picks the code nearest to a gain of four at 27 C and 1.2 V, verifies it, and then measures the gain with that code at 1.14 and 1.26 V and -40 and 125 C.
+
+## Results
+
+RESULTS_TABLE
+
+## Known weaknesses
+
+- The first residue after a release during ph1 comes only 108 ns after the release and is the worst case of the wake testbench (0.43 mV at ss_cold, against 0.49 mV); the OTA's bias lines have not quite settled.
+- The output common mode sits about 27 mV high at ss_hot, because the CMFB replica does not track the output stage exactly; the outputs then swing up to about 0.88 V.
+- The first-stage common-mode loop has the lowest phase margin of the three loops, about 82 degrees at ff_cold.
+- The bootstrapped switch puts up to 1.6 V across the discharge device of its boosted gate for a few hundred picoseconds at every p1d edge, and 1.27 to 1.31 V between gate and source of its local logic, above the 1.26 V supply (bootsw testbench). Its turn-off kicks the input by 9 to 17 mV while the comparators decide, which the redundancy absorbs.
+- At ss_cold two of the twelve decisions 2 mV from a threshold come out on the other side in the sub-ADC testbench, because kickback and the ladder's switch resistance pull every threshold inward by about 2 mV. The residue stays in range, so conv is unaffected.
+- The clock generator takes a release that falls in the 2.5 ns gap before a ph2 rising edge one period later.
+- Mismatch has been run only through the trim bench's five fixed-seed samples and the comparator's 20-sample offset estimate; the other rows have no mismatch run yet.
+- The testbenches add 1 Tohm from every node to ground (ngspice's rshunt) and limit the time step to 2 ns, because without them the operating point in power-down and the time step at reference-pin edges failed in some runs (doc/failures.rst).
+
+## Not built yet
+
+Everything listed in signoff/pending: the Python error-and-noise model and its rows (sndr, sndr_mismatch, sfdr_stretch, model_match), the digital correction logic, its testbench and its OpenROAD flow (logic and flow rows), the layout of the MDAC core and its extraction (so every row that the specification marks as extracted is held to the schematic here), the planted faults, and the datasheet. The review cases still open are in doc/design_review.rst.
