@@ -1,9 +1,9 @@
 lonmdac bias start-up from the zero-current state and from a supply ramp
 .include sg13g2_stdcell.spice
 * 1 tohm from every node lets the operating point converge with the nodes that float in
-* power-down; the 2 ns step limit of the transient keeps its time step from collapsing on the
-* reference pin at switch edges
-.options method=gear rshunt=1e12
+* power-down; a 2 ns step limit and gmin of 1e-11 keep the time step from collapsing on the
+* reference pin
+.options method=gear rshunt=1e12 gmin=1e-11
 
 * release: supply settled, pd falls at 100 ns
 vsupply1 vdd1 0 {vdd}

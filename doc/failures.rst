@@ -49,7 +49,7 @@ Trim stimulus ramped across conversions
    The first trim deck gave each forced decision and trim code as single piecewise-linear points, so each level ramped over a whole period and the gain at code 31 read 1.46. Every level now changes within 2 ns at the start of its conversion, and a test checks the shape.
 
 Time step collapse on the reference pin
-   Runs stopped now and then with a time step too small on the vrefp pin, at a ph2 edge or as the comparators fired: at tt with 1.14 V and -40 C, at ff_cold, and in one of five mismatch samples. The ladder's 320 um PMOS switch moved from its own well at vrefp to a well at vdd (a few ohms more through body effect), each reference pin got 2 pF of cap_cmim inside the ladder cell, which also steadies the DAC reference at every ph2 edge, and the testbenches limit the time step to 2 ns. Every failing case seen then runs through. ngspice's cshunt option cured them too, but even 0.1 fF on every node moved the residue read on the next stage's floating sampling capacitors by 0.05 to 0.2%, so it is not used.
+   Runs stopped now and then with a time step too small on the vrefp pin, at a ph2 edge or as the comparators fired: at tt with 1.14 V and -40 C, at ff_cold, and in one of five mismatch samples. The ladder's 320 um PMOS switch moved from its own well at vrefp to a well at vdd (a few ohms more through body effect), each reference pin got 2 pF of cap_cmim inside the ladder cell, which also steadies the DAC reference at every ph2 edge, and the testbenches limit the time step to 2 ns and raise gmin to 1e-11 S, which adds at most a few pA to any node. Every failing case seen then runs through. ngspice's cshunt option cured them too, but even 0.1 fF on every node moved the residue read on the next stage's floating sampling capacitors by 0.05 to 0.2%, so it is not used.
 
 First residue after a release 1 ns before a ph1 edge
    With the outputs shorted in ph1, the first stage had no feedback and saturated on its own offset, so one output PMOS pushed the common mode up. After a release just before a ph1 edge the init phase stored that error in the sensing capacitors, and the first residue came with its common mode 0.1 V high and up to 0.9 mV of error (ss_hot). The OTA now joins its first-stage outputs in ph1 with a small transmission gate; the first residue's common mode is within 10 mV of vcm.

@@ -104,7 +104,7 @@ RESULTS_TABLE
 - At ss_cold two of the twelve decisions 2 mV from a threshold come out on the other side in the sub-ADC testbench, because kickback and the ladder's switch resistance pull every threshold inward by about 2 mV. The residue stays in range, so conv is unaffected.
 - The clock generator takes a release that falls in the 2.5 ns gap before a ph2 rising edge one period later.
 - Mismatch has been run only through the trim bench's five fixed-seed samples and the comparator's 20-sample offset estimate; the other rows have no mismatch run yet.
-- The testbenches add 1 Tohm from every node to ground (ngspice's rshunt) and limit the time step to 2 ns, because without them the operating point in power-down and the time step at reference-pin edges failed in some runs (doc/failures.rst).
+- The testbenches add 1 Tohm from every node to ground (ngspice's rshunt), raise gmin to 1e-11 S and limit the time step to 2 ns, because without them the operating point in power-down and the time step on the reference pin failed in some runs (doc/failures.rst).
 
 ## Not built yet
 
