@@ -18,37 +18,37 @@ The last column says which run covers each finding and whether that run has been
      - The ladder's 83 uA through each 25 ohm reference source moves each pin about 2 mV inward, so Vref is 0.4959 V. With a nominal 0.5 V in the error formula the outer codes read 3.1 mV wrong, test points at exactly +-0.5 V clip, and a point 2 mV below the outer threshold lands above it.
      - fatal
      - Vref is read at the pins at the end of ph2 in every bench and in the error formula, and every test point is a fraction of the pin Vref.
-     - conv prints the pin Vref (495.8 mV at tt) and the error of every point; run at tt (worst 0.088 mV) and in the CI run at every corner.
+     - conv prints the pin Vref (495.8 mV at tt) and the error of every point; run at every corner, worst 0.069 mV (ss_hot).
    * - DR2
      - The outer segments reach +-Vref at full scale, so the residue needs the whole 0.35 to 0.85 V output range and has no overrange margin.
      - serious
      - The signal table was corrected and the test points stop at +-0.98 Vref.
-     - conv points at +-0.98 Vref, residue +-456 mV at tt; run at every corner in the CI run.
+     - conv points at +-0.98 Vref, residue +-456 mV at tt; run at every corner, including ss_cold.
    * - DR3
      - The CMFB cannot be precharged in power-down, because its operating charge needs bias current. A stand-in misses by 0.1 to 0.5 V and takes 6 to 13 periods to refresh away.
      - fatal
      - In the first ph1 after a release (init high) the outputs are reset to vcm and the control plate to the replica.
-     - wake starts asleep from the operating point and prints the output common mode of every conversion; run at tt, where the first residue after one of the three releases still starts 0.1 V high in common mode (pending list).
+     - wake starts asleep from the operating point and prints the output common mode of every conversion; run at every corner, where the first residue of every release has the common mode of the steady ones. Not measured at ff_cold, where ngspice stopped (pending list).
    * - DR4
      - A release just before a ph1 edge left the bias 43 of 92 ns to settle, a 12 mV error at ss_hot.
      - serious
      - The release is sampled on a ph2 rising edge and the clocks start at the next ph1 rising edge, so the first sampling instant comes at least 197 ns after the release.
-     - wake releases 1 ns after and 5.5 ns before a ph2 edge and 1 ns before a ph1 edge; 494 ns at tt. The clock generator takes a release inside the 2.5 ns gap before a ph2 edge one period later, which is no worse than the release just after the edge.
+     - wake releases 1 ns after and 5.5 ns before a ph2 edge and 1 ns before a ph1 edge; 494 to 500.5 ns. The release 5.5 ns before a ph2 edge gives the OTA only 108 ns before the clocks start, and its first residue misses wake_residues at ss_cold (0.54 mV, pending list). The clock generator takes a release inside the 2.5 ns gap before a ph2 edge one period later, which is no worse than the release just after the edge.
    * - DR5
      - In power-down, leakage of the long first-stage sinks pulls the PMOS common-source gates to about 0.1 V and turns the output devices on.
      - serious
      - In power-down the first-stage outputs go to vdd, every bias gate goes to its rail and the outputs are left unclamped.
-     - pd at every corner at -40 and 125 C, printing each pin's current and the second-stage gates (1.2 V at tt); 1.27 uA at tt and 125 C.
+     - pd at every corner at -40 and 125 C, printing each pin's current and the second-stage gates (1.2 V at tt); worst 3.96 uA at ff_cold and 125 C.
    * - DR6
      - A 60 degree loop rings and needs 8.6 rather than 6.2 time constants, so a single-pole budget misses settling by 0.4 mV.
      - serious
      - The OTA is designed for 70 degrees at every corner and 80 MHz unity-gain frequency at ss_hot; the model's settling is second-order.
-     - settle and loop run at every corner in the CI run (81 degrees at tt); the sweep of settling error against phase margin with the compensation set for about 60 and 72 degrees is not run yet.
+     - settle and loop at every corner: phase margin 80.3 to 81.1 degrees, settling error at most 0.069 mV. The sweep of settling error against phase margin with the compensation set for about 60 and 72 degrees is not run yet.
    * - DR7
      - The OTA load first left out the trim array, the CMFB and the capacitor corner: 1.2 pF rather than 0.9 pF per side, about 53 degrees with gm2 = 0.5 mS.
      - serious
      - Budget of 1.2 pF, gm2 of at least 0.7 mS, and a trim array that loads each output by 20 fF through its divider.
-     - loop with the CMFB, the trim array and the next stage in place at trim codes 0, 16 and 31; 80.8 to 80.9 degrees at tt.
+     - loop with the CMFB, the trim array and the next stage in place at trim codes 0, 16 and 31 at every corner; 80.3 to 81.1 degrees.
    * - DR8
      - Opening the Cf, DAC and trim switches on the same edge on which the next stage samples leaves the output open-loop for a moment and injects about 5 mV that follows the residue's sign.
      - serious
@@ -58,27 +58,27 @@ The last column says which run covers each finding and whether that run has been
      - With ph2 frozen for AC analysis, the summing nodes, the trim divider and the CMFB control node see only capacitors, so the operating point of the loop deck was undefined.
      - serious
      - These nodes are held at their end-of-ph2 transient values through 1 Tohm, and the deck prints DC and transient common modes side by side.
-     - loop prints both common modes; they differ by 5.7 to 7.5 mV at tt, above the 5 mV aimed for, because gate current still moves the held nodes through the 10 Mohm holds (1 Tohm moves them by volts).
+     - loop prints both common modes at every corner; they differ by 1.6 to 7.0 mV (most at ff_cold, 5.8 to 6.2 mV at tt), above the 5 mV aimed for at tt and ff_cold, because gate current still moves the held nodes through the 10 Mohm holds (1 Tohm moves them by volts).
    * - DR10
      - With a 1 us supply ramp, a current read 500 ns after the start of the ramp sees vdd of about 0.6 V.
      - minor
      - The 500 ns are counted from vdd reaching its final value.
-     - start at every corner, with the 500 ns counted from vdd reaching its final value; ratio 1.000 at tt. The 100 us ramp on the bias cell alone is not run yet.
+     - start at every corner, with the 500 ns counted from vdd reaching its final value; ratio 1.000 everywhere. The 100 us ramp on the bias cell alone is not run yet.
    * - DR11
      - The CI time rested on an unmeasured cost of one conversion.
      - minor
      - Four corners, and one conv run at ss_cold timed first.
-     - a conversion costs about 9 s of CPU at tt, not 7.5 s; the README's run table records each bench's time.
+     - a conversion costs about 9 s of CPU, not 7.5 s; the whole CI run takes about 15 minutes on 8 cores (110 CPU-minutes), and the README's run table records each bench's time.
    * - R2-1
      - The wake-up row counted from the release to the first residue within 0.49 mV of its steady value, so two wrong residues after every release would still pass within 1 us.
      - serious
      - The wake testbench also prints the worst error of every residue after each release, the first included, and the project's own row wake_residues holds it to 0.49 mV; wake.time_ns restarts at any later excursion.
-     - wake at tt: 0.36 mV worst, first residues included; measurement tests cover a bad first residue and a late excursion.
+     - wake at every corner; the case held before the fixes (first residues up to 1.2 mV off at ss_cold while wake_time passed). Now 0.001 to 0.035 mV at tt and ss_hot and 0.54 mV at ss_cold, which is on the pending list; measurement tests cover a bad first residue and a late excursion.
    * - R2-2
      - Unforced points 2 mV from each threshold miss a comparator that trips up to twice the redundancy away: the residue stays in range there and the error reads zero.
      - serious
      - conv keeps the 2 mV points and adds points 66 mV either side of every threshold, near the middle of each segment, where a decision wrong by one level clips the residue.
-     - conv at tt, worst 0.088 mV over all 30 points.
+     - conv at every corner, worst 0.069 mV over all 30 points (ss_hot).
    * - R2-3
      - Drawn as four separate cells, the MDAC core's summing-node and output wiring would never be extracted; 1.5 fF from an output to its summing node is a 0.6% gain error.
      - serious
@@ -88,4 +88,4 @@ The last column says which run covers each finding and whether that run has been
      - Summed as currents into the pins, a ladder left connected in power-down draws 83 uA from vrefp and returns it through vrefn, and the power-down figure cancels it.
      - serious
      - pd.current_ua is the sum of the magnitudes of the mean currents in vdd, vrefp, vrefn and vcm, each measured on its own, and each is printed.
-     - pd at tt: 1.27 uA at 125 C, of which vdd 1.15 uA and vcm 0.10 uA.
+     - pd at every corner, -40 and 125 C; worst 3.96 uA at ff_cold and 125 C.

@@ -93,18 +93,50 @@ The trim procedure (lonmdac/trim.py, bench trim) forces each decision through th
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet): the CI run of `signoff run signoff/lonmdac.toml` on this release, with every bench at tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C), ss_cold (ss, 1.14 V, -40 C) and ff_cold (ff, 1.26 V, -40 C), resistors and capacitors at their matching corners. The verdict is SIGNOFF OPEN: every row that is not met is on signoff/pending with its reason. A dash marks a corner the row does not run at, or a run that gave no value (see below).
+
+| Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| function_tt, function | conv.error_mv | at most 0.49 mV | 0.028 | 0.069 | 0.050 | 0.006 |
+| settle_error | settle.error_mv | at most 0.49 mV | 0.003 | 0.012 | 0.069 | 0.009 |
+| ota_pm | loop.pm_deg | at least 60 deg | 80.8 | 81.1 | 80.5 | 80.3 |
+| cm_loop_pm | loop.cm_pm_deg | at least 45 deg | 83.9 | 85.2 | 83.7 | 81.7 |
+| bias_start | start.current_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
+| wake_time | wake.time_ns | at most 1000 ns | 494 | 494 | 500.5 | - |
+| wake_residues (the project's own row) | wake.error_mv | at most 0.49 mV | 0.001 | 0.035 | 0.543 | - |
+| pd_current at -40 C | pd.current_ua | at most 10 uA | 0.012 | 0.001 | 0.001 | 0.033 |
+| pd_current at 125 C | pd.current_ua | at most 10 uA | 1.28 | 0.44 | 0.44 | 3.96 |
+| active_power | power.active_mw | at most 2.4 mW | 0.654 | - | - | - |
+| gain_error (27 C, 1.2 V) | trim.gain_error_pct | at most 0.1 % | - | 0.003 | - | 0.005 |
+| gain_drift | trim.drift_error_pct | at most 0.2 % | - | 0.029 | - | 0.098 |
+| gain_error_mismatch (tt, 5 seeds) | trim.gain_error_pct | at most 0.1 % | 0.0002 to 0.021 | - | - | - |
+| gain_drift_mismatch (tt, 5 seeds) | trim.drift_error_pct | at most 0.2 % | 0.041 to 0.080 | - | - | - |
+
+Three runs gave no value because ngspice stopped with a time step too small on the vrefp pin: wake at ff_cold, and the trim bench's drift run at tt (1.14 V, -40 C), which voids gain_error and gain_drift at tt; before it stopped, that run had chosen code 16 with a gain of 4.00087 (0.022%). wake_residues misses its limit at ss_cold: the first residue after a release during ph1 comes only 108 ns after the release. The stretch row for wake-up within 300 ns is missed as the plan expected (494 to 500.5 ns). Active power is 0.55 mW from vdd and 0.10 mW from the reference pins (power bench, tt). The pin Vref is 495.8 mV at tt (conv bench). The trim step is 0.050 % and its span 1.56 % at tt (trim bench). The model, logic and flow rows are not built (see below).
+
+The CI run takes about 15 minutes on 8 cores and 110 CPU-minutes; on 2 cores expect about an hour. One conversion costs about 9 s of CPU, against the 7.5 s that the plan assumed.
+
+| Bench | Runs | Minutes each (8 runs in parallel on 8 cores) |
+|---|---|---|
+| conv | 4 corners | 4.1 to 4.7 |
+| settle | 4 corners | 3.0 to 3.2 |
+| loop | 4 corners | 2.0 to 2.4 |
+| wake | 4 corners | 3.5 to 4.9 |
+| start | 4 corners | under 0.1 |
+| power | tt | 2.0 |
+| pd | 4 corners at -40 and 125 C | 1.0 to 1.2 |
+| trim | 3 corners and 5 mismatch samples | 3.3 to 6.0 |
 
 ## Known weaknesses
 
-- The first residue after a release during ph1 comes only 108 ns after the release and is the worst case of the wake testbench (0.43 mV at ss_cold, against 0.49 mV); the OTA's bias lines have not quite settled.
+- The first residue after a release during ph1 comes only 108 ns after the release, before the OTA's bias lines have settled, and misses the project's own wake_residues row at ss_cold (0.54 mV against 0.49 mV).
 - The output common mode sits about 27 mV high at ss_hot, because the CMFB replica does not track the output stage exactly; the outputs then swing up to about 0.88 V.
 - The first-stage common-mode loop has the lowest phase margin of the three loops, about 82 degrees at ff_cold.
 - The bootstrapped switch puts up to 1.6 V across the discharge device of its boosted gate for a few hundred picoseconds at every p1d edge, and 1.27 to 1.31 V between gate and source of its local logic, above the 1.26 V supply (bootsw testbench). Its turn-off kicks the input by 9 to 17 mV while the comparators decide, which the redundancy absorbs.
 - At ss_cold two of the twelve decisions 2 mV from a threshold come out on the other side in the sub-ADC testbench, because kickback and the ladder's switch resistance pull every threshold inward by about 2 mV. The residue stays in range, so conv is unaffected.
 - The clock generator takes a release that falls in the 2.5 ns gap before a ph2 rising edge one period later.
 - Mismatch has been run only through the trim bench's five fixed-seed samples and the comparator's 20-sample offset estimate; the other rows have no mismatch run yet.
-- The testbenches add 1 Tohm from every node to ground (ngspice's rshunt), raise gmin to 1e-11 S and limit the time step to 2 ns, because without them the operating point in power-down and the time step on the reference pin failed in some runs (doc/failures.rst).
+- The testbenches add 1 Tohm from every node to ground (ngspice's rshunt), raise gmin to 1e-11 S and limit the time step to 2 ns, because without them the operating point in power-down and the time step on the reference pin failed in some runs (doc/failures.rst). Even so, two of the CI run's 40 runs still stop with a time step too small on vrefp.
 
 ## Not built yet
 
