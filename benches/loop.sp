@@ -96,22 +96,7 @@ rholdyn yn holdyn 10meg
 rholdcmc cmc holdcmc 10meg
 
 * next stage in its sampling phase
-vnextcm nextcm vss 0.6
-vnexttop nexttop vss 0.35
-xtopp topp high nexttop vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xtopn topn high nexttop vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xswitchpn outp high loadp vss sg13_lv_nmos w=1u l=0.3u ng=1 m=1
-xswitchpp outp vss loadp vdd sg13_lv_pmos w=2u l=0.3u ng=1 m=1
-xswitchnn outn high loadn vss sg13_lv_nmos w=1u l=0.3u ng=1 m=1
-xswitchnp outn vss loadn vdd sg13_lv_pmos w=2u l=0.3u ng=1 m=1
-xloadp topp loadp cap_cmim w=18.26u l=18.26u m=1
-xloadn topn loadn cap_cmim w=18.26u l=18.26u m=1
-xnext1 vdd vss outp outn nextcm nextcm vss nextp1 nextn1 strongarm
-xnext2 vdd vss outp outn nextcm nextcm vss nextp2 nextn2 strongarm
-xnext3 vdd vss outp outn nextcm nextcm vss nextp3 nextn3 strongarm
-xnext4 vdd vss outp outn nextcm nextcm vss nextp4 nextn4 strongarm
-xnext5 vdd vss outp outn nextcm nextcm vss nextp5 nextn5 strongarm
-xnext6 vdd vss outp outn nextcm nextcm vss nextp6 nextn6 strongarm
+xnext vdd vss outp outn high high vss vss topp topn loadp loadn nextstage
 .ends frozen
 
 .control

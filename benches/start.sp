@@ -25,28 +25,52 @@ vsense2b out2b load2b 0
 xload2a load2a load2a vdd2 vdd2 sg13_lv_pmos w=4u l=1u ng=1 m=1
 xload2b load2b load2b vdd2 vdd2 sg13_lv_pmos w=4u l=1u ng=1 m=1
 
-.control
-save vsense1a#branch vsense2a#branch vsense1b#branch vsense2b#branch
-tran 2n 5u
+* reference: awake throughout, its operating point steered into the conducting state, so it
+* does not depend on the start-up path that the other two must prove
+vsupply3 vdd3 0 {vdd}
+vpd3 pd3 0 0
+xinvert3 pdb3 pd3 vdd3 0 sg13g2_inv_1
+xbias3 vdd3 0 pd3 pdb3 out3a out3b bias
+vsense3a out3a load3a 0
+vsense3b out3b load3b 0
+xload3a load3a load3a vdd3 vdd3 sg13_lv_pmos w=4u l=1u ng=1 m=1
+xload3b load3b load3b vdd3 vdd3 sg13_lv_pmos w=4u l=1u ng=1 m=1
+.nodeset v(xbias3.nbias)=0.47 v(xbias3.pbias)={vdd - 0.51}
 
-* 500 ns after the release, and after vdd reaches its final value
-meas tran release_a find i(vsense1a) at=600n
-meas tran release_b find i(vsense1b) at=600n
-meas tran ramp_a find i(vsense2a) at=1.5u
-meas tran ramp_b find i(vsense2b) at=1.5u
-meas tran final1_a find i(vsense1a) at=5u
-meas tran final1_b find i(vsense1b) at=5u
-meas tran final2_a find i(vsense2a) at=5u
-meas tran final2_b find i(vsense2b) at=5u
-let current_ua = abs(final1_a) * 1e6
-echo "current_ua = $&current_ua"
-let current_ratio = release_a / final1_a
-echo "current_ratio = $&current_ratio"
-let current_ratio = release_b / final1_b
-echo "current_ratio = $&current_ratio"
-let current_ratio = ramp_a / final2_a
-echo "current_ratio = $&current_ratio"
-let current_ratio = ramp_b / final2_b
-echo "current_ratio = $&current_ratio"
+.control
+save vsense1a#branch vsense1b#branch vsense2a#branch vsense2b#branch vsense3a#branch vsense3b#branch
+tran 2n 3u
+
+* 500 ns after the release, and after vdd reaches its final value; then at the end
+foreach late 600e-9 3e-6
+  meas tran release_a find i(vsense1a) at=$late
+  meas tran release_b find i(vsense1b) at=$late
+  meas tran reference_a find i(vsense3a) at=$late
+  meas tran reference_b find i(vsense3b) at=$late
+  let current_ua = abs(release_a) * 1e6
+  echo "current_ua = $&current_ua"
+  let current_ua = abs(release_b) * 1e6
+  echo "current_ua = $&current_ua"
+  let current_ratio = release_a / reference_a
+  echo "current_ratio = $&current_ratio"
+  let current_ratio = release_b / reference_b
+  echo "current_ratio = $&current_ratio"
+end
+foreach late 1.5e-6 3e-6
+  meas tran ramp_a find i(vsense2a) at=$late
+  meas tran ramp_b find i(vsense2b) at=$late
+  meas tran reference_a find i(vsense3a) at=$late
+  meas tran reference_b find i(vsense3b) at=$late
+  let current_ua = abs(ramp_a) * 1e6
+  echo "current_ua = $&current_ua"
+  let current_ua = abs(ramp_b) * 1e6
+  echo "current_ua = $&current_ua"
+  let current_ratio = ramp_a / reference_a
+  echo "current_ratio = $&current_ratio"
+  let current_ratio = ramp_b / reference_b
+  echo "current_ratio = $&current_ratio"
+end
+let reference_ua = abs(reference_a) * 1e6
+echo "reference_ua = $&reference_ua"
 .endc
 .end

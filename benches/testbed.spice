@@ -9,8 +9,6 @@ vcm cm_source vss 0.6
 rrefp refp_source vrefp 25
 rrefn refn_source vrefn 25
 rcm cm_source vcm 25
-vnextcm nextcm vss 0.6
-vnexttop nexttop vss 0.35
 
 * a replica ladder on its own 25 ohm sources gives the pin vref of this corner, which the test points
 * follow; taken from the stage's own pins it closes a loop that stalls the time step at ph2 edges
@@ -43,25 +41,32 @@ xread3 dr3 d3 bench vss sg13g2_inv_1
 xread4 dr4 d4 bench vss sg13g2_inv_1
 xread5 dr5 d5 bench vss sg13g2_inv_1
 
-* next stage: 0.5 pF per side, bottom-plate sampled on ph2 with its top plates at 0.35 V; the top
-* plates open on the ph2 edge and the input switches about 0.4 ns later, before ph2d opens this
-* stage's loop
+* next stage: its top plates open on the ph2 edge and its input switches about 0.4 ns later,
+* before ph2d opens this stage's loop
 xdelay2 ph2late ph2 bench vss sg13g2_dlygate4sd3_1
 xinvert2 ph2lateb ph2late bench vss sg13g2_inv_2
-xtopp topp ph2 nexttop vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xtopn topn ph2 nexttop vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xswitchpn outp ph2late loadp vss sg13_lv_nmos w=1u l=0.3u ng=1 m=1
-xswitchpp outp ph2lateb loadp bench sg13_lv_pmos w=2u l=0.3u ng=1 m=1
-xswitchnn outn ph2late loadn vss sg13_lv_nmos w=1u l=0.3u ng=1 m=1
-xswitchnp outn ph2lateb loadn bench sg13_lv_pmos w=2u l=0.3u ng=1 m=1
+xnext bench vss outp outn ph2 ph2late ph2lateb ph1 topp topn loadp loadn nextstage
+.ends testbed
+
+* next stage as load: 0.5 pf per side, bottom-plate sampled with its top plates at 0.35 v, and
+* its six comparators
+.subckt nextstage supply vss outp outn top sample sampleb clock topp topn loadp loadn
+vnextcm nextcm vss 0.6
+vnexttop nexttop vss 0.35
+* top-plate switches scaled from the stage's own (4 um for 1 pf); at 0.3 um they could not reset a
+* top plate that started far from 0.35 v within one ph2 at ss_cold
+xtopp topp top nexttop vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xtopn topn top nexttop vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xswitchpn outp sample loadp vss sg13_lv_nmos w=1u l=0.3u ng=1 m=1
+xswitchpp outp sampleb loadp supply sg13_lv_pmos w=2u l=0.3u ng=1 m=1
+xswitchnn outn sample loadn vss sg13_lv_nmos w=1u l=0.3u ng=1 m=1
+xswitchnp outn sampleb loadn supply sg13_lv_pmos w=2u l=0.3u ng=1 m=1
 xloadp topp loadp cap_cmim w=18.26u l=18.26u m=1
 xloadn topn loadn cap_cmim w=18.26u l=18.26u m=1
-
-* next stage sub-adc, clocked after the residue is sampled
-xnext1 bench vss outp outn nextcm nextcm ph1 nextp1 nextn1 strongarm
-xnext2 bench vss outp outn nextcm nextcm ph1 nextp2 nextn2 strongarm
-xnext3 bench vss outp outn nextcm nextcm ph1 nextp3 nextn3 strongarm
-xnext4 bench vss outp outn nextcm nextcm ph1 nextp4 nextn4 strongarm
-xnext5 bench vss outp outn nextcm nextcm ph1 nextp5 nextn5 strongarm
-xnext6 bench vss outp outn nextcm nextcm ph1 nextp6 nextn6 strongarm
-.ends testbed
+xnext1 supply vss outp outn nextcm nextcm clock nextp1 nextn1 strongarm
+xnext2 supply vss outp outn nextcm nextcm clock nextp2 nextn2 strongarm
+xnext3 supply vss outp outn nextcm nextcm clock nextp3 nextn3 strongarm
+xnext4 supply vss outp outn nextcm nextcm clock nextp4 nextn4 strongarm
+xnext5 supply vss outp outn nextcm nextcm clock nextp5 nextn5 strongarm
+xnext6 supply vss outp outn nextcm nextcm clock nextp6 nextn6 strongarm
+.ends nextstage

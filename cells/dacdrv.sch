@@ -139,8 +139,8 @@ C {lab_pin.sym} 760 440 0 0 {name=l78 lab=p1}
 C {lab_pin.sym} 800 470 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 800 440 0 0 {name=l80 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 440 0 0 {name=MN7a l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {3-high stack} 1080 370 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1060 410 0 0 {name=l81 lab=g1}
+T {4-high stack} 1080 370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 410 0 0 {name=l81 lab=g1_x}
 C {lab_pin.sym} 1020 440 0 0 {name=l82 lab=p2d}
 C {lab_pin.sym} 1060 470 0 0 {name=l83 lab=g1_m}
 C {lab_pin.sym} 1060 440 0 0 {name=l84 lab=vss}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 1320 630 0 0 {name=l119 lab=g1_k}
 C {lab_pin.sym} 1320 660 0 0 {name=l120 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 660 0 0 {name=MN8a l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {3-high stack} 1600 590 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1580 630 0 0 {name=l121 lab=g0}
+C {lab_pin.sym} 1580 630 0 0 {name=l121 lab=g0_x}
 C {lab_pin.sym} 1540 660 0 0 {name=l122 lab=p2d}
 C {lab_pin.sym} 1580 690 0 0 {name=l123 lab=g0_m}
 C {lab_pin.sym} 1580 660 0 0 {name=l124 lab=vss}
@@ -318,3 +318,25 @@ C {lab_pin.sym} 280 1350 0 0 {name=l197 lab=botn}
 C {lab_pin.sym} 240 1320 0 0 {name=l198 lab=g0}
 C {lab_pin.sym} 280 1290 0 0 {name=l199 lab=vrefp}
 C {lab_pin.sym} 280 1320 0 0 {name=l200 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MN7f l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {g0 high before g1 may fall} 40 1470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1510 0 0 {name=l901 lab=g1}
+C {lab_pin.sym} -20 1540 0 0 {name=l902 lab=g0}
+C {lab_pin.sym} 20 1570 0 0 {name=l903 lab=g1_x}
+C {lab_pin.sym} 20 1540 0 0 {name=l904 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1540 0 0 {name=MP7f l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1570 0 0 {name=l905 lab=g1}
+C {lab_pin.sym} 240 1540 0 0 {name=l906 lab=g0}
+C {lab_pin.sym} 280 1510 0 0 {name=l907 lab=vdd}
+C {lab_pin.sym} 280 1540 0 0 {name=l908 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1540 0 0 {name=MN8f l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {g1 high before g0 may fall} 560 1470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 1510 0 0 {name=l909 lab=g0}
+C {lab_pin.sym} 500 1540 0 0 {name=l910 lab=g1}
+C {lab_pin.sym} 540 1570 0 0 {name=l911 lab=g0_x}
+C {lab_pin.sym} 540 1540 0 0 {name=l912 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1540 0 0 {name=MP8f l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1570 0 0 {name=l913 lab=g0}
+C {lab_pin.sym} 760 1540 0 0 {name=l914 lab=g1}
+C {lab_pin.sym} 800 1510 0 0 {name=l915 lab=vdd}
+C {lab_pin.sym} 800 1540 0 0 {name=l916 lab=vdd}
