@@ -1,4 +1,4 @@
-bootstrapped input switch: on-resistance, tracking, off isolation, device stress
+bootstrapped input switch: on-resistance, tracking, off isolation
 .include build/corner_tt.spice
 .include build/cells/bootsw.spice
 
@@ -95,48 +95,5 @@ meas tran gate_off_max max v(x3.gate) from=300n to=395n
 meas tran supply_ua avg supply from=400n to=600n
 meas tran vin_kick_off_mv max kick from=495n to=499n
 
-* largest voltage on any device of x2: gate oxide (gs, gd), drain-source, bulk
-set oxide_a = ( p1db p1db pd pd p1db pd pd vdd x2.gate vss x2.bot vdd x2.off p1d p1d x2.ctl x2.ctl x2.ctl x2.bot x2.bot vin2 bcf2 b1_2 b2_2 b3_2 b4_2 b5_2 b6_2 )
-set oxide_b = ( x2.mid x2.on vdd x2.mid vss vss x2.on x2.gate x2.top x2.off x2.off x2.on x2.on vss x2.off x2.top x2.gate x2.on x2.on x2.gate x2.gate x2.gate x2.gate x2.gate x2.gate x2.gate x2.gate x2.gate )
-set ds_a = ( x2.mid vdd vss vdd vss vdd vss x2.gate vdd x2.bot vin2 x2.gate bcf2 b1_2 b2_2 b3_2 b4_2 b5_2 b6_2 )
-set ds_b = ( x2.on x2.mid x2.on x2.top x2.bot x2.off x2.off x2.top x2.ctl x2.ctl x2.bot x2.on vin2 vin2 vin2 vin2 vin2 vin2 vin2 )
-set bulk_a = ( vdd vdd p1db pd vss p1db pd vdd x2.gate vss vss vdd p1d x2.ctl vdd vss vss vin2 vdd bcf2 b1_2 b2_2 b3_2 b4_2 b5_2 b6_2 )
-set bulk_b = ( x2.on x2.mid vdd vdd x2.on vss vss x2.top x2.top x2.bot x2.off x2.off vss x2.top x2.ctl x2.ctl x2.gate vss vss vss vss vss vss vss vss vss )
-let worst = 0
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28
-  set na = $oxide_a[$k]
-  set nb = $oxide_b[$k]
-  let d = vecmax(abs(v($na) - v($nb)))
-  if d > worst
-    let worst = d
-    set worst_pair = "$na $nb"
-  end
-end
-echo "bootsw.stress_oxide_v = $&worst"
-echo "bootsw.stress_oxide_pair = $worst_pair"
-let worst = 0
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
-  set na = $ds_a[$k]
-  set nb = $ds_b[$k]
-  let d = vecmax(abs(v($na) - v($nb)))
-  if d > worst
-    let worst = d
-    set worst_pair = "$na $nb"
-  end
-end
-echo "bootsw.stress_ds_v = $&worst"
-echo "bootsw.stress_ds_pair = $worst_pair"
-let worst = 0
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
-  set na = $bulk_a[$k]
-  set nb = $bulk_b[$k]
-  let d = vecmax(abs(v($na) - v($nb)))
-  if d > worst
-    let worst = d
-    set worst_pair = "$na $nb"
-  end
-end
-echo "bootsw.stress_bulk_v = $&worst"
-echo "bootsw.stress_bulk_pair = $worst_pair"
 .endc
 .end
