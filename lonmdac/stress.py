@@ -106,7 +106,9 @@ def read_raw(path):
     offset = 0
     count = None
     while True:
-        end = data.index(b"\n", offset)
+        end = data.find(b"\n", offset)
+        if end < 0:
+            raise StressError(f"{path}: no data")
         line = data[offset:end].decode("ascii", "replace")
         offset = end + 1
         key = line.split(":")[0].strip().lower()
@@ -141,6 +143,10 @@ def read_raw(path):
     return vectors
 
 
+def outer_net(instance, ports, nets, net):
+    return nets[ports.index(net)] if net in ports else f"{instance}.{net}"
+
+
 def resolve(vectors, instance, ports, nets, net):
     """Waveform of a net of the cell seen from one instance."""
     outer = outer_net(instance, ports, nets, net)
@@ -149,10 +155,6 @@ def resolve(vectors, instance, ports, nets, net):
     if outer not in vectors:
         raise StressError(f"net {outer} was not saved")
     return vectors[outer]
-
-
-def outer_net(instance, ports, nets, net):
-    return nets[ports.index(net)] if net in ports else f"{instance}.{net}"
 
 
 def stresses(vectors, ports, devices, instance, nets, substrate_nets):
