@@ -68,12 +68,13 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l33 lab=late}
 C {lab_pin.sym} 1580 0 0 0 {name=l34 lab=onb}
 C {lab_pin.sym} 1620 30 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 1780 0 0 0 {name=l38 lab=late}
 C {lab_pin.sym} 1820 30 0 0 {name=l39 lab=off}
 C {lab_pin.sym} 1820 0 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds off against the bot edges} 2040 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 -30 0 0 {name=l41 lab=off}
 C {lab_pin.sym} 1980 0 0 0 {name=l42 lab=late}
 C {lab_pin.sym} 2020 30 0 0 {name=l43 lab=vss}
