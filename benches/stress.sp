@@ -1,4 +1,5 @@
 bootstrapped input switch: largest voltage across any device, release from power-down and p1d edges
+* the peaks sit on edges: with the default reltol they come out up to 3% lower
 .options method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
@@ -62,6 +63,7 @@ xb4move plates b4move cap_cmim w=9.1u l=9.1u m=1
 xb5move plates b5move cap_cmim w=9.1u l=9.1u m=1
 xb6move plates b6move cap_cmim w=9.1u l=9.1u m=1
 
+* lonmdac.stress reads every terminal of every device of the switches from the raw file
 .control
 save all
 tran 0.5n 900n

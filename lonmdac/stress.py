@@ -158,8 +158,9 @@ def resolve(vectors, instance, ports, nets, net):
 
 
 def stresses(vectors, ports, devices, instance, nets, substrate_nets):
-    """(volts, device, pair, substrate) for every terminal pair of every device of one instance;
-    substrate marks an nmos bulk on ground paired with one of substrate_nets."""
+    """(volts, device, pair, substrate, inner) for every terminal pair of every device of one
+    instance; substrate marks an nmos bulk on ground paired with one of substrate_nets, inner a
+    pair with at least one net inside the cell."""
     rows = []
     for name, model, device_nets in devices:
         waves = [resolve(vectors, instance, ports, nets, net) for net in device_nets]
@@ -173,7 +174,8 @@ def stresses(vectors, ports, devices, instance, nets, substrate_nets):
                 pair = (labels[first], labels[second])
                 other = first if labels[second] == "bulk" else second
                 substrate = (on_substrate and "bulk" in pair and device_nets[other] in substrate_nets)
-                rows.append((volts, f"{instance}.{name}", "-".join(pair), substrate))
+                inner = device_nets[first] not in ports or device_nets[second] not in ports
+                rows.append((volts, f"{instance}.{name}", "-".join(pair), substrate, inner))
     return rows
 
 
@@ -202,6 +204,9 @@ def report(deck_text, cells_text, raw_path, cell, substrate_nets, vdd):
         if row[0] > span:
             lines.append("over the pins: %.4f V, %s %s" % (row[0], row[1], row[2]))
     top = max(judged)
+    inner = max(row for row in judged if row[4])
+    lines.append("worst with an inner net: %.4f V, %s %s" % (inner[0], inner[1], inner[2]))
+    lines.append("inner_v = %.4f" % inner[0])
     lines.append("stress_ratio = %.4f" % (top[0] / span))
     lines.append("stress_v = %.4f" % top[0])
     lines.append("pin_span_v = %.4f" % span)

@@ -92,6 +92,7 @@ def test_inner_overshoot_counts_against_the_pins(tmp_path):
     lines = report(DECK, CELL, path, "pair", {"boost"}, 1.2)
     assert "pin_span_v = 1.2500" in lines
     assert "stress_ratio = 1.0000" in lines
+    assert "inner_v = 1.2000" in lines
 
 
 def test_missing_net_fails(tmp_path):
