@@ -84,15 +84,15 @@ T {cb 1 pf, 5x gate load} 40 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 190 0 0 {name=l45 lab=top}
 C {lab_pin.sym} 0 250 0 0 {name=l46 lab=bot}
 C {sg13g2_pr/cap_cmim.sym} 200 220 0 0 {name=C2 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
-T {10 ff: edge kicks} 240 140 0 0 0.2 0.2 {}
+T {10 ff against edge kicks} 240 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 190 0 0 {name=l47 lab=pdb}
 C {lab_pin.sym} 200 250 0 0 {name=l48 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 220 0 0 {name=C3 model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
-T {30 ff: edge kicks} 440 140 0 0 0.2 0.2 {}
+T {30 ff against edge kicks} 440 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 190 0 0 {name=l49 lab=on}
 C {lab_pin.sym} 400 250 0 0 {name=l50 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 220 0 0 {name=C4 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
-T {10 ff: edge kicks} 640 140 0 0 0.2 0.2 {}
+T {10 ff against edge kicks} 640 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 190 0 0 {name=l51 lab=onb}
 C {lab_pin.sym} 600 250 0 0 {name=l52 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 220 0 0 {name=C5 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}

@@ -79,4 +79,4 @@ Every switch was swept over its signal range at ss_cold (ss, 1.14 V, -40 C) befo
 
 The transmission gates conduct over the whole 0.35 to 0.85 V range at ss_cold, so there is no dead band, but they peak at about 5.6 kohm near 0.65 V with these widths. L = 0.5 um is only slightly better at 0.6 V and worse elsewhere, so the gates in the signal path use L = 0.3 um. At tt the worst gate is 2.5 kohm (L 0.3) and 3.4 kohm (L 0.5).
 
-The sizes follow from these figures. The Cf switch (NMOS 2 um, PMOS 4 um, L 0.3 um) is about 5.6 kohm at worst against 250 fF, a time constant of 1.4 ns that sits inside the feedback loop and is small against the 9 ns loop time constant. The top-plate NMOS switch at 0.35 V is 4 um wide, about 0.7 kohm. The bootstrapped input switch keeps Vgs near vdd and stays under 165 ohm at ss_cold over 0.35 to 0.85 V (bootsw testbench).
+The sizes follow from these figures. The Cf switch (NMOS 2 um, PMOS 4 um, L 0.3 um) is about 5.6 kohm at worst against 250 fF, a time constant of 1.4 ns that sits inside the feedback loop and is small against the 9 ns loop time constant. The top-plate NMOS switch at 0.35 V is 4 um wide, about 0.7 kohm. The bootstrapped input switch keeps Vgs near vdd and stays under 167 ohm at ss_cold over 0.35 to 0.85 V (bootsw testbench run with the ss_cold header, schematic).
