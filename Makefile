@@ -60,3 +60,62 @@ blocks: netlists headers
 
 clean:
 	rm -rf build
+
+# recorded sweeps, outside ci: make -k -j8 crossed sweeps, then read build/*/*.log
+CROSSED := sf_hot fs_hot sf_cold fs_cold ss_bcs ff_wcs
+CROSSED_BENCHES := start offset pd loop settle conv stress thresholds
+PHASES := 0 40 80 92 96 99 120 160
+.PHONY: crossed sweeps
+
+crossed: netlists $(foreach bench,$(CROSSED_BENCHES),$(CROSSED:%=build/crossed/$(bench).%.log))
+
+build/crossed/%.log:
+	@mkdir -p build/crossed
+	signoff sim benches/crossed/crossed.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
+	  --out build/crossed/$* > $@ 2>&1
+
+sweeps: netlists headers $(PHASES:%=build/sweeps/phase.%.log) build/sweeps/ramp.log
+
+build/sweeps/phase.%.log:
+	@mkdir -p build/sweeps
+	signoff sim benches/crossed/crossed.toml wakephase --corner tt --at phase=$* --out build/sweeps/phase.$* > $@ 2>&1
+
+# the 100 us supply ramp on the bias cell alone, at every corner
+build/sweeps/ramp.log: headers
+	@mkdir -p build/sweeps
+	@for corner in $(CORNERS); do echo "== $$corner"; \
+	  sed "s|build/corner.spice|build/corner_$$corner.spice|" benches/cells/bias_ramp_tb.sp > build/sweeps/ramp_$$corner.sp; \
+	  ngspice -b build/sweeps/ramp_$$corner.sp 2>&1 | grep ' = '; done > $@
+
+# settling against phase margin: the miller capacitors at 0.45 and 0.7 of their area, at ss_hot
+DR6 := 0.45 0.7
+sweeps: $(DR6:%=build/sweeps/margin.%.log)
+
+build/sweeps/margin.%.log: netlists
+	@mkdir -p build/sweeps build/margin/$*
+	cp build/cells/*.spice build/margin/$*/
+	side=$$(python3 -c "print('%.2f' % (14.8 * $* ** 0.5))"); \
+	  sed -i "s/cap_cmim w=14.8u l=14.8u/cap_cmim w=$${side}u l=$${side}u/" build/margin/$*/ota.spice
+	signoff sim signoff/lonmdac.toml loop settle --corner ss_hot -D netlists=build/margin/$* \
+	  --out build/sweeps/margin.$* > $@ 2>&1
+
+# the next stage's sampling edge moved 0.3 ns early and late against this stage's clocks
+SKEWS := -0.3 0 0.3
+sweeps: $(SKEWS:%=build/sweeps/skew.%.log)
+
+build/skew/testbed.spice: benches/testbed.spice
+	@mkdir -p build/skew
+	sed -e 's|^xdelay2 ph2late ph2 |xdelay2 ph2late ph2next |' \
+	  -e 's|^xtopgate nexttop ph1 ph2 |xtopgate nexttop ph1 ph2next |' \
+	  -e 's|^\.ends testbed|vclocknext clocknext vss pulse(0 {vdd} 97.5n 0.2n 0.2n {amplify - 0.2n + skew * 1n} {period})\nxbuffernext ph2next clocknext bench vss sg13g2_buf_4\n.ends testbed|' $< > $@
+
+build/sweeps/skew.%.log: build/skew/testbed.spice netlists headers
+	@mkdir -p build/sweeps build/skew/$*
+	{ echo "settle with the next stage's sampling edge skewed by $* ns"; \
+	  echo ".include build/corner_tt.spice"; \
+	  echo ".include $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"; \
+	  for cell in $(CELLS); do echo ".include build/cells/$$cell.spice"; done; \
+	  tail -n +2 benches/settle.sp | sed -e 's|benches/testbed.spice|build/skew/testbed.spice|' \
+	    -e 's|^\.param amplify=95n|.param skew=$* amplify=95n|'; } > build/skew/$*/run.sp
+	ngspice -b build/skew/$*/run.sp > build/skew/$*/run.log 2>&1
+	SIGNOFF_DIR=build/skew/$* python3 -m lonmdac.measure settle > $@

@@ -42,21 +42,21 @@ xread4 dr4 d4 bench vss sg13g2_inv_1
 xread5 dr5 d5 bench vss sg13g2_inv_1
 
 * next stage: its top plates open on the ph2 edge and its input switches about 0.4 ns later,
-* before ph2d opens this stage's loop
+* before ph2d opens this stage's loop; in ph1, its amplify phase, the top plates sit at its
+* virtual ground, so they float only while the residue is read
 xdelay2 ph2late ph2 bench vss sg13g2_dlygate4sd3_1
 xinvert2 ph2lateb ph2late bench vss sg13g2_inv_2
-xnext bench vss outp outn ph2 ph2late ph2lateb ph1 topp topn loadp loadn nextstage
+xtopgate nexttop ph1 ph2 bench vss sg13g2_or2_1
+xnext bench vss outp outn nexttop ph2late ph2lateb ph1 topp topn loadp loadn nextstage
 .ends testbed
 
 * next stage as load: 0.5 pf per side, bottom-plate sampled with its top plates at 0.35 v, and
 * its six comparators
 .subckt nextstage supply vss outp outn top sample sampleb clock topp topn loadp loadn
 vnextcm nextcm vss 0.6
-vnexttop nexttop vss 0.35
-* top-plate switches scaled from the stage's own (4 um for 1 pf); at 0.3 um they could not reset a
-* top plate that started far from 0.35 v within one ph2 at ss_cold
-xtopp topp top nexttop vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xtopn topn top nexttop vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+vnexttop nextground vss 0.35
+xtopp topp top nextground vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xtopn topn top nextground vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xswitchpn outp sample loadp vss sg13_lv_nmos w=1u l=0.3u ng=1 m=1
 xswitchpp outp sampleb loadp supply sg13_lv_pmos w=2u l=0.3u ng=1 m=1
 xswitchnn outn sample loadn vss sg13_lv_nmos w=1u l=0.3u ng=1 m=1

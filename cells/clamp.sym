@@ -21,8 +21,8 @@ L 4 -80 10 -60 10 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=pd dir=in}
 T {pd} -55 5 0 0 0.15 0.15 {}
 L 4 -80 30 -60 30 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=pdb dir=in}
-T {pdb} -55 25 0 0 0.15 0.15 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=init dir=in}
+T {init} -55 25 0 0 0.15 0.15 {}
 L 4 60 -30 80 -30 {}
 B 5 77.5 -32.5 82.5 -27.5 {name=outp dir=inout}
 T {outp} 55 -35 0 1 0.15 0.15 {}
