@@ -58,7 +58,7 @@ First residue after a release during ph1
    A release 5.5 ns before a ph2 edge starts the clocks only 108 ns later. The OTA's sink bias line carries the gates of 18 long devices, about 4 pF, and its reference branch charged it with 5 uA, so it took some 400 ns to settle and the first residue was 1.2 mV off at ss_cold. The reference branch is now twelve units (60 uA at the same current density).
 
 First residue after a release during ph1, the cause
-   The twelve-unit bias branch did not remove the 0.54 mV error at ss_cold, and neither did clamping the outputs in power-down. Comparing the first and the steady conversion node by node showed every bias line, the summing nodes and the stage's output within 0.2 mV of their steady values at the end of ph2; the error arose in the testbed's next stage. Its top-plate switches were 0.3 um NMOS, and after a sleep their plates started up to 0.85 V away from 0.35 V, where such a switch at ss_cold had not finished resetting them by the end of ph2 (2.2 mV at the load). They are now scaled from the stage's own top-plate switch (4 um for 1 pF, so 2 um for 0.5 pF), and the first residue after that release is 0.03 mV off at ss_cold (wake testbench). The output clamp that was tried stays: the outputs now rest at vcm in power-down, so the next stage never samples a floating level.
+   The twelve-unit bias branch did not remove the 0.54 mV error at ss_cold. Comparing the first and a steady conversion node by node showed every bias line, the summing nodes and the stage's output within 0.2 mV of their steady values at the end of ph2; the error arose on the next stage's sampling capacitors. Between the release and the start of the clocks the amplifier wakes with its loop open and its outputs swing apart, and the next stage samples that on the ph2 before the first conversion, 0.76 V differential at ss_cold. Its small sampling switches then had to recover a step of 1.06 V in the first ph2 and were still 2.2 mV short at its end. Scaling the next stage's top-plate switches from 0.3 to 2 um removed the error but made the read itself depend on the bottom-plate switches' charge injection (0.8 mV at full scale at tt), so that change was undone. The stage now holds its outputs at vcm from power-down until the init phase begins (cell clamp: a latch set by pd and cleared by init, and two transmission gates), so the next stage only ever samples vcm while the stage has no clocks. The testbed's next stage also holds its top plates at 0.35 V in ph1, its amplify phase, as its own summing node would. The first residue after that release is now 0.2 mV off at ss_cold (wake testbench).
 
 Time step collapse at the comparator edge
    The remaining collapse (wake at ff_cold, at 5.0966 us) names vrefp, but that node is only the first one in the netlist's order to fail ngspice's convergence test. Two copies of the deck with zero-valued current sources placed ahead of the stage, which renumber the nodes, named instead the bootstrapped gate or the first comparator's tail, whichever came first, so every node failed at once. The instant is the p1d falling edge at -40 C, where all six comparators regenerate while the bootstrapped switch's gate discharges. Each of three small changes let the same deck run through that instant: comparators left unclocked, decisions left unloaded, and the discharge device split in two; so did reltol = 1e-4, at 2.5 times the CPU time. The cause is therefore a numerical failure of Newton's method at that multi-event edge rather than a faulty device, and no single device could be named. The circuit as now built separates the two events (the comparators decide before p1d falls, and the switch's discharge is split), and every run of the wake and trim benches gives a value. The rshunt, gmin and step-limit options stay, because removing each would need a whole CI run to show it harmless and the collapse is sensitive to any change.
