@@ -1,17 +1,18 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= ihp-sg13g2
+PYTHON_EXE ?= python3
 export PDK_ROOT PDK
 KIT := $(PDK_ROOT)/ihp-sg13g2
-XSCHEM := xschem --rcfile $(KIT)/libs.tech/xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
+XSCHEM := xschem --rcfile $(KIT)/libs.tech/xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells'
 MODELS := $(KIT)/libs.tech/ngspice/models
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all netlists headers
+.PHONY: all netlists headers layout
 
-all: netlists headers
+all: netlists headers layout
 
 netlists: $(NETLISTS)
 
@@ -19,6 +20,18 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/cells $(HOME)/.xschem
 	$(XSCHEM) -o build/cells -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# the core netlist carries its four cells
+build/cells/core.spice: $(foreach cell,ota cmfb caparray trimarray,cells/$(cell).sch cells/$(cell).sym)
+
+# mdac core layout; Magic leaves EXTBlock off the rppd resistors, so it is added after
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py build/cells/core.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q '^core:' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
 
 # model headers for block testbenches run outside signoff
 headers: $(CORNERS:%=build/corner_%.spice)
@@ -51,7 +64,7 @@ sim: netlists
 test:
 	python3 -m pytest -q -p no:cacheprovider tests
 
-check: test netlists
+check: test netlists layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # block testbenches at tt, outside signoff

@@ -37,37 +37,3 @@ cwp1d p1d vss 30f
 cwp2d p2d vss 40f
 cwcmp cmp vss 40f
 .ends lonmdac
-
-* mdac core: amplifier, common-mode feedback, capacitor and trim arrays; the amplifier drives
-* otap and otan, which the stage joins to outp and outn, so the loop testbench can break the loop there;
-* cmc, yp and yn are ports so that testbench can hold these capacitor-only nodes, and the
-* amplifier's first-stage common-mode loop leaves on cmd and returns on cmdin for the same reason
-.subckt core vdd vss sump sumn otap otan outp outn cmc yp yn vrefn vcm bcfp bcfn bp1 bp2 bp3 bp4 bp5 bp6
-+ bn1 bn2 bn3 bn4 bn5 bn6 p1 p1b p1a p2d p2db init initb trim0 trim1 trim2 trim3 trim4 ibota ibcmfb pd pdb cmd cmdin
-xota vdd vss sumn sump otap otan cmc ibota pd pdb cmd cmdin p1 p1b ota
-xcmfb vdd vss outp outn vcm cmc p1 p1b p2d p2db init initb ibcmfb pd pdb cmfb
-xarray vdd vss sump sumn outp outn vrefn bcfp bcfn bp1 bp2 bp3 bp4 bp5 bp6 bn1 bn2 bn3 bn4 bn5 bn6
-+ p1 p1b p1a p2d p2db caparray
-xtrim vdd vss outp outn sump sumn vcm p1 p1b trim0 trim1 trim2 trim3 trim4 yp yn trimarray
-
-* estimated wire loads
-cwsump sump vss 40f
-cwsumn sumn vss 40f
-cwoutp outp vss 40f
-cwoutn outn vss 40f
-cwbcfp bcfp vss 10f
-cwbcfn bcfn vss 10f
-cwbp1 bp1 vss 8f
-cwbp2 bp2 vss 8f
-cwbp3 bp3 vss 8f
-cwbp4 bp4 vss 8f
-cwbp5 bp5 vss 8f
-cwbp6 bp6 vss 8f
-cwbn1 bn1 vss 8f
-cwbn2 bn2 vss 8f
-cwbn3 bn3 vss 8f
-cwbn4 bn4 vss 8f
-cwbn5 bn5 vss 8f
-cwbn6 bn6 vss 8f
-cwcmc cmc vss 5f
-.ends core
