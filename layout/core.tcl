@@ -173,6 +173,18 @@ set ports {vdd vss sump sumn otap otan outp outn cmc yp yn vrefn vcm bcfp bcfn b
 # rows from the bottom; a name takes the device's next finger, "-name" a dummy of its size,
 # and "a/b*3" repeats a group
 set rows {
+  {-xota.XMB2 xota.XMB2*12 -xota.XMB2}
+  {-xota.XM3 xota.XM3/xota.XM4/xota.XM4/xota.XM3*3 -xota.XM3 xota.XMB5 xota.XM11*2 xota.XM16*2 -xota.XM3}
+  {-xota.XM20 xota.XM20/xota.XM21*10 -xota.XM20 -xota.XM5 xota.XM5 xota.XM6 xota.XM6 xota.XM5 -xota.XM5
+   xota.XM12 xota.XM13 xota.XM14*2 xota.XMB4 xota.XM27 xota.XM28 xota.XM30}
+  {xota.XR1 xota.XR2}
+  {xota.XC1 xota.XC2}
+  {-xota.XM18 xota.XM18/xota.XM19*18 -xota.XM18}
+  {-xota.XMB1 xota.XMB0 xota.XMB1*12 xota.XMB0 xota.XMB3 xota.XMB6 xota.XM17*2
+   xota.XM9 xota.XM7 xota.XM9 xota.XM10 xota.XM8 xota.XM10 xota.XM15 xota.XM29
+   xota.XM22 xota.XM23 xota.XM24 xota.XM25 xota.XM26 xota.XM31 -xota.XMB1}
+  {-xota.XM1 xota.XM1/xota.XM2/xota.XM2/xota.XM1*3 -xota.XM1 xota.XMT*8 -xota.XMT}
+  {-xarray.XMtopp xarray.XMtopp xarray.XMtopn -xarray.XMtopp}
   {-xarray.XCfpa*6}
   {-xarray.XCfpa xarray.XCdp1 xarray.XCdn1 xarray.XCdp2 xarray.XCdn2 -xarray.XCfpa}
   {-xarray.XCfpa xarray.XCdn3 xarray.XCfpa xarray.XCfna xarray.XCdp3 -xarray.XCfpa}
@@ -192,22 +204,12 @@ set rows {
    xtrim.XMsp3p xtrim.XMop3p xtrim.XMsp4p xtrim.XMop4p xtrim.XMon4p xtrim.XMsn4p xtrim.XMon3p xtrim.XMsn3p
    xtrim.XMon2p xtrim.XMsn2p xtrim.XMon1p xtrim.XMsn1p xtrim.XMon0p xtrim.XMsn0p xtrim.XMrynp
    xtrim.XMinv0p xtrim.XMinv1p xtrim.XMinv2p xtrim.XMinv3p xtrim.XMinv4p -xtrim.XMsp0p}
-  {xota.XC1 xcmfb.XCS1 xcmfb.XCR1 xcmfb.XCR2 xcmfb.XCS2 xota.XC2}
-  {-xarray.XMcfnp xarray.XMtopp xarray.XMcfnp xarray.XMrstn xarray.XMcfnn xarray.XMtopn
+  {xcmfb.XCS1 xcmfb.XCR1 xcmfb.XCR2 xcmfb.XCS2}
+  {-xarray.XMcfnp xarray.XMcfnp xarray.XMrstn xarray.XMcfnn
    xcmfb.XMI0*2 xcmfb.XMI2*2 xcmfb.XMS0 xcmfb.XMS5 xcmfb.XMS9 xcmfb.XMS4 xcmfb.XMI4
    xcmfb.XMS7 xcmfb.XMS2 xcmfb.XMR2 xcmfb.XMR4 -xarray.XMcfnp}
   {-xarray.XMcfpp xarray.XMcfpp xarray.XMrstp xarray.XMcfpn xcmfb.XMI1*4 xcmfb.XMI3*4
    xcmfb.XMS1 xcmfb.XMS6 xcmfb.XMS8 xcmfb.XMS3 xcmfb.XMR0*2 xcmfb.XMR1*2 xcmfb.XMR3 -xarray.XMcfpp}
-  {-xota.XM20 xota.XM20/xota.XM21*10 -xota.XM20 -xota.XM5 xota.XM5 xota.XM6 xota.XM6 xota.XM5 -xota.XM5
-   xota.XM12 xota.XM13 xota.XM14*2 xota.XMB4 xota.XM27 xota.XM28 xota.XM30}
-  {xota.XR1 xota.XR2}
-  {-xota.XM3 xota.XM3/xota.XM4/xota.XM4/xota.XM3*3 -xota.XM3 xota.XMB5 xota.XM11*2 xota.XM16*2 -xota.XM3}
-  {-xota.XMB2 xota.XMB2*12 -xota.XMB2}
-  {-xota.XM1 xota.XM1/xota.XM2/xota.XM2/xota.XM1*3 -xota.XM1 xota.XMT*8 -xota.XMT}
-  {-xota.XM18 xota.XM18/xota.XM19*18 -xota.XM18}
-  {-xota.XMB1 xota.XMB0 xota.XMB1*12 xota.XMB0 xota.XMB3 xota.XMB6 xota.XM17*2
-   xota.XM9 xota.XM7 xota.XM9 xota.XM10 xota.XM8 xota.XM10 xota.XM15 xota.XM29
-   xota.XM22 xota.XM23 xota.XM24 xota.XM25 xota.XM26 xota.XM31 -xota.XMB1}
 }
 
 # wiring: tracks and spines in this order, so the summing nodes sit between supply
@@ -527,21 +529,28 @@ foreach info $rowinfo {
   incr rowindex
 }
 
+# summing nodes first, with empty tracks ("-") around them, so they couple little to each other
+# and to nothing that moves; clocks last
 proc track_order {nets} {
-  global order clocks shield
-  if {[llength [lmap n $shield {expr {$n in $nets ? 1 : [continue]}}]] > 0} {
-    lappend nets vdd vss
-  }
+  global order clocks
   set nets [lsort -unique $nets]
-  set first [lmap n $order {expr {$n in $nets ? $n : [continue]}}]
+  set sum [lmap n {sump sumn} {expr {$n in $nets ? $n : [continue]}}]
+  switch -- $sum {
+    {sump sumn} {set first {- sump - - sumn - -}}
+    sump {set first {- sump - -}}
+    sumn {set first {- sumn - -}}
+    default {set first {}}
+  }
+  set early [lmap n $order {expr {$n in $nets && $n ni $first ? $n : [continue]}}]
   set last [lmap n $clocks {expr {$n in $nets ? $n : [continue]}}]
-  set middle [lmap n $nets {expr {$n in $order || $n in $clocks ? [continue] : $n}}]
-  return [concat $first $middle $last]
+  set middle [lmap n $nets {expr {$n in $order || $n in $clocks || $n in $first ? [continue] : $n}}]
+  return [concat $first $early $middle $last]
 }
 
 # vertical positions: channel, row, channel, ...
 set y 0
 set tracks {}
+set trackat {}
 set rowy {}
 for {set c 0} {$c <= $nrows} {incr c} {
   set low [track_order [dict keys [dict get $channel $c low]]]
@@ -549,15 +558,17 @@ for {set c 0} {$c <= $nrows} {incr c} {
   set y [expr {$y + 0.9}]
   foreach net $low {
     set y [format %.3f $y]
+    if {$net eq "-"} {set y [expr {$y + $pitch}]; continue}
     dict lappend tracks $net [list $c low $y]
-    dict set trackat $c low $net $y
+    if {![dict exists $trackat $c low $net]} {dict set trackat $c low $net $y}
     set y [expr {$y + $pitch}]
   }
   if {[llength $low] && [llength $high]} {set y [expr {$y + 0.3}]}
   foreach net $high {
     set y [format %.3f $y]
+    if {$net eq "-"} {set y [expr {$y + $pitch}]; continue}
     dict lappend tracks $net [list $c high $y]
-    dict set trackat $c high $net $y
+    if {![dict exists $trackat $c high $net]} {dict set trackat $c high $net $y}
     set y [expr {$y + $pitch}]
   }
   set y [expr {$y + 0.3}]
@@ -570,14 +581,19 @@ for {set c 0} {$c <= $nrows} {incr c} {
 }
 set height [expr {$y + 0.6}]
 
-# spines: a net on more than one track, or a port, gets a Metal4 column at the right
+# spines: Metal4 columns left of the rows, for a net on more than one track or a port; the
+# summing nodes come first, with room around them
 set spines {}
-set xs [expr {$width + 2.0}]
-set spine_nets [track_order [dict keys $tracks]]
-foreach net $spine_nets {
+set xs -1.5
+set others [lmap n [track_order [dict keys $tracks]] {expr {$n in {- sump sumn} ? [continue] : $n}}]
+foreach net [concat {- sump - - sumn - -} $others] {
+  if {$net eq "-"} {
+    set xs [expr {$xs - $pitch}]
+    continue
+  }
   if {[llength [dict get $tracks $net]] > 1 || $net in $ports} {
-    dict set spines $net $xs
-    set xs [expr {$xs + $pitch}]
+    dict lappend spines $net $xs
+    set xs [expr {$xs - $pitch}]
   }
 }
 foreach port $ports {
@@ -636,24 +652,26 @@ foreach info $rowinfo {
 dict for {net list} $tracks {
   foreach track $list {
     lassign $track c half y
-    # a shield track runs the whole width
-    set xlist [expr {[dict exists $span "$net $y"] ? [dict get $span "$net $y"] : [list 0 $width]}]
-    set x1 [tcl::mathfunc::min {*}$xlist]
+    set xlist [dict get $span "$net $y"]
     set x2 [tcl::mathfunc::max {*}$xlist]
+    set x1 [tcl::mathfunc::min {*}$xlist]
     if {[dict exists $spines $net]} {
-      set x2 [dict get $spines $net]
-      via via3 metal3 metal4 $x2 $y
+      foreach xs [dict get $spines $net] {
+        via via3 metal3 metal4 $xs $y
+        set x1 [expr {min($x1, $xs)}]
+      }
     }
     hline metal3 $y [expr {$x1 - 0.15}] [expr {$x2 + 0.15}]
   }
 }
-dict for {net x} $spines {
+dict for {net xlist} $spines {
   set ylist [lmap t [dict get $tracks $net] {lindex $t 2}]
   set y1 [tcl::mathfunc::min {*}$ylist]
   set y2 [tcl::mathfunc::max {*}$ylist]
   if {$y2 - $y1 < 1.0} {set y2 [expr {$y1 + 1.0}]}
-  vline metal4 $x $y1 $y2
+  foreach x $xlist {vline metal4 $x $y1 $y2}
   if {$net in $ports} {
+    set x [lindex $xlist 0]
     box values [um [expr {$x - 0.1}]] [um $y1] [um [expr {$x + 0.1}]] [um [expr {$y1 + 0.5}]]
     label $net c metal4
     port make
@@ -663,7 +681,7 @@ dict for {net x} $spines {
 # ---------------------------------------------------------------------------
 
 select top cell
-puts "core: [llength $rows] rows, [format %.1f $xs] x [format %.1f $height] um"
+puts "core: [llength $rows] rows, [format %.1f [expr {$width - $xs}]] x [format %.1f $height] um"
 file mkdir build/layout
 gds write build/layout/core.gds
 if {![info exists keep_open]} {quit -noprompt}
