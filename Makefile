@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all netlists headers layout
+.PHONY: all netlists headers layout picture
 
 all: netlists headers layout
 
@@ -32,6 +32,10 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py build/cells/core.spice
 	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q '^core:' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# picture of the core layout for the docs (committed)
+picture: build/layout/core.gds
+	$(PYTHON_EXE) layout/core_png.py build/layout/core.gds doc/core_layout.png
 
 # model headers for block testbenches run outside signoff
 headers: $(CORNERS:%=build/corner_%.spice)
