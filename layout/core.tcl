@@ -212,11 +212,9 @@ set rows {
    xcmfb.XMS1 xcmfb.XMS6 xcmfb.XMS8 xcmfb.XMS3 xcmfb.XMR0*2 xcmfb.XMR1*2 xcmfb.XMR3 -xarray.XMcfpp}
 }
 
-# wiring: tracks and spines in this order, so the summing nodes sit between supply
-# shields and the clocks stay at the far end
-set order {vdd sump sumn vss otap otan outp outn}
+# wiring: nets kept apart from their neighbours, and the clocks, which go last
+set spaced {sump sumn xota_gp xota_gn otap otan outp outn}
 set clocks {p1 p1b p1a p2d p2db init initb}
-set shield {sump sumn}
 set pitch 0.6
 set wire 0.2
 
@@ -529,22 +527,22 @@ foreach info $rowinfo {
   incr rowindex
 }
 
-# summing nodes first, with empty tracks ("-") around them, so they couple little to each other
-# and to nothing that moves; clocks last
+# summing nodes, compensation nodes and outputs first, each with an empty track ("-") on both
+# sides, so that the two halves of a pair couple little to each other or to their neighbours;
+# clocks last
 proc track_order {nets} {
-  global order clocks
+  global spaced clocks
   set nets [lsort -unique $nets]
-  set sum [lmap n {sump sumn} {expr {$n in $nets ? $n : [continue]}}]
-  switch -- $sum {
-    {sump sumn} {set first {- sump - - sumn - -}}
-    sump {set first {- sump - -}}
-    sumn {set first {- sumn - -}}
-    default {set first {}}
+  set first {}
+  foreach net $spaced {
+    if {$net in $nets} {lappend first - $net}
+    # the summing nodes get two empty tracks between them
+    if {$net eq "sump" && "sumn" in $nets} {lappend first -}
   }
-  set early [lmap n $order {expr {$n in $nets && $n ni $first ? $n : [continue]}}]
+  if {[llength $first]} {lappend first -}
   set last [lmap n $clocks {expr {$n in $nets ? $n : [continue]}}]
-  set middle [lmap n $nets {expr {$n in $order || $n in $clocks || $n in $first ? [continue] : $n}}]
-  return [concat $first $early $middle $last]
+  set middle [lmap n $nets {expr {$n in $spaced || $n in $clocks ? [continue] : $n}}]
+  return [concat $first $middle $last]
 }
 
 # vertical positions: channel, row, channel, ...
@@ -581,12 +579,11 @@ for {set c 0} {$c <= $nrows} {incr c} {
 }
 set height [expr {$y + 0.6}]
 
-# spines: Metal4 columns left of the rows, for a net on more than one track or a port; the
-# summing nodes come first, with room around them
+# spines: Metal4 columns left of the rows, for a net on more than one track or a port, in the
+# order of the tracks
 set spines {}
 set xs -1.5
-set others [lmap n [track_order [dict keys $tracks]] {expr {$n in {- sump sumn} ? [continue] : $n}}]
-foreach net [concat {- sump - - sumn - -} $others] {
+foreach net [concat - [track_order [dict keys $tracks]]] {
   if {$net eq "-"} {
     set xs [expr {$xs - $pitch}]
     continue
