@@ -28,8 +28,8 @@ build/cells/core.spice: $(foreach cell,ota cmfb caparray trimarray,cells/$(cell)
 layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.tcl layout/extblock.py build/cells/core.spice
-	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@mkdir -p build/layout; rm -f $@
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q '^core:' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 

@@ -1,4 +1,3 @@
-# mdac core: ota, cmfb, caparray and trimarray drawn flat as one cell
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
 
 # devices: name, type, w, l (um), ng, m, nets (mos: d g s, cap: top bottom, rppd: a b)
@@ -174,8 +173,7 @@ set ports {vdd vss sump sumn otap otan outp outn cmc yp yn vrefn vcm bcfp bcfn b
 # and "a/b*3" repeats a group
 set rows {
   {-xota.XMB2 xota.XMB2*12 -xota.XMB2}
-  {-xota.XM3 xota.XM3/xota.XM4/xota.XM4/xota.XM3*3 -xota.XM3 xota.XMB5 xota.XM11*2 xota.XM16*2 -xota.XM3}
-  {-xota.XM20 xota.XM20/xota.XM21*10 -xota.XM20 -xota.XM5 xota.XM5 xota.XM6 xota.XM6 xota.XM5 -xota.XM5
+  {-xota.XM20 xota.XM20/xota.XM21*10 -xota.XM20
    xota.XM12 xota.XM13 xota.XM14*2 xota.XMB4 xota.XM27 xota.XM28 xota.XM30}
   {xota.XR1 xota.XR2}
   {xota.XC1 xota.XC2}
@@ -183,6 +181,8 @@ set rows {
   {-xota.XMB1 xota.XMB0 xota.XMB1*12 xota.XMB0 xota.XMB3 xota.XMB6 xota.XM17*2
    xota.XM9 xota.XM7 xota.XM9 xota.XM10 xota.XM8 xota.XM10 xota.XM15 xota.XM29
    xota.XM22 xota.XM23 xota.XM24 xota.XM25 xota.XM26 xota.XM31 -xota.XMB1}
+  {-xota.XM3 xota.XM3/xota.XM4/xota.XM4/xota.XM3*3 -xota.XM3 -xota.XM5 xota.XM5 xota.XM6 xota.XM6 xota.XM5 -xota.XM5
+   xota.XMB5 xota.XM11*2 xota.XM16*2 -xota.XM3}
   {-xota.XM1 xota.XM1/xota.XM2/xota.XM2/xota.XM1*3 -xota.XM1 xota.XMT*8 -xota.XMT}
   {-xarray.XMtopp xarray.XMtopp xarray.XMtopn -xarray.XMtopp}
   {-xarray.XCfpa*6}
@@ -212,17 +212,17 @@ set rows {
    xcmfb.XMS1 xcmfb.XMS6 xcmfb.XMS8 xcmfb.XMS3 xcmfb.XMR0*2 xcmfb.XMR1*2 xcmfb.XMR3 -xarray.XMcfpp}
 }
 
-# wiring: nets kept apart from their neighbours, and the clocks, which go last
+# wiring: nets kept apart from their neighbours, wide supplies, and the clocks, which go last
 set spaced {sump sumn xota_gp xota_gn otap otan outp outn}
 set clocks {p1 p1b p1a p2d p2db init initb}
 set pitch 0.6
 set wire 0.2
-
-# ---------------------------------------------------------------------------
+set supplies {vdd vss}
+set supply_track 0.6
+set supply_spine 3.0
 
 proc fail {message} {
   puts stderr "core.tcl: $message"
-  quit -noprompt
   exit 1
 }
 
@@ -233,17 +233,18 @@ proc rect {layer x1 y1 x2 y2} {
   paint $layer
 }
 
-# a via of one cut with metal on both sides
-proc via {cut below above x y} {
-  rect $below [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-  rect $above [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-  rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+# a via with metal on both sides; 0.2 um gives one cut, 0.6 um four
+proc via {cut below above x y {size 0.2}} {
+  set metal [expr {$size / 2 + 0.05}]
+  set half [expr {$size / 2}]
+  rect $below [expr {$x - $metal}] [expr {$y - $metal}] [expr {$x + $metal}] [expr {$y + $metal}]
+  rect $above [expr {$x - $metal}] [expr {$y - $metal}] [expr {$x + $metal}] [expr {$y + $metal}]
+  rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc vline {layer x y1 y2} {
-  global wire
+proc vline {layer x y1 y2 {width 0.2}} {
   if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
-  rect $layer [expr {$x - $wire / 2}] $y1 [expr {$x + $wire / 2}] $y2
+  rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
 }
 
 proc hline {layer y x1 x2 {width 0.2}} {
@@ -309,7 +310,6 @@ proc check_schematic {file} {
   if {[dict size $found] > 0} {fail "not drawn: [dict keys $found]"}
 }
 
-# ---------------------------------------------------------------------------
 # finger cells, one for each type and size, with their terminals
 
 set cells {}
@@ -413,8 +413,6 @@ proc finger_cell {type w l half} {
   dict set cells $key $cell
   return $cell
 }
-
-# ---------------------------------------------------------------------------
 
 check_schematic build/cells/core.spice
 
@@ -531,7 +529,7 @@ foreach info $rowinfo {
 # sides, so that the two halves of a pair couple little to each other or to their neighbours;
 # clocks last
 proc track_order {nets} {
-  global spaced clocks
+  global spaced clocks supplies
   set nets [lsort -unique $nets]
   set first {}
   foreach net $spaced {
@@ -540,8 +538,11 @@ proc track_order {nets} {
     if {$net eq "sump" && "sumn" in $nets} {lappend first -}
   }
   if {[llength $first]} {lappend first -}
+  foreach net $supplies {
+    if {$net in $nets} {lappend first $net -}
+  }
   set last [lmap n $clocks {expr {$n in $nets ? $n : [continue]}}]
-  set middle [lmap n $nets {expr {$n in $spaced || $n in $clocks ? [continue] : $n}}]
+  set middle [lmap n $nets {expr {$n in $spaced || $n in $clocks || $n in $supplies ? [continue] : $n}}]
   return [concat $first $middle $last]
 }
 
@@ -589,15 +590,15 @@ foreach net [concat - [track_order [dict keys $tracks]]] {
     continue
   }
   if {[llength [dict get $tracks $net]] > 1 || $net in $ports} {
-    dict lappend spines $net $xs
-    set xs [expr {$xs - $pitch}]
+    set extra [expr {$net in $supplies ? $supply_spine - $wire : 0}]
+    dict lappend spines $net [expr {$xs - $extra / 2}]
+    set xs [expr {$xs - $extra - $pitch}]
   }
 }
 foreach port $ports {
   if {![dict exists $tracks $port]} {fail "port $port reaches no device"}
 }
 
-# ---------------------------------------------------------------------------
 # draw
 
 load core -silent
@@ -652,13 +653,14 @@ dict for {net list} $tracks {
     set xlist [dict get $span "$net $y"]
     set x2 [tcl::mathfunc::max {*}$xlist]
     set x1 [tcl::mathfunc::min {*}$xlist]
+    set thick [expr {$net in $supplies ? $supply_track : $wire}]
     if {[dict exists $spines $net]} {
       foreach xs [dict get $spines $net] {
-        via via3 metal3 metal4 $xs $y
+        via via3 metal3 metal4 $xs $y [expr {$thick == $wire ? 0.2 : 0.6}]
         set x1 [expr {min($x1, $xs)}]
       }
     }
-    hline metal3 $y [expr {$x1 - 0.15}] [expr {$x2 + 0.15}]
+    hline metal3 $y [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] $thick
   }
 }
 dict for {net xlist} $spines {
@@ -666,7 +668,8 @@ dict for {net xlist} $spines {
   set y1 [tcl::mathfunc::min {*}$ylist]
   set y2 [tcl::mathfunc::max {*}$ylist]
   if {$y2 - $y1 < 1.0} {set y2 [expr {$y1 + 1.0}]}
-  foreach x $xlist {vline metal4 $x $y1 $y2}
+  set thick [expr {$net in $supplies ? $supply_spine : $wire}]
+  foreach x $xlist {vline metal4 $x [expr {$y1 - 0.4}] [expr {$y2 + 0.4}] $thick}
   if {$net in $ports} {
     set x [lindex $xlist 0]
     box values [um [expr {$x - 0.1}]] [um $y1] [um [expr {$x + 0.1}]] [um [expr {$y1 + 0.5}]]
@@ -675,10 +678,8 @@ dict for {net xlist} $spines {
   }
 }
 
-# ---------------------------------------------------------------------------
-
 select top cell
 puts "core: [llength $rows] rows, [format %.1f [expr {$width - $xs}]] x [format %.1f $height] um"
 file mkdir build/layout
 gds write build/layout/core.gds
-if {![info exists keep_open]} {quit -noprompt}
+quit -noprompt
