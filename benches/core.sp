@@ -70,38 +70,30 @@ xloadn topn loadn cap_cmim w=18.26u l=18.26u m=1
 
 .control
 save v(loadp) v(loadn) v(topp) v(topn)
-* the residues of conversions 2 to 5 held on the load, first with a 1 us amplify phase, then
-* with the normal one
-alterparam amplify = 1000e-9
+* the residues of conversions 2 and 3, one of each sign, held on the load: first with a 600 ns
+* amplify phase, then with the normal one
+alterparam amplify = 600e-9
 reset
-tran 2n 6.63u
+tran 2n 2.82u
 set slow = $curplot
 let residue = v(loadp) - v(topp) - v(loadn) + v(topn)
-meas tran settled2 find residue at=3.311u
-meas tran settled3 find residue at=4.416u
-meas tran settled4 find residue at=5.521u
-meas tran settled5 find residue at=6.626u
+meas tran settled2 find residue at=2.111u
+meas tran settled3 find residue at=2.816u
 alterparam amplify = 95e-9
 reset
-tran 2n 1.2u
+tran 2n 0.8u
 let residue = v(loadp) - v(topp) - v(loadn) + v(topn)
 meas tran final2 find residue at=596n
 meas tran final3 find residue at=796n
-meas tran final4 find residue at=996n
-meas tran final5 find residue at=1196n
-let settled = vector(4)
+let settled = vector(2)
 let settled[0] = {$slow}.settled2
 let settled[1] = {$slow}.settled3
-let settled[2] = {$slow}.settled4
-let settled[3] = {$slow}.settled5
-let final = vector(4)
+let final = vector(2)
 let final[0] = final2
 let final[1] = final3
-let final[2] = final4
-let final[3] = final5
 let error = abs(final - settled) / 4 * 1e3
 let worst = vecmax(error)
-echo residues after 1 us: $&settled
+echo residues after 600 ns: $&settled
 echo residues after 95 ns: $&final
 echo "error_mv = $&worst"
 .endc

@@ -528,18 +528,24 @@ foreach info $rowinfo {
 # summing nodes, compensation nodes and outputs first, each with an empty track ("-") on both
 # sides, so that the two halves of a pair couple little to each other or to their neighbours;
 # clocks last
-proc track_order {nets} {
+proc track_order {nets {flip 0}} {
   global spaced clocks supplies
   set nets [lsort -unique $nets]
   set first {}
+  # each summing node between two ground shields, so that both see the same neighbours; their
+  # order alternates from channel to channel
+  set sums [lmap n [expr {$flip ? {sumn sump} : {sump sumn}}] {expr {$n in $nets ? $n : [continue]}}]
+  if {[llength $sums]} {
+    lappend first vss
+    foreach net $sums {lappend first - $net - vss}
+    lappend first -
+  }
   foreach net $spaced {
-    if {$net in $nets} {lappend first - $net}
-    # the summing nodes get two empty tracks between them
-    if {$net eq "sump" && "sumn" in $nets} {lappend first -}
+    if {$net in $nets && $net ni $sums} {lappend first - $net}
   }
   if {[llength $first]} {lappend first -}
   foreach net $supplies {
-    if {$net in $nets} {lappend first $net -}
+    if {$net in $nets && $net ni $first} {lappend first $net -}
   }
   set last [lmap n $clocks {expr {$n in $nets ? $n : [continue]}}]
   set middle [lmap n $nets {expr {$n in $spaced || $n in $clocks || $n in $supplies ? [continue] : $n}}]
@@ -552,8 +558,8 @@ set tracks {}
 set trackat {}
 set rowy {}
 for {set c 0} {$c <= $nrows} {incr c} {
-  set low [track_order [dict keys [dict get $channel $c low]]]
-  set high [track_order [dict keys [dict get $channel $c high]]]
+  set low [track_order [dict keys [dict get $channel $c low]] [expr {$c % 2}]]
+  set high [track_order [dict keys [dict get $channel $c high]] [expr {$c % 2}]]
   set y [expr {$y + 0.9}]
   foreach net $low {
     set y [format %.3f $y]
@@ -581,10 +587,11 @@ for {set c 0} {$c <= $nrows} {incr c} {
 set height [expr {$y + 0.6}]
 
 # spines: Metal4 columns left of the rows, for a net on more than one track or a port, in the
-# order of the tracks
+# order of the tracks but with sumn nearest: the farther summing node has the longer tracks,
+# which makes up for the trim rows loading sumn a little more
 set spines {}
 set xs -1.5
-foreach net [concat - [track_order [dict keys $tracks]]] {
+foreach net [concat - [track_order [dict keys $tracks] 1]] {
   if {$net eq "-"} {
     set xs [expr {$xs - $pitch}]
     continue
@@ -650,7 +657,16 @@ foreach info $rowinfo {
 dict for {net list} $tracks {
   foreach track $list {
     lassign $track c half y
-    set xlist [dict get $span "$net $y"]
+    set xlist {}
+    if {[dict exists $span "$net $y"]} {set xlist [dict get $span "$net $y"]}
+    # a shield runs as far as the summing nodes beside it
+    if {$net eq "vss"} {
+      foreach sum {sump sumn} {
+        if {[dict exists $trackat $c $half $sum]} {
+          lappend xlist {*}[dict get $span "$sum [dict get $trackat $c $half $sum]"]
+        }
+      }
+    }
     set x2 [tcl::mathfunc::max {*}$xlist]
     set x1 [tcl::mathfunc::min {*}$xlist]
     set thick [expr {$net in $supplies ? $supply_track : $wire}]
