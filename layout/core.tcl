@@ -420,14 +420,12 @@ set table {}
 foreach {name type w l ng m nets} $devices {
   set count [expr {$ng * $m}]
   if {[dict exists $folds $name]} {set count [expr {$count * [dict get $folds $name]}]}
-  set wf [expr {$type eq "cmim" ? $w : double($w) / ($count / $m)}]
-  if {$type ne "cmim"} {set wf [expr {double($w) * $m / $count}]}
+  set wf [expr {$type eq "cmim" ? $w : double($w) * $m / $count}]
   dict set table $name [list $type [format %g $wf] $l $count $nets]
   dict set used $name 0
 }
 
 # place the rows: fingers abut on their guard rings, rows share a bottom edge
-set placed {}
 set rowinfo {}
 foreach row $rows {
   set expanded {}
