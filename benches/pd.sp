@@ -22,8 +22,9 @@ vsigp sigp 0 sin(0.6 0.245 2.3meg)
 vsign sign 0 sin(0.6 -0.245 2.3meg)
 
 .control
+* the core is simulated as extracted, flat, so the amplifier's nets are xota_gp and xota_gn
 save vsupply#branch v.xtb.vrefp#branch v.xtb.vrefn#branch v.xtb.vcm#branch
-+ v(xtb.xdut.xcore.xota.gp) v(xtb.xdut.xcore.xota.gn)
++ v(xtb.xdut.xcore.xota_gp) v(xtb.xdut.xcore.xota_gn)
 tran 2n 2.4u
 
 * every pin by magnitude, so currents that leave through another pin cannot cancel
@@ -43,8 +44,8 @@ echo "vcm_ua = $&vcm_ua"
 echo "current_ua = $&current_ua"
 
 * second-stage gates must sit at vdd, so the output devices are off
-meas tran gate_p find v(xtb.xdut.xcore.xota.gp) at=2.4u
-meas tran gate_n find v(xtb.xdut.xcore.xota.gn) at=2.4u
+meas tran gate_p find v(xtb.xdut.xcore.xota_gp) at=2.4u
+meas tran gate_n find v(xtb.xdut.xcore.xota_gn) at=2.4u
 echo "second_stage_gate_v = $&gate_p"
 echo "second_stage_gate_v = $&gate_n"
 .endc
