@@ -49,154 +49,160 @@ C {ipin.sym} -400 420 0 0 {name=p42 lab=pd}
 C {ipin.sym} -400 440 0 0 {name=p43 lab=pdb}
 C {opin.sym} -400 460 0 0 {name=p44 lab=cmd}
 C {ipin.sym} -400 480 0 0 {name=p45 lab=cmdin}
-T {otap, otan and cmdin are joined outside, so the loop testbench can break the loop} -380 510 0 0 0.2 0.2 {}
+T {otap, otan and cmdin are joined outside, so the loop testbench can break the loop} -380 520 0 0 0.2 0.2 {}
 C {caparray.sym} 0 0 0 0 {name=xarray}
 N -100.0 0.0 -140.0 0.0 {lab=vdd}
 C {lab_pin.sym} -140.0 0.0 0 0 {name=l1 lab=vdd}
 N -100.0 20.0 -140.0 20.0 {lab=vss}
 C {lab_pin.sym} -140.0 20.0 0 0 {name=l2 lab=vss}
-N 100.0 40.0 140.0 40.0 {lab=outp}
-C {lab_pin.sym} 140.0 40.0 0 1 {name=l3 lab=outp}
-N 100.0 60.0 140.0 60.0 {lab=outn}
-C {lab_pin.sym} 140.0 60.0 0 1 {name=l4 lab=outn}
 N -100.0 40.0 -140.0 40.0 {lab=vrefn}
-C {lab_pin.sym} -140.0 40.0 0 0 {name=l5 lab=vrefn}
+C {lab_pin.sym} -140.0 40.0 0 0 {name=l3 lab=vrefn}
 N -100.0 60.0 -140.0 60.0 {lab=bcfp}
-C {lab_pin.sym} -140.0 60.0 0 0 {name=l6 lab=bcfp}
+C {lab_pin.sym} -140.0 60.0 0 0 {name=l4 lab=bcfp}
 N -100.0 80.0 -140.0 80.0 {lab=bcfn}
-C {lab_pin.sym} -140.0 80.0 0 0 {name=l7 lab=bcfn}
+C {lab_pin.sym} -140.0 80.0 0 0 {name=l5 lab=bcfn}
 N -100.0 100.0 -140.0 100.0 {lab=bp1}
-C {lab_pin.sym} -140.0 100.0 0 0 {name=l8 lab=bp1}
+C {lab_pin.sym} -140.0 100.0 0 0 {name=l6 lab=bp1}
 N -100.0 120.0 -140.0 120.0 {lab=bp2}
-C {lab_pin.sym} -140.0 120.0 0 0 {name=l9 lab=bp2}
+C {lab_pin.sym} -140.0 120.0 0 0 {name=l7 lab=bp2}
 N -100.0 140.0 -140.0 140.0 {lab=bp3}
-C {lab_pin.sym} -140.0 140.0 0 0 {name=l10 lab=bp3}
+C {lab_pin.sym} -140.0 140.0 0 0 {name=l8 lab=bp3}
 N -100.0 160.0 -140.0 160.0 {lab=bp4}
-C {lab_pin.sym} -140.0 160.0 0 0 {name=l11 lab=bp4}
+C {lab_pin.sym} -140.0 160.0 0 0 {name=l9 lab=bp4}
 N -100.0 180.0 -140.0 180.0 {lab=bp5}
-C {lab_pin.sym} -140.0 180.0 0 0 {name=l12 lab=bp5}
+C {lab_pin.sym} -140.0 180.0 0 0 {name=l10 lab=bp5}
 N -100.0 200.0 -140.0 200.0 {lab=bp6}
-C {lab_pin.sym} -140.0 200.0 0 0 {name=l13 lab=bp6}
+C {lab_pin.sym} -140.0 200.0 0 0 {name=l11 lab=bp6}
 N -100.0 220.0 -140.0 220.0 {lab=bn1}
-C {lab_pin.sym} -140.0 220.0 0 0 {name=l14 lab=bn1}
+C {lab_pin.sym} -140.0 220.0 0 0 {name=l12 lab=bn1}
 N -100.0 240.0 -140.0 240.0 {lab=bn2}
-C {lab_pin.sym} -140.0 240.0 0 0 {name=l15 lab=bn2}
+C {lab_pin.sym} -140.0 240.0 0 0 {name=l13 lab=bn2}
 N -100.0 260.0 -140.0 260.0 {lab=bn3}
-C {lab_pin.sym} -140.0 260.0 0 0 {name=l16 lab=bn3}
+C {lab_pin.sym} -140.0 260.0 0 0 {name=l14 lab=bn3}
 N -100.0 280.0 -140.0 280.0 {lab=bn4}
-C {lab_pin.sym} -140.0 280.0 0 0 {name=l17 lab=bn4}
+C {lab_pin.sym} -140.0 280.0 0 0 {name=l15 lab=bn4}
 N -100.0 300.0 -140.0 300.0 {lab=bn5}
-C {lab_pin.sym} -140.0 300.0 0 0 {name=l18 lab=bn5}
+C {lab_pin.sym} -140.0 300.0 0 0 {name=l16 lab=bn5}
 N -100.0 320.0 -140.0 320.0 {lab=bn6}
-C {lab_pin.sym} -140.0 320.0 0 0 {name=l19 lab=bn6}
+C {lab_pin.sym} -140.0 320.0 0 0 {name=l17 lab=bn6}
 N 100.0 80.0 140.0 80.0 {lab=p1}
-C {lab_pin.sym} 140.0 80.0 0 1 {name=l20 lab=p1}
+C {lab_pin.sym} 140.0 80.0 0 1 {name=l18 lab=p1}
 N 100.0 100.0 140.0 100.0 {lab=p1b}
-C {lab_pin.sym} 140.0 100.0 0 1 {name=l21 lab=p1b}
+C {lab_pin.sym} 140.0 100.0 0 1 {name=l19 lab=p1b}
 N 100.0 120.0 140.0 120.0 {lab=p1a}
-C {lab_pin.sym} 140.0 120.0 0 1 {name=l22 lab=p1a}
+C {lab_pin.sym} 140.0 120.0 0 1 {name=l20 lab=p1a}
 N 100.0 140.0 140.0 140.0 {lab=p2d}
-C {lab_pin.sym} 140.0 140.0 0 1 {name=l23 lab=p2d}
+C {lab_pin.sym} 140.0 140.0 0 1 {name=l21 lab=p2d}
 N 100.0 160.0 140.0 160.0 {lab=p2db}
-C {lab_pin.sym} 140.0 160.0 0 1 {name=l24 lab=p2db}
-C {ota.sym} 420 40 0 0 {name=xota}
-N 340.0 -30.0 300.0 -30.0 {lab=vdd}
-C {lab_pin.sym} 300.0 -30.0 0 0 {name=l25 lab=vdd}
-N 340.0 -10.0 300.0 -10.0 {lab=vss}
-C {lab_pin.sym} 300.0 -10.0 0 0 {name=l26 lab=vss}
-N 340.0 50.0 300.0 50.0 {lab=cmc}
-C {lab_pin.sym} 300.0 50.0 0 0 {name=l27 lab=cmc}
-N 340.0 70.0 300.0 70.0 {lab=ibota}
-C {lab_pin.sym} 300.0 70.0 0 0 {name=l28 lab=ibota}
-N 340.0 90.0 300.0 90.0 {lab=pd}
-C {lab_pin.sym} 300.0 90.0 0 0 {name=l29 lab=pd}
-N 340.0 110.0 300.0 110.0 {lab=pdb}
-C {lab_pin.sym} 300.0 110.0 0 0 {name=l30 lab=pdb}
-N 500.0 10.0 540.0 10.0 {lab=cmd}
-C {lab_pin.sym} 540.0 10.0 0 1 {name=l31 lab=cmd}
-N 500.0 30.0 540.0 30.0 {lab=cmdin}
-C {lab_pin.sym} 540.0 30.0 0 1 {name=l32 lab=cmdin}
-N 500.0 50.0 540.0 50.0 {lab=p1}
-C {lab_pin.sym} 540.0 50.0 0 1 {name=l33 lab=p1}
-N 500.0 70.0 540.0 70.0 {lab=p1b}
-C {lab_pin.sym} 540.0 70.0 0 1 {name=l34 lab=p1b}
-C {cmfb.sym} 820 -20 0 0 {name=xcmfb}
-N 740.0 -150.0 700.0 -150.0 {lab=vdd}
-C {lab_pin.sym} 700.0 -150.0 0 0 {name=l35 lab=vdd}
-N 740.0 -130.0 700.0 -130.0 {lab=vss}
-C {lab_pin.sym} 700.0 -130.0 0 0 {name=l36 lab=vss}
-N 740.0 -110.0 700.0 -110.0 {lab=outp}
-C {lab_pin.sym} 700.0 -110.0 0 0 {name=l37 lab=outp}
-N 740.0 -90.0 700.0 -90.0 {lab=outn}
-C {lab_pin.sym} 700.0 -90.0 0 0 {name=l38 lab=outn}
-N 740.0 -70.0 700.0 -70.0 {lab=vcm}
-C {lab_pin.sym} 700.0 -70.0 0 0 {name=l39 lab=vcm}
-N 900.0 -150.0 940.0 -150.0 {lab=cmc}
-C {lab_pin.sym} 940.0 -150.0 0 1 {name=l40 lab=cmc}
-N 740.0 -50.0 700.0 -50.0 {lab=p1}
-C {lab_pin.sym} 700.0 -50.0 0 0 {name=l41 lab=p1}
-N 740.0 -30.0 700.0 -30.0 {lab=p1b}
-C {lab_pin.sym} 700.0 -30.0 0 0 {name=l42 lab=p1b}
-N 740.0 -10.0 700.0 -10.0 {lab=p2d}
-C {lab_pin.sym} 700.0 -10.0 0 0 {name=l43 lab=p2d}
-N 740.0 10.0 700.0 10.0 {lab=p2db}
-C {lab_pin.sym} 700.0 10.0 0 0 {name=l44 lab=p2db}
-N 740.0 30.0 700.0 30.0 {lab=init}
-C {lab_pin.sym} 700.0 30.0 0 0 {name=l45 lab=init}
-N 740.0 50.0 700.0 50.0 {lab=initb}
-C {lab_pin.sym} 700.0 50.0 0 0 {name=l46 lab=initb}
-N 740.0 70.0 700.0 70.0 {lab=ibcmfb}
-C {lab_pin.sym} 700.0 70.0 0 0 {name=l47 lab=ibcmfb}
-N 740.0 90.0 700.0 90.0 {lab=pd}
-C {lab_pin.sym} 700.0 90.0 0 0 {name=l48 lab=pd}
-N 740.0 110.0 700.0 110.0 {lab=pdb}
-C {lab_pin.sym} 700.0 110.0 0 0 {name=l49 lab=pdb}
-C {trimarray.sym} 820 300 0 0 {name=xtrim}
-N 720.0 300.0 680.0 300.0 {lab=vdd}
-C {lab_pin.sym} 680.0 300.0 0 0 {name=l50 lab=vdd}
-N 720.0 320.0 680.0 320.0 {lab=vss}
-C {lab_pin.sym} 680.0 320.0 0 0 {name=l51 lab=vss}
-N 920.0 300.0 960.0 300.0 {lab=outp}
-C {lab_pin.sym} 960.0 300.0 0 1 {name=l52 lab=outp}
-N 920.0 320.0 960.0 320.0 {lab=outn}
-C {lab_pin.sym} 960.0 320.0 0 1 {name=l53 lab=outn}
-N 920.0 340.0 960.0 340.0 {lab=sump}
-C {lab_pin.sym} 960.0 340.0 0 1 {name=l54 lab=sump}
-N 920.0 360.0 960.0 360.0 {lab=sumn}
-C {lab_pin.sym} 960.0 360.0 0 1 {name=l55 lab=sumn}
-N 720.0 340.0 680.0 340.0 {lab=vcm}
-C {lab_pin.sym} 680.0 340.0 0 0 {name=l56 lab=vcm}
-N 720.0 360.0 680.0 360.0 {lab=p1}
-C {lab_pin.sym} 680.0 360.0 0 0 {name=l57 lab=p1}
-N 720.0 380.0 680.0 380.0 {lab=p1b}
-C {lab_pin.sym} 680.0 380.0 0 0 {name=l58 lab=p1b}
-N 720.0 400.0 680.0 400.0 {lab=trim0}
-C {lab_pin.sym} 680.0 400.0 0 0 {name=l59 lab=trim0}
-N 720.0 420.0 680.0 420.0 {lab=trim1}
-C {lab_pin.sym} 680.0 420.0 0 0 {name=l60 lab=trim1}
-N 720.0 440.0 680.0 440.0 {lab=trim2}
-C {lab_pin.sym} 680.0 440.0 0 0 {name=l61 lab=trim2}
-N 720.0 460.0 680.0 460.0 {lab=trim3}
-C {lab_pin.sym} 680.0 460.0 0 0 {name=l62 lab=trim3}
-N 720.0 480.0 680.0 480.0 {lab=trim4}
-C {lab_pin.sym} 680.0 480.0 0 0 {name=l63 lab=trim4}
-N 920.0 380.0 960.0 380.0 {lab=yp}
-C {lab_pin.sym} 960.0 380.0 0 1 {name=l64 lab=yp}
-N 920.0 400.0 960.0 400.0 {lab=yn}
-C {lab_pin.sym} 960.0 400.0 0 1 {name=l65 lab=yn}
-N 100 0 180 0 {lab=sump}
-N 180 0 180 40 {lab=sump}
-N 180 40 280 40 {lab=sump}
-N 280 40 280 30 {lab=sump}
-N 280 30 340 30 {lab=sump}
-N 100 20 140 20 {lab=sumn}
-N 140 20 140 -20 {lab=sumn}
-N 140 -20 240 -20 {lab=sumn}
-N 240 -20 240 10 {lab=sumn}
-N 240 10 340 10 {lab=sumn}
-C {lab_pin.sym} 200 40 0 1 {name=l66 lab=sump}
-C {lab_pin.sym} 200 -20 0 1 {name=l67 lab=sumn}
-N 500 -30 580 -30 {lab=otap}
-C {lab_pin.sym} 580 -30 0 1 {name=l68 lab=otap}
-N 500 -10 580 -10 {lab=otan}
-C {lab_pin.sym} 580 -10 0 1 {name=l69 lab=otan}
+C {lab_pin.sym} 140.0 160.0 0 1 {name=l22 lab=p2db}
+C {ota.sym} 400 -100 0 0 {name=xota}
+N 320.0 -170.0 280.0 -170.0 {lab=vdd}
+C {lab_pin.sym} 280.0 -170.0 0 0 {name=l23 lab=vdd}
+N 320.0 -150.0 280.0 -150.0 {lab=vss}
+C {lab_pin.sym} 280.0 -150.0 0 0 {name=l24 lab=vss}
+N 480.0 -170.0 520.0 -170.0 {lab=otap}
+C {lab_pin.sym} 520.0 -170.0 0 1 {name=l25 lab=otap}
+N 480.0 -150.0 520.0 -150.0 {lab=otan}
+C {lab_pin.sym} 520.0 -150.0 0 1 {name=l26 lab=otan}
+N 320.0 -70.0 280.0 -70.0 {lab=ibota}
+C {lab_pin.sym} 280.0 -70.0 0 0 {name=l27 lab=ibota}
+N 320.0 -50.0 280.0 -50.0 {lab=pd}
+C {lab_pin.sym} 280.0 -50.0 0 0 {name=l28 lab=pd}
+N 320.0 -30.0 280.0 -30.0 {lab=pdb}
+C {lab_pin.sym} 280.0 -30.0 0 0 {name=l29 lab=pdb}
+N 480.0 -130.0 520.0 -130.0 {lab=cmd}
+C {lab_pin.sym} 520.0 -130.0 0 1 {name=l30 lab=cmd}
+N 480.0 -110.0 520.0 -110.0 {lab=cmdin}
+C {lab_pin.sym} 520.0 -110.0 0 1 {name=l31 lab=cmdin}
+N 480.0 -90.0 520.0 -90.0 {lab=p1}
+C {lab_pin.sym} 520.0 -90.0 0 1 {name=l32 lab=p1}
+N 480.0 -70.0 520.0 -70.0 {lab=p1b}
+C {lab_pin.sym} 520.0 -70.0 0 1 {name=l33 lab=p1b}
+C {cmfb.sym} 700 -20 0 0 {name=xcmfb}
+N 620.0 -150.0 580.0 -150.0 {lab=vdd}
+C {lab_pin.sym} 580.0 -150.0 0 0 {name=l34 lab=vdd}
+N 620.0 -130.0 580.0 -130.0 {lab=vss}
+C {lab_pin.sym} 580.0 -130.0 0 0 {name=l35 lab=vss}
+N 620.0 -70.0 580.0 -70.0 {lab=vcm}
+C {lab_pin.sym} 580.0 -70.0 0 0 {name=l36 lab=vcm}
+N 620.0 -50.0 580.0 -50.0 {lab=p1}
+C {lab_pin.sym} 580.0 -50.0 0 0 {name=l37 lab=p1}
+N 620.0 -30.0 580.0 -30.0 {lab=p1b}
+C {lab_pin.sym} 580.0 -30.0 0 0 {name=l38 lab=p1b}
+N 620.0 -10.0 580.0 -10.0 {lab=p2d}
+C {lab_pin.sym} 580.0 -10.0 0 0 {name=l39 lab=p2d}
+N 620.0 10.0 580.0 10.0 {lab=p2db}
+C {lab_pin.sym} 580.0 10.0 0 0 {name=l40 lab=p2db}
+N 620.0 30.0 580.0 30.0 {lab=init}
+C {lab_pin.sym} 580.0 30.0 0 0 {name=l41 lab=init}
+N 620.0 50.0 580.0 50.0 {lab=initb}
+C {lab_pin.sym} 580.0 50.0 0 0 {name=l42 lab=initb}
+N 620.0 70.0 580.0 70.0 {lab=ibcmfb}
+C {lab_pin.sym} 580.0 70.0 0 0 {name=l43 lab=ibcmfb}
+N 620.0 90.0 580.0 90.0 {lab=pd}
+C {lab_pin.sym} 580.0 90.0 0 0 {name=l44 lab=pd}
+N 620.0 110.0 580.0 110.0 {lab=pdb}
+C {lab_pin.sym} 580.0 110.0 0 0 {name=l45 lab=pdb}
+C {trimarray.sym} 700 300 0 0 {name=xtrim}
+N 600.0 300.0 560.0 300.0 {lab=vdd}
+C {lab_pin.sym} 560.0 300.0 0 0 {name=l46 lab=vdd}
+N 600.0 320.0 560.0 320.0 {lab=vss}
+C {lab_pin.sym} 560.0 320.0 0 0 {name=l47 lab=vss}
+N 800.0 300.0 840.0 300.0 {lab=outp}
+C {lab_pin.sym} 840.0 300.0 0 1 {name=l48 lab=outp}
+N 800.0 320.0 840.0 320.0 {lab=outn}
+C {lab_pin.sym} 840.0 320.0 0 1 {name=l49 lab=outn}
+N 600.0 340.0 560.0 340.0 {lab=vcm}
+C {lab_pin.sym} 560.0 340.0 0 0 {name=l50 lab=vcm}
+N 600.0 360.0 560.0 360.0 {lab=p1}
+C {lab_pin.sym} 560.0 360.0 0 0 {name=l51 lab=p1}
+N 600.0 380.0 560.0 380.0 {lab=p1b}
+C {lab_pin.sym} 560.0 380.0 0 0 {name=l52 lab=p1b}
+N 600.0 400.0 560.0 400.0 {lab=trim0}
+C {lab_pin.sym} 560.0 400.0 0 0 {name=l53 lab=trim0}
+N 600.0 420.0 560.0 420.0 {lab=trim1}
+C {lab_pin.sym} 560.0 420.0 0 0 {name=l54 lab=trim1}
+N 600.0 440.0 560.0 440.0 {lab=trim2}
+C {lab_pin.sym} 560.0 440.0 0 0 {name=l55 lab=trim2}
+N 600.0 460.0 560.0 460.0 {lab=trim3}
+C {lab_pin.sym} 560.0 460.0 0 0 {name=l56 lab=trim3}
+N 600.0 480.0 560.0 480.0 {lab=trim4}
+C {lab_pin.sym} 560.0 480.0 0 0 {name=l57 lab=trim4}
+N 800.0 380.0 840.0 380.0 {lab=yp}
+C {lab_pin.sym} 840.0 380.0 0 1 {name=l58 lab=yp}
+N 800.0 400.0 840.0 400.0 {lab=yn}
+C {lab_pin.sym} 840.0 400.0 0 1 {name=l59 lab=yn}
+N 100 0 200 0 {lab=sump}
+N 200 0 200 -110 {lab=sump}
+N 200 -110 320 -110 {lab=sump}
+N 100 20 220 20 {lab=sumn}
+N 220 20 220 -130 {lab=sumn}
+N 220 -130 320 -130 {lab=sumn}
+N 800 340 900 340 {lab=sump}
+N 900 340 900 520 {lab=sump}
+N 900 520 200 520 {lab=sump}
+N 200 520 200 0 {lab=sump}
+N 800 360 880 360 {lab=sumn}
+N 880 360 880 540 {lab=sumn}
+N 880 540 220 540 {lab=sumn}
+N 220 540 220 20 {lab=sumn}
+C {lab_pin.sym} 200 -60 0 0 {name=l60 lab=sump}
+C {lab_pin.sym} 220 -130 0 0 {name=l61 lab=sumn}
+N 780 -150 800 -150 {lab=cmc}
+N 800 -150 800 -220 {lab=cmc}
+N 800 -220 300 -220 {lab=cmc}
+N 300 -220 300 -90 {lab=cmc}
+N 300 -90 320 -90 {lab=cmc}
+C {lab_pin.sym} 800 -220 0 1 {name=l62 lab=cmc}
+N 100 40 160 40 {lab=outp}
+N 160 40 160 260 {lab=outp}
+N 160 260 560 260 {lab=outp}
+N 560 260 560 -110 {lab=outp}
+N 560 -110 620 -110 {lab=outp}
+N 100 60 180 60 {lab=outn}
+N 180 60 180 240 {lab=outn}
+N 180 240 540 240 {lab=outn}
+N 540 240 540 -90 {lab=outn}
+N 540 -90 620 -90 {lab=outn}
+C {lab_pin.sym} 560 260 0 1 {name=l63 lab=outp}
+C {lab_pin.sym} 540 240 0 1 {name=l64 lab=outn}
