@@ -104,7 +104,8 @@ build/sweeps/ramp.log: headers
 	  sed "s|build/corner.spice|build/corner_$$corner.spice|" benches/cells/bias_ramp_tb.sp > build/sweeps/ramp_$$corner.sp; \
 	  ngspice -b build/sweeps/ramp_$$corner.sp 2>&1 | grep ' = '; done > $@
 
-# settling against phase margin: the miller capacitors at 0.45 and 0.7 of their area, at ss_hot
+# settling against phase margin: the miller capacitors at 0.45 and 0.7 of their area, at ss_hot, on
+# the schematic core
 DR6 := 0.45 0.7
 sweeps: $(DR6:%=build/sweeps/margin.%.log)
 
@@ -112,8 +113,8 @@ build/sweeps/margin.%.log: netlists
 	@mkdir -p build/sweeps build/margin/$*
 	cp build/cells/*.spice build/margin/$*/
 	side=$$(python3 -c "print('%.2f' % (14.8 * $* ** 0.5))"); \
-	  sed -i "s/cap_cmim w=14.8u l=14.8u/cap_cmim w=$${side}u l=$${side}u/" build/margin/$*/ota.spice
-	signoff sim signoff/lonmdac.toml loop settle --corner ss_hot -D netlists=build/margin/$* \
+	  sed -i "s/cap_cmim w=14.8u l=14.8u/cap_cmim w=$${side}u l=$${side}u/" build/margin/$*/core.spice
+	signoff sim signoff/lonmdac.toml loop settle --corner ss_hot --schematic -D netlists=build/margin/$* \
 	  --out build/sweeps/margin.$* > $@ 2>&1
 
 # the next stage's sampling edge moved 0.3 ns early and late against this stage's clocks
@@ -131,7 +132,7 @@ build/sweeps/skew.%.log: build/skew/testbed.spice netlists headers
 	{ echo "settle with the next stage's sampling edge skewed by $* ns"; \
 	  echo ".include build/corner_tt.spice"; \
 	  echo ".include $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"; \
-	  for cell in $(CELLS); do echo ".include build/cells/$$cell.spice"; done; \
+	  for cell in $(filter-out ota cmfb caparray trimarray,$(CELLS)); do echo ".include build/cells/$$cell.spice"; done; \
 	  tail -n +2 benches/settle.sp | sed -e 's|benches/testbed.spice|build/skew/testbed.spice|' \
 	    -e 's|^\.param amplify=95n|.param skew=$* amplify=95n|'; } > build/skew/$*/run.sp
 	ngspice -b build/skew/$*/run.sp > build/skew/$*/run.log 2>&1
