@@ -132,6 +132,54 @@ def report_wake(text, vdd):
     return lines
 
 
+THRESHOLD_FRACTIONS = [-0.625, -0.375, -0.125, 0.125, 0.375, 0.625]
+THRESHOLD_FIELDS = ["period", "comparator", "vin", "vref", "d0", "d1", "d2", "d3", "d4", "d5"]
+
+
+def threshold_brackets(text, vdd):
+    """Bracket of each comparator's shift from c Vref, from every test point and its decision.
+
+    A high decision puts the threshold below the test point and a low one above it, so each
+    comparator's shift lies between the highest low point and the lowest high point."""
+    rows = parse_records(text, "bisection", THRESHOLD_FIELDS)
+    brackets = []
+    for index, fraction in enumerate(THRESHOLD_FRACTIONS):
+        own = [row for row in rows if row["comparator"] == index + 1]
+        if not own:
+            raise MeasureError(f"comparator {index + 1} was never tested")
+        below = []
+        above = []
+        for row in rows:
+            shift = row["vin"] - fraction * row["vref"]
+            (above if row[f"d{index}"] > vdd / 2 else below).append(shift)
+        if not below or not above:
+            side = "high" if not below else "low"
+            raise MeasureError(f"comparator {index + 1} decided {side} at every test point; "
+                               "its threshold is outside the bisection range")
+        vref = sum(row["vref"] for row in own) / len(own)
+        brackets.append(dict(comparator=index + 1, ideal=fraction * vref,
+                             low=max(below), high=min(above), tests=len(own)))
+    return brackets
+
+
+def report_thresholds(text, vdd):
+    lines = []
+    worst_shift = 0.0
+    for bracket in threshold_brackets(text, vdd):
+        low, high = bracket["low"], bracket["high"]
+        # a low point above a high one means the decision moved between tests: keep both ends
+        note = "" if low <= high else " (decisions overlap)"
+        middle = (low + high) / 2
+        bound = max(abs(low), abs(high))
+        worst_shift = max(worst_shift, bound)
+        lines.append("comparator %d ideal %.2f mV threshold %.2f mV shift %+.2f mV between %+.2f and %+.2f mV, %d tests%s" % (
+            bracket["comparator"], bracket["ideal"] * 1e3, (bracket["ideal"] + middle) * 1e3, middle * 1e3,
+            low * 1e3, high * 1e3, bracket["tests"], note))
+        lines.append("threshold%d_mv = %.3f" % (bracket["comparator"], (bracket["ideal"] + middle) * 1e3))
+    lines.append("threshold_shift_mv = %.3f" % (worst_shift * 1e3))
+    return lines
+
+
 def read_log(folder):
     path = os.path.join(folder, "run.log")
     try:
@@ -156,7 +204,7 @@ def main(argv):
     return 0
 
 
-REPORTS = {"conv": report_conv, "settle": report_settle, "wake": report_wake}
+REPORTS = {"conv": report_conv, "settle": report_settle, "wake": report_wake, "thresholds": report_thresholds}
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -133,3 +133,60 @@ def test_wake_without_release_fails():
     from lonmdac.measure import report_wake
     with pytest.raises(MeasureError):
         report_wake("residue 1 1.8e-06 0.3 0.6\n", VDD)
+
+
+FRACTIONS = [-0.625, -0.375, -0.125, 0.125, 0.375, 0.625]
+
+
+def threshold_text(shifts, vref=0.496, tests=(0.0, 0.016, -0.016, 0.008, -0.008, 0.004, -0.004, 0.012, -0.012)):
+    """Records of a comparator set whose thresholds sit at c Vref + shift, each tested at every offset."""
+    lines = []
+    period = 1
+    for offset in tests:
+        for comparator, fraction in enumerate(FRACTIONS, 1):
+            vin = fraction * vref + offset
+            levels = " ".join("1.2" if vin > c * vref + s else "0" for c, s in zip(FRACTIONS, shifts))
+            lines.append("bisection %d %d %.6f %.6f %s" % (period, comparator, vin, vref, levels))
+            period += 1
+    return "\n".join(lines)
+
+
+def test_threshold_shift_reads_the_worst_bracket_end_in_mv():
+    from lonmdac.measure import report_thresholds
+    # comparator 6 sits 10 mV high; its bracket is 8 to 12 mV, so the shift is at most 12 mV
+    lines = report_thresholds(threshold_text([0.001, 0.001, 0.001, 0.001, 0.001, 0.010]), VDD)
+    assert lines[-1] == "threshold_shift_mv = 12.000"
+    assert "threshold6_mv = 320.000" in lines
+    assert "threshold1_mv = -308.000" in lines
+
+
+def test_threshold_shift_sign_is_kept_per_comparator():
+    from lonmdac.measure import threshold_brackets
+    brackets = threshold_brackets(threshold_text([-0.010, 0, 0, 0, 0, 0.006]), VDD)
+    assert brackets[0]["low"] == pytest.approx(-0.012, abs=1e-9)
+    assert brackets[0]["high"] == pytest.approx(-0.008, abs=1e-9)
+    assert brackets[5]["low"] == pytest.approx(0.004, abs=1e-9)
+    assert brackets[5]["high"] == pytest.approx(0.008, abs=1e-9)
+
+
+def test_threshold_outside_the_tests_fails():
+    from lonmdac.measure import threshold_brackets
+    with pytest.raises(MeasureError):
+        threshold_brackets(threshold_text([-0.2, 0, 0, 0, 0, 0]), VDD)
+
+
+def test_threshold_needs_every_comparator_tested():
+    from lonmdac.measure import threshold_brackets
+    text = "\n".join(line for line in threshold_text([0] * 6).splitlines() if line.split()[2] != "3")
+    with pytest.raises(MeasureError):
+        threshold_brackets(text, VDD)
+
+
+def test_threshold_garbled_or_missing_records_fail():
+    from lonmdac.measure import threshold_brackets
+    with pytest.raises(MeasureError):
+        threshold_brackets("nothing\n", VDD)
+    with pytest.raises(MeasureError):
+        threshold_brackets("bisection 1 1 -0.31 0.496 1.2 1.2 x 0 0 0\n", VDD)
+    with pytest.raises(MeasureError):
+        threshold_brackets("bisection 1 1 -0.31 0.496 1.2 1.2\n", VDD)
