@@ -305,8 +305,8 @@ C {lab_pin.sym} 1220 850 0 0 {name=l185 lab=p1del}
 C {lab_pin.sym} 1180 880 0 0 {name=l186 lab=p1}
 C {lab_pin.sym} 1220 910 0 0 {name=l187 lab=vss}
 C {lab_pin.sym} 1220 880 0 0 {name=l188 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 880 0 0 {name=MPds l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak, sets the 1 ns fall of p1d} 1440 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 880 0 0 {name=MPds l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak, p1d waits for the decisions} 1440 800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 850 0 0 {name=l189 lab=vdd}
 C {lab_pin.sym} 1420 910 0 0 {name=l190 lab=p1del}
 C {lab_pin.sym} 1380 880 0 0 {name=l191 lab=p1}
@@ -374,7 +374,7 @@ C {lab_pin.sym} 1420 1100 0 0 {name=l232 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=MNc1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cmp aoi, 100 ff} 1640 1020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 1070 0 0 {name=l233 lab=cmp}
-C {lab_pin.sym} 1580 1100 0 0 {name=l234 lab=p1d}
+C {lab_pin.sym} 1580 1100 0 0 {name=l234 lab=p1cmp}
 C {lab_pin.sym} 1620 1130 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 1620 1100 0 0 {name=l236 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=MNc2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -393,7 +393,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 200 1320 0 0 {name=MPc1 l=0.13u w=8u ng=1 m=1 mod
 T {series pmos 2x for the rising edge} 240 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 1290 0 0 {name=l245 lab=vdd}
 C {lab_pin.sym} 220 1350 0 0 {name=l246 lab=cmp_p}
-C {lab_pin.sym} 180 1320 0 0 {name=l247 lab=p1d}
+C {lab_pin.sym} 180 1320 0 0 {name=l247 lab=p1cmp}
 C {lab_pin.sym} 220 1320 0 0 {name=l248 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1320 0 0 {name=MPc2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matches its pair} 440 1240 0 0 0.2 0.2 {}
@@ -407,17 +407,17 @@ C {lab_pin.sym} 620 1290 0 0 {name=l253 lab=cmp_p}
 C {lab_pin.sym} 620 1350 0 0 {name=l254 lab=cmp}
 C {lab_pin.sym} 580 1320 0 0 {name=l255 lab=p2b}
 C {lab_pin.sym} 620 1320 0 0 {name=l256 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1320 0 0 {name=MNb1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1320 0 0 {name=MNb1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {nand drives p2b, p2d and cmp} 840 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1290 0 0 {name=l257 lab=p2b}
 C {lab_pin.sym} 780 1320 0 0 {name=l258 lab=ph2}
 C {lab_pin.sym} 820 1350 0 0 {name=l259 lab=p2b_n}
 C {lab_pin.sym} 820 1320 0 0 {name=l260 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1320 0 0 {name=MNb2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1320 0 0 {name=MNb2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches its pair} 1040 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 1290 0 0 {name=l261 lab=p2b_n}
 C {lab_pin.sym} 980 1320 0 0 {name=l262 lab=en2}
-C {lab_pin.sym} 1020 1350 0 0 {name=l263 lab=vss}
+C {lab_pin.sym} 1020 1350 0 0 {name=l263 lab=p2b_m}
 C {lab_pin.sym} 1020 1320 0 0 {name=l264 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1320 0 0 {name=MPb1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matches its pair} 1240 1240 0 0 0.2 0.2 {}
@@ -527,3 +527,51 @@ C {lab_pin.sym} 620 1730 0 0 {name=l333 lab=vdd}
 C {lab_pin.sym} 620 1790 0 0 {name=l334 lab=initb}
 C {lab_pin.sym} 580 1760 0 0 {name=l335 lab=init}
 C {lab_pin.sym} 620 1760 0 0 {name=l336 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1760 0 0 {name=MNcs l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cmp rises with p1a; decisions end before p1d kicks the input} 840 1680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1730 0 0 {name=l337 lab=p1cmp}
+C {lab_pin.sym} 780 1760 0 0 {name=l338 lab=p1ab}
+C {lab_pin.sym} 820 1790 0 0 {name=l339 lab=vss}
+C {lab_pin.sym} 820 1760 0 0 {name=l340 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1760 0 0 {name=MPcs l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2x nmos, equal edges} 1040 1680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 1730 0 0 {name=l341 lab=vdd}
+C {lab_pin.sym} 980 1760 0 0 {name=l342 lab=p1ab}
+C {lab_pin.sym} 1020 1790 0 0 {name=l343 lab=p1cmp}
+C {lab_pin.sym} 1020 1760 0 0 {name=l344 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1760 0 0 {name=MNws l=3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak, p2 waits while the bottom plates open} 1240 1680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1730 0 0 {name=l345 lab=p1dslow}
+C {lab_pin.sym} 1180 1760 0 0 {name=l346 lab=p1db}
+C {lab_pin.sym} 1220 1790 0 0 {name=l347 lab=vss}
+C {lab_pin.sym} 1220 1760 0 0 {name=l348 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1760 0 0 {name=MPws l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fast rise} 1440 1680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 1730 0 0 {name=l349 lab=vdd}
+C {lab_pin.sym} 1380 1760 0 0 {name=l350 lab=p1db}
+C {lab_pin.sym} 1420 1790 0 0 {name=l351 lab=p1dslow}
+C {lab_pin.sym} 1420 1760 0 0 {name=l352 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1760 0 0 {name=MNwd l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {buffer} 1640 1680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 1730 0 0 {name=l353 lab=p1ddone}
+C {lab_pin.sym} 1580 1760 0 0 {name=l354 lab=p1dslow}
+C {lab_pin.sym} 1620 1790 0 0 {name=l355 lab=vss}
+C {lab_pin.sym} 1620 1760 0 0 {name=l356 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1760 0 0 {name=MPwd l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2x nmos, equal edges} 1840 1680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 1730 0 0 {name=l357 lab=vdd}
+C {lab_pin.sym} 1780 1760 0 0 {name=l358 lab=p1dslow}
+C {lab_pin.sym} 1820 1790 0 0 {name=l359 lab=p1ddone}
+C {lab_pin.sym} 1820 1760 0 0 {name=l360 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MNb3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {p2 waits for p1ddone} 40 1900 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1950 0 0 {name=l361 lab=p2b_m}
+C {lab_pin.sym} -20 1980 0 0 {name=l362 lab=p1ddone}
+C {lab_pin.sym} 20 2010 0 0 {name=l363 lab=vss}
+C {lab_pin.sym} 20 1980 0 0 {name=l364 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1980 0 0 {name=MPb3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches its pair} 240 1900 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 1950 0 0 {name=l365 lab=vdd}
+C {lab_pin.sym} 180 1980 0 0 {name=l366 lab=p1ddone}
+C {lab_pin.sym} 220 2010 0 0 {name=l367 lab=p2b}
+C {lab_pin.sym} 220 1980 0 0 {name=l368 lab=vdd}
