@@ -21,12 +21,13 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
 # model headers for block testbenches run outside signoff
-headers: $(CORNERS:%=build/corner_%.spice)
+headers: $(CORNERS:%=build/corner_%.spice) build/corner_tt_mismatch.spice
 
 build/corner_tt.spice: CORNER = mos_tt res_typ cap_typ 27 1.2
 build/corner_ss_hot.spice: CORNER = mos_ss res_wcs cap_wcs 125 1.14
 build/corner_ss_cold.spice: CORNER = mos_ss res_wcs cap_wcs -40 1.14
 build/corner_ff_cold.spice: CORNER = mos_ff res_bcs cap_bcs -40 1.26
+build/corner_tt_mismatch.spice: CORNER = mos_tt_mismatch res_typ cap_typ 27 1.2
 build/corner_%.spice: Makefile
 	@mkdir -p build
 	@set -- $(CORNER); { \

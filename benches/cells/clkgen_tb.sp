@@ -81,14 +81,36 @@ echo "clkgen.pd_stop_ns = $&pd_stop_ns"
 let both_p1d_p2 = (v(p1d) gt half) * (v(p2) gt half)
 let both_p2d_p1a = (v(p2d) gt half) * (v(p1a) gt half)
 let both_p1a_p2 = (v(p1a) gt half) * (v(p2) gt half)
-let both_cmp_p1d = (v(cmp) gt half) * (v(p1d) gt half)
+let both_cmp_p1 = (v(cmp) gt half) * (v(p1) gt half)
 let tenth = 0.2 * half
 let low_p1d_p2 = (v(p1d) gt tenth) * (v(p2) gt tenth)
-foreach pair both_p1d_p2 both_p2d_p1a both_p1a_p2 both_cmp_p1d low_p1d_p2
+foreach pair both_p1d_p2 both_p2d_p1a both_p1a_p2 both_cmp_p1 low_p1d_p2
   meas tran acc integ $pair from=0 to=1100n
   let worst = acc * 1e12
   echo "clkgen.overlap.{$pair}_ps = $&worst"
 end
+* the comparators fire with p1a and decide before p1d opens the bottom plates; p2 closes only
+* after p1d has fallen, and cmp holds until ph2 falls
+meas tran p1a_fall when v(p1a)=$halfv fall=1 from=450n to=599.9n
+meas tran cmp_rise when v(cmp)=$halfv rise=1 from=450n to=599.9n
+meas tran cmp_fall when v(cmp)=$halfv fall=1 from=450n to=599.9n
+meas tran p1d_fall when v(p1d)=$halfv fall=1 from=450n to=599.9n
+meas tran p2d_rise when v(p2d)=$halfv rise=1 from=450n to=599.9n
+meas tran ph2_rise when v(ph2)=$halfv rise=1 from=450n to=599.9n
+meas tran ph2_fall when v(ph2)=$halfv fall=1 from=450n to=599.9n
+let cmp_after_p1a = (cmp_rise - p1a_fall) * 1e9
+let p1d_after_cmp = (p1d_fall - cmp_rise) * 1e9
+let p2d_after_p1d = (p2d_rise - p1d_fall) * 1e9
+let p2d_after_ph2 = (p2d_rise - ph2_rise) * 1e9
+let cmp_hold_to_ph2_fall = (cmp_fall - ph2_fall) * 1e9
+echo "clkgen.cmp_after_p1a_ns = $&cmp_after_p1a"
+echo "clkgen.p1d_after_cmp_ns = $&p1d_after_cmp"
+echo "clkgen.p2d_after_p1d_ns = $&p2d_after_p1d"
+echo "clkgen.p2d_after_ph2_ns = $&p2d_after_ph2"
+echo "clkgen.cmp_fall_after_ph2_fall_ns = $&cmp_hold_to_ph2_fall"
+let cmp_from = cmp_rise + 0.3n
+let cmp_to = cmp_fall - 0.3n
+meas tran cmp_high_min_v min v(cmp) from=$&cmp_from to=$&cmp_to
 let supply_current = -i(vsup) * 1e6
 meas tran supply_ua avg supply_current from=600n to=800n
 .endc

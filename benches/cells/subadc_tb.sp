@@ -22,11 +22,12 @@ rrn vrefn_src vrefn 25
 rdp vrefp_src dacp 25
 rdn vrefn_src dacn 25
 
-* clocks, 200 ns period
+* clocks, 200 ns period, edges as clkgen makes them at tt: cmp 0.1 ns after p1 falls, p2d 1 ns
+* after ph2 rises, once the bottom plates are open
 vp1 p1 0 pulse(0 {vdd} 0 0.15n 0.15n 94.85n 200n)
-vcmp cmp 0 pulse(0 {vdd} 96.5n 0.15n 0.15n 95.85n 200n)
-vp2d p2d 0 pulse(0 {vdd} 97.5n 0.15n 0.15n 95.85n 200n)
-vp2db p2db 0 pulse({vdd} 0 97.5n 0.15n 0.15n 95.85n 200n)
+vcmp cmp 0 pulse(0 {vdd} 95.1n 0.15n 0.15n 97.25n 200n)
+vp2d p2d 0 pulse(0 {vdd} 98.5n 0.15n 0.15n 94.85n 200n)
+vp2db p2db 0 pulse({vdd} 0 98.5n 0.15n 0.15n 94.85n 200n)
 
 * conversion 2k-2 sits 2 mV below threshold k, 2k-1 2 mV above; the last one is forced high
 vin vin 0 pwl(0 {c1*vref-dv} 199n {c1*vref-dv}
@@ -168,7 +169,7 @@ while n < 13
   let vinn = c[$&kt]*vrp + (2*above - 1)*0.002
   let tdec = t0 + 99e-9
   let tph2 = t0 + 190e-9
-  let tcmp = t0 + 96.575e-9
+  let tcmp = t0 + 95.175e-9
   let tk0 = tcmp - 0.2e-9
   let tk1 = tcmp + 3e-9
   meas tran dacp_v find v(dacp) at=$&tph2
