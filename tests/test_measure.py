@@ -190,3 +190,14 @@ def test_threshold_garbled_or_missing_records_fail():
         threshold_brackets("bisection 1 1 -0.31 0.496 1.2 1.2 x 0 0 0\n", VDD)
     with pytest.raises(MeasureError):
         threshold_brackets("bisection 1 1 -0.31 0.496 1.2 1.2\n", VDD)
+
+
+def test_threshold_overlapping_decisions_keep_the_far_end():
+    from lonmdac.measure import report_thresholds
+    # comparator 6 high at +6 mV but low at +8 mV: its shift is only known to lie near 6 to 8 mV
+    lines = threshold_text([0.001] * 5 + [0.007], tests=(0.0, 0.004, 0.006, 0.012)).splitlines()
+    lines.append("bisection 25 6 %.6f 0.496 1.2 1.2 1.2 1.2 1.2 0" % (0.625 * 0.496 + 0.008))
+    lines.append("bisection 26 6 %.6f 0.496 1.2 1.2 1.2 1.2 1.2 1.2" % (0.625 * 0.496 + 0.006))
+    report = report_thresholds("\n".join(lines), VDD)
+    assert report[-1] == "threshold_shift_mv = 8.000"
+    assert "decisions overlap" in report[-3]
