@@ -3,9 +3,10 @@ mdac core residue settling, with its own bias, clocks, samplers and dac drivers
 .include build/cells/clkgen.spice
 .include build/cells/bootsw.spice
 .include build/cells/dacdrv.spice
-* 1 tohm from every node lets the operating point converge with the nodes that float in
-* power-down; gmin of 1e-11 keeps the time step from collapsing on the reference pins
-.options method=gear rshunt=1e12 gmin=1e-11
+* 1 tohm and 0.1 ff from every node: the first lets the operating point converge with the nodes
+* that float in power-down, the second keeps newton's method converging while the comparators
+* fire or reset (doc/failures.rst); gmin of 1e-11 and the 2 ns step limit stay from earlier cures
+.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11
 .param amplify=95n period={amplify + 105n}
 
 vsupply vdd 0 {vdd}

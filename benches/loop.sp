@@ -1,10 +1,10 @@
 lonmdac amplify-phase loop gain, differential and common mode, by tian's method
 .include stage/lonmdac.spice
 .include benches/testbed.spice
-* 1 tohm from every node lets the operating point converge with the nodes that float in
-* power-down; a 2 ns step limit and gmin of 1e-11 keep the time step from collapsing on the
-* reference pin
-.options method=gear rshunt=1e12 gmin=1e-11
+* 1 tohm and 0.1 ff from every node: the first lets the operating point converge with the nodes
+* that float in power-down, the second keeps newton's method converging while the comparators
+* fire or reset (doc/failures.rst); gmin of 1e-11 and the 2 ns step limit stay from earlier cures
+.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11
 
 .param transient=1 bit0=0 bit1=0 bit2=0 bit3=0 bit4=1
 .param hold_sump=0.35 hold_sumn=0.35 hold_yp=0.6 hold_yn=0.6 hold_cmc=0.45

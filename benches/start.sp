@@ -1,9 +1,9 @@
 lonmdac bias start-up from the zero-current state and from a supply ramp
 .include sg13g2_stdcell.spice
-* 1 tohm from every node lets the operating point converge with the nodes that float in
-* power-down; a 2 ns step limit and gmin of 1e-11 keep the time step from collapsing on the
-* reference pin
-.options method=gear rshunt=1e12 gmin=1e-11
+* 1 tohm and 0.1 ff from every node: the first lets the operating point converge with the nodes
+* that float in power-down, the second keeps newton's method converging while the comparators
+* fire or reset (doc/failures.rst); gmin of 1e-11 and the 2 ns step limit stay from earlier cures
+.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11
 
 * release: supply settled, pd falls at 100 ns
 vsupply1 vdd1 0 {vdd}

@@ -112,7 +112,7 @@ def deck(header, netlist, root, codes, steps, vdd, temp):
             ".include %s" % STDCELLS,
             ".temp %g" % temp,
             ".param vdd=%g" % vdd,
-            ".options method=gear rshunt=1e12 gmin=1e-11",
+            ".options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11",
             "vsupply vdd 0 {vdd}",
             "vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n 200n)",
             "vclock2 clock2 0 pulse(0 {vdd} 97.5n 0.2n 0.2n 94.8n 200n)",

@@ -1,7 +1,10 @@
 lonmdac wake-up time against the phase of the release
 .include stage/lonmdac.spice
 .include benches/testbed.spice
-.options method=gear rshunt=1e12 gmin=1e-11
+* 1 tohm and 0.1 ff from every node: the first lets the operating point converge with the nodes
+* that float in power-down, the second keeps newton's method converging while the comparators
+* fire or reset (doc/failures.rst); gmin of 1e-11 and the 2 ns step limit stay from earlier cures
+.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11
 * phase of the release in ns after a ph1 rising edge; ph2 rises at 97.5 ns
 .param phase=92
 

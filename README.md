@@ -2,7 +2,7 @@
 
 lonmdac is a hard macro for IHP SG13G2: the 2.5-bit first stage of a 10-bit, 5 MS/s pipelined ADC, built from sg13_lv devices for 1.14 to 1.26 V and -40 to 125 C. Each 200 ns conversion samples a 1.0 Vpp differential input on a bottom-plate-sampled flip-around MDAC in ph1, resolves one of seven levels with six StrongARM comparators at the end of ph1, and amplifies the residue by four in ph2, ready for the next stage at the falling edge of ph2. Redundancy of Vref/8 absorbs comparator offset, so only the MDAC needs 10-bit accuracy. A 5-bit capacitor array on the feedback capacitor trims the interstage gain in production. The stage sleeps between bursts, and its first conversion after wake-up is valid.
 
-Release 0.1 is the whole stage at transistor level, converting at the typical corner. No block is drawn yet and the error model and the digital correction logic are not built.
+Release 0.2 closes the corners and fixed-seed mismatch on the schematic, mends what the review of Release 0.1 found, and draws the MDAC core (ota, cmfb, caparray and trimarray) as one cell, clean in DRC and LVS, whose extracted netlist every stage testbench simulates. The error model, the digital correction logic and the datasheet are not built yet.
 
 ## Block diagram
 
@@ -31,7 +31,7 @@ Release 0.1 is the whole stage at transistor level, converting at the typical co
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V |
 | inp, inn | in | input, 1.0 Vpp differential about 0.6 V |
-| outp, outn | out | residue, valid at the falling edge of ph2; drives 0.5 pF per side and the next stage's comparators |
+| outp, outn | out | residue, valid at the falling edge of ph2; drives 0.5 pF per side and the next stage's comparators; held at vcm from power-down until the first ph1 after the release |
 | vrefp, vrefn, vcm | in | references of 0.85, 0.35 and 0.6 V from 25 ohm; Vref is vrefp - vrefn at the pins |
 | ph1, ph2 | in | two-phase non-overlapping clock, 5 MHz, 95 ns high, 2.5 ns apart |
 | pd | in | power-down, active high; the release is taken at a ph2 rising edge and the clocks restart at the next ph1 rising edge |
@@ -43,13 +43,13 @@ The code is D = (number of ones in d) - 3 and the residue is R = 4 Vin - D Vref.
 
 ## Design
 
-The MDAC samples on 125 fF cap_cmim units, eight per side: two form Cf and six are DAC units, one per comparator, so the gain is (Cf + 6 Cu)/Cf = 4. The top plates sit at vrefn (0.35 V), so the top-plate switches are plain NMOS; the bottom plates are driven by a bootstrapped NMOS switch with one boosted gate for the seven plates of each side. In ph2 each DAC unit goes to vrefp or vrefn through a PMOS or NMOS switch that closes only once its comparator's decision is latched, and Cf flips around to the output through a transmission gate. The Cf, DAC and CMFB switches open on ph2d, about 1.5 ns after ph2 falls, so the next stage has sampled before this stage opens its loop.
+The MDAC samples on 125 fF cap_cmim units, eight per side: two form Cf and six are DAC units, one per comparator, so the gain is (Cf + 6 Cu)/Cf = 4. The top plates sit at vrefn (0.35 V), so the top-plate switches are plain NMOS; the bottom plates are driven by a bootstrapped NMOS switch with one boosted gate for the seven plates of each side. In ph2 each DAC unit goes to vrefp or vrefn through a PMOS or NMOS switch that closes only once its comparator's decision is latched; the two switch gates of a unit are cross-coupled, so a unit can never connect both references. Cf flips around to the output through a transmission gate. The Cf, DAC and CMFB switches open on ph2d, about 1.5 ns after ph2 falls, so the next stage has sampled before this stage opens its loop.
 
-The OTA is a PMOS-input folded cascode with a common-source PMOS second stage and Miller compensation with an rppd nulling resistor. Its first-stage common mode has a local loop, and in ph1, while the outputs are shorted, a small transmission gate joins the first-stage outputs so that the stage cannot saturate on its own offset; the output common mode is set by a switched-capacitor CMFB refreshed in ph1 from vcm and a replica of the output sink. In the first ph1 after a release from power-down the CMFB's init phase resets the outputs to vcm and the control plates to the replica.
+The OTA is a PMOS-input folded cascode with a common-source PMOS second stage and Miller compensation with an rppd nulling resistor. Its first-stage common mode has a local loop, and in ph1, while the outputs are shorted, a small transmission gate joins the first-stage outputs so that the stage cannot saturate on its own offset; the output common mode is set by a switched-capacitor CMFB refreshed in ph1 from vcm and a replica of the output sink. In the first ph1 after a release from power-down the CMFB's init phase resets the outputs to vcm and the control plates to the replica. From power-down until that init phase a small clamp holds both outputs at vcm, so the next stage never samples an amplifier that has no clocks.
 
 The trim array adds or subtracts feedback capacitance in binary steps. Each output drives a 20 fF / 600 fF capacitive divider, and each trim unit's far plate sits on the same-side divider (adds feedback) or the opposite one (subtracts), selected statically by its code bit. Code 16 is nominal.
 
-The sub-ADC is an rppd ladder of sixteen 375 ohm units between the reference pins, with series switches that open in power-down, 1.5 pF on each tap and 2 pF on each reference pin, six StrongARM comparators with two input pairs each, and six latch-and-driver cells with the test multiplexer. A beta-multiplier biases the OTA and the CMFB replica with 10 uA each. The clock generator makes the gated and delayed phases from ph1 and ph2, samples a power-down release on a ph2 rising edge and starts the clocks at the next ph1 rising edge.
+The sub-ADC is an rppd ladder of sixteen 375 ohm units between the reference pins, with series switches that open in power-down, 1.5 pF on each tap and 2 pF on each reference pin, six StrongARM comparators with two input pairs each, and six latch-and-driver cells with the test multiplexer. The comparators fire on cmp, which rises with p1a at the sampling instant; the bottom-plate switches open on p1d only after every decision is made (1.4 to 2.7 ns later), and p2 waits for p1d, so the bottom plates' turn-off kick never reaches a decision (doc/redundancy.rst). The bootstrapped switch splits its gate discharge across a gate-drain-tied device and two devices with their gates at vdd, so no device sees more than the swing on its own pins. A beta-multiplier biases the OTA and the CMFB replica with 10 uA each. The clock generator makes the gated and delayed phases from ph1 and ph2, samples a power-down release on a ph2 rising edge and starts the clocks at the next ph1 rising edge.
 
 | Cell | Contents | Devices |
 |---|---|---|
@@ -57,14 +57,15 @@ The sub-ADC is an rppd ladder of sixteen 375 ohm units between the reference pin
 | cmfb | switched-capacitor CMFB, replica, init switches | 20 MOS, 4 cap_cmim |
 | caparray | 16 unit capacitors, top-plate, Cf and output reset switches | 8 MOS, 16 cap_cmim |
 | trimarray | 5-bit trim per side, output dividers, code complements | 54 MOS, 14 cap_cmim |
-| bootsw | bootstrapped bottom-plate switch, seven outputs | 21 MOS, 1 cap_cmim |
+| bootsw | bootstrapped bottom-plate switch, seven outputs, protected discharge | 28 MOS, 5 cap_cmim |
 | strongarm | StrongARM comparator, two input pairs | 17 MOS |
-| dacdrv | SR latch, test multiplexer, four DAC switches | 50 MOS |
+| dacdrv | SR latch, test multiplexer, cross-coupled switch gates, four DAC switches | 54 MOS |
 | ladder | 16-unit rppd ladder, power-down switches, tap and pin decoupling | 2 MOS, 16 rppd, 8 cap_cmim |
 | bias | beta multiplier with start-up and power-down | 13 MOS, 1 rppd |
-| clkgen | clock gating, phase delays, init | 84 MOS |
+| clkgen | clock gating, phase delays, comparator clock, init | 92 MOS |
+| clamp | output hold from power-down to the init phase | 12 MOS |
 
-The leaf cells are xschem schematics with symbols in cells/, and the stage is hand-written SPICE in stage/lonmdac.spice, which also holds the MDAC core (ota, cmfb, caparray and trimarray with their wire loads) as one subcircuit and estimated wire loads on the nets between cells. The stage has 664 MOS devices. The schematics place every device with net labels on a grid and no wires; they were first laid out by a script and are edited as the source.
+The leaf cells are xschem schematics with symbols in cells/. The MDAC core is cells/core.sch, which joins ota, cmfb, caparray and trimarray with wires, and its layout is drawn by layout/core.tcl (Magic, the kit's device generators): the sixteen unit capacitors as a common-centroid checkerboard with a dummy ring, the input pair and the second-stage pair interdigitated with dummies, each summing node between ground shields, and guard rings on every device. The core is 189.7 um by 514.8 um (97,706 um2; doc/core_layout.png). The stage is hand-written SPICE in stage/lonmdac.spice with estimated wire loads on the nets between the cells that are not drawn. The stage has 722 MOS devices. The older leaf schematics place every device with net labels on a grid; core and clamp are drawn with wires.
 
 ## Use
 
@@ -75,19 +76,22 @@ make sim      # netlists the cells, then converts every test point once at the t
 make check    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim` runs the conv testbench at tt through `signoff sim` and prints, for each test point, the sampled input, the code, the residue, the pin Vref and the input-referred error. `make check` is what CI runs (.ci/run installs what it needs first). `make blocks` runs the block testbenches in benches/cells at tt outside signoff.
+`make sim` runs the conv testbench at tt through `signoff sim` and prints, for each test point, the sampled input, the code, the residue, the pin Vref and the input-referred error. `make check` is what CI runs (.ci/run installs what it needs first): it netlists the cells, draws the core (`make layout`, about 5 s), runs the unit tests and then `signoff run` on signoff/lonmdac.toml (the stage, with the core extracted) and signoff/core.toml (the core's DRC, LVS, extraction, its own row and the layout fault). Outside CI, `make blocks` runs the block testbenches in benches/cells at tt, `make -k -j8 crossed` runs the stage testbenches at the crossed corners of benches/crossed/crossed.toml, `make -k -j8 sweeps` records the wake-up time against the release phase, the 100 us supply ramp, settling against phase margin and the next stage's sampling skew, and `make picture` redraws doc/core_layout.png from the layout.
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf cells, xschem schematics and symbols |
-| stage/lonmdac.spice | the stage and its MDAC core, instantiating the cells |
-| benches/ | testbenches of the stage (conv, settle, loop, wake, start, power, pd) and the shared testbed |
+| cells/ | leaf cells and the core, xschem schematics and symbols |
+| layout/ | the core's Magic script, the EXTBlock fix-up for its resistors and the picture script |
+| stage/lonmdac.spice | the stage, instantiating the cells |
+| benches/ | testbenches of the stage (conv, settle, loop, wake, start, power, pd, offset, stress, thresholds), of the core (core) and the shared testbed |
 | benches/cells/ | block testbenches and the switch sweep |
-| lonmdac/ | measurement code (measure.py) and the trim procedure (trim.py) |
-| signoff/ | configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, switch sweep |
+| benches/crossed/, benches/sweeps/ | the crossed-corner configuration and the swept wake-up deck, outside CI |
+| lonmdac/ | measurement code (measure.py, stress.py) and the trim procedure (trim.py) |
+| signoff/ | configurations of the stage and the core, the locked limits and the pending list |
+| tests/ | unit tests of the measurement code and the trim procedure; tests/faults holds the planted faults |
+| doc/ | design review, design failures, redundancy budget, switch sweep, core layout picture |
 
-Every testbench drives the inputs through 50 ohm and the references through 25 ohm, buffers the clock pins through kit standard cells, and loads the residue with the next stage: 0.5 pF of cap_cmim per side, bottom-plate sampled on ph2, and six StrongARM comparators. The residue is read on that load after the next stage has sampled it. The testbenches start asleep and release pd at 90 ns, so the first conversion goes through the CMFB's init phase as in use.
+Every testbench drives the inputs through 50 ohm and the references through 25 ohm, buffers the clock pins through kit standard cells, and loads the residue with the next stage (one subcircuit, nextstage, in benches/testbed.spice): 0.5 pF of cap_cmim per side, bottom-plate sampled on ph2 with its top plates held at 0.35 V in ph1 as its own summing node would hold them, and six StrongARM comparators. The residue is read on that load after the next stage has sampled it. The testbenches start asleep and release pd at 90 ns, so the first conversion goes through the CMFB's init phase as in use. Devices that must mismatch (unit capacitors, comparator input pairs, ladder units, the amplifier's input and output pairs) are separate instances; devices drawn with m > 1 (current mirrors, the binary trim units) share one mismatch draw, which overstates their mismatch.
 
 The trim procedure (lonmdac/trim.py, bench trim) forces each decision through the test pins, measures the residue step between two DC inputs per decision at codes 0, 16 and 31, checks that code 16 lies on the line through the other two (a reversed bit order puts it next to code 1), picks the code nearest to a gain of four at 27 C and 1.2 V, verifies it, and then measures the gain with that code at 1.14 and 1.26 V and -40 and 125 C.
 
