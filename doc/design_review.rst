@@ -43,7 +43,7 @@ The last column says which run covers each finding and whether that run has been
      - A 60 degree loop rings and needs 8.6 rather than 6.2 time constants, so a single-pole budget misses settling by 0.4 mV.
      - serious
      - The OTA is designed for 70 degrees at every corner and 80 MHz unity-gain frequency at ss_hot; the model's settling is second-order.
-     - settle and loop at every corner: phase margin 80.3 to 81.1 degrees, settling error at most 0.069 mV. The sweep of settling error against phase margin with the compensation set for about 60 and 72 degrees is not run yet.
+     - settle and loop at every corner (rows settle_error and ota_pm; the extracted core's figures are in the README). make sweeps reruns loop and settle at ss_hot on the schematic core with the Miller capacitors at 0.45 and 0.7 of their area: 64.3 degrees gives 0.012 mV and 75.0 degrees 0.011 mV, against 81.6 degrees and 0.008 mV as drawn, because the unity-gain frequency rises as the margin falls.
    * - DR7
      - The OTA load first left out the trim array, the CMFB and the capacitor corner: 1.2 pF rather than 0.9 pF per side, about 53 degrees with gm2 = 0.5 mS.
      - serious
@@ -53,7 +53,7 @@ The last column says which run covers each finding and whether that run has been
      - Opening the Cf, DAC and trim switches on the same edge on which the next stage samples leaves the output open-loop for a moment and injects about 5 mV that follows the residue's sign.
      - serious
      - ph2d, falling about 1 ns after ph2, drives the Cf, DAC and trim switches.
-     - conv, settle, wake and trim read the residue on the next stage's bottom-plate-sampled load. The skew of its sampling edge by 0.3 ns each way is not run yet.
+     - conv, settle, wake and trim read the residue on the next stage's bottom-plate-sampled load. make sweeps reruns settle at tt (schematic, plain ngspice) with the next stage's sampling edge 0.3 ns early and late: the residues at the nominal amplify phase agree within 0.06 mV at the output and the settling error is at most 0.026 mV.
    * - DR9
      - With ph2 frozen for AC analysis, the summing nodes, the trim divider and the CMFB control node see only capacitors, so the operating point of the loop deck was undefined.
      - serious
@@ -63,7 +63,7 @@ The last column says which run covers each finding and whether that run has been
      - With a 1 us supply ramp, a current read 500 ns after the start of the ramp sees vdd of about 0.6 V.
      - minor
      - The 500 ns are counted from vdd reaching its final value.
-     - start at every corner, with the 500 ns counted from vdd reaching its final value; ratio 1.000 everywhere. The 100 us ramp on the bias cell alone is not run yet.
+     - start at every corner, with the 500 ns counted from vdd reaching its final value. make sweeps ramps the bias cell alone over 100 us at the four corners: 500 ns after the ramp the current is 7.0 to 11.3 uA and equals its final value (ratio 1.000).
    * - DR11
      - The CI time rested on an unmeasured cost of one conversion.
      - minor

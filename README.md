@@ -133,15 +133,15 @@ The CI run takes about 15 minutes on 8 cores and 110 CPU-minutes; on 2 cores exp
 
 ## Known weaknesses
 
-- The first residue after a release during ph1 comes only 108 ns after the release, before the OTA's bias lines have settled, and misses the project's own wake_residues row at ss_cold (0.54 mV against 0.49 mV).
-- The output common mode sits about 27 mV high at ss_hot, because the CMFB replica does not track the output stage exactly; the outputs then swing up to about 0.88 V.
-- The first-stage common-mode loop has the lowest phase margin of the three loops, about 82 degrees at ff_cold.
-- The bootstrapped switch puts up to 1.6 V across the discharge device of its boosted gate for a few hundred picoseconds at every p1d edge, and 1.27 to 1.31 V between gate and source of its local logic, above the 1.26 V supply (bootsw testbench). Its turn-off kicks the input by 9 to 17 mV while the comparators decide, which the redundancy absorbs.
-- At ss_cold two of the twelve decisions 2 mV from a threshold come out on the other side in the sub-ADC testbench, because kickback and the ladder's switch resistance pull every threshold inward by about 2 mV. The residue stays in range, so conv is unaffected.
-- The clock generator takes a release that falls in the 2.5 ns gap before a ph2 rising edge one period later.
-- Mismatch has been run only through the trim bench's five fixed-seed samples and the comparator's 20-sample offset estimate; the other rows have no mismatch run yet.
-- The testbenches add 1 Tohm from every node to ground (ngspice's rshunt), raise gmin to 1e-11 S and limit the time step to 2 ns, because without them the operating point in power-down and the time step on the reference pin failed in some runs (doc/failures.rst). Even so, two of the CI run's 40 runs still stop with a time step too small on vrefp.
+- The first residue after a release 5.5 ns before a ph2 edge is 0.2 mV off at ss_cold (input-referred), against 0.02 mV or less for every other residue, because the next stage's small sampling switches recover the step from the clamped vcm more slowly there. It meets the project's wake_residues row (0.49 mV) with less margin than the other corners.
+- The output common mode sits about 20 mV above vcm at ss_hot (offset testbench), because the CMFB replica does not track the output stage exactly. At full-scale residue the outputs then reach about 0.85 V, which leaves 0.29 V across the output PMOS at 1.14 V; conv passes at ±0.98 Vref there.
+- The extracted core has less phase margin than its schematic (about 71 against 81 degrees) because the summing nodes and the compensation nodes carry 76 to 128 fF of wiring; every row still holds.
+- The stress figure of the bootstrapped switch is taken against the larger of the supply and the swing that reaches the cell's own pins, because the kit's clock buffers and clkgen overshoot the rails by 2 to 4 percent; against the supply alone it reads 1.021 to 1.039. The boosted gate sits 1.87 to 2.00 V above the grounded substrate, which an NMOS bootstrapped switch without an isolated well cannot avoid; that figure is printed and not judged.
+- The clock generator takes a release that falls in the 2.5 ns gap before a ph2 rising edge one period later, so the wake-up time depends on the release phase: 300.5 to 496.5 ns at tt (make sweeps). The 300 ns stretch row is missed by 0.5 ns at the best phase.
+- The testbenches add 1 Tohm and 0.1 fF from every node to ground (ngspice's rshunt and cshunt), raise gmin to 1e-11 S and limit the time step to 2 ns. Without cshunt, runs stopped with a time step too small within about 1 ns of a comparator clock edge; the device behind it was not found (doc/failures.rst).
+- The aperture term of the redundancy budget is an estimate from a clock testbench that is not committed, the amplifier offset is the worst of five mismatch samples rather than a 3 sigma figure, and comparator noise is not measured (doc/redundancy.rst).
+- Copies made with m share one mismatch draw, which overstates the mismatch of current mirrors and binary trim units; the matched pairs are separate instances.
 
 ## Not built yet
 
-Everything listed in signoff/pending: the Python error-and-noise model and its rows (sndr, sndr_mismatch, sfdr_stretch, model_match), the digital correction logic, its testbench and its OpenROAD flow (logic and flow rows), the layout of the MDAC core and its extraction (so every row that the specification marks as extracted is held to the schematic here), the planted faults, and the datasheet. The review cases still open are in doc/design_review.rst.
+Everything listed in signoff/pending: the Python error-and-noise model and its rows (sndr, sndr_mismatch, sfdr_stretch, model_match), the digital correction logic, its testbench and its OpenROAD flow (logic and flow rows), the planted faults in the model and the logic, and the datasheet.
