@@ -32,5 +32,8 @@ T {outn} 55 -15 0 1 0.15 0.15 {}
 L 4 60 10 80 10 {}
 B 5 77.5 7.5 82.5 12.5 {name=vcm dir=inout}
 T {vcm} 55 5 0 1 0.15 0.15 {}
+L 4 60 30 80 30 {}
+B 5 77.5 27.5 82.5 32.5 {name=cmc dir=inout}
+T {cmc} 55 25 0 1 0.15 0.15 {}
 T {@name} -60 -65 0 0 0.2 0.2 {}
 T {@symname} -60 55 0 0 0.2 0.2 {}

@@ -93,27 +93,27 @@ The last column says which run covers each finding and whether that run has been
      - The comparators fired as p1d fell, the edge that also opens the bootstrapped switches, so the input common mode dipped 11 to 23 mV while they integrated, and the outer comparators' two input pairs, 312 mV apart, turned the dip into an offset: outer thresholds 20 to 40 mV outward, which with the rest of the budget exceeded Vref/8.
      - serious
      - cmp rises with p1a at the sampling instant, p1d falls 1.4 to 2.7 ns after cmp once every decision is made, and p2 waits for p1d. The redundancy budget is written with measured figures in doc/redundancy.rst.
-     - thresholds finds every effective threshold in the stage by bisection at every corner and on five mismatch samples (rows threshold_shift and threshold_shift_mismatch); before the fix it read 24 mV at tt and 36 mV at ff_cold, after it @THR@.
+     - thresholds finds every effective threshold in the stage by bisection at every corner and on five mismatch samples (rows threshold_shift and threshold_shift_mismatch); before the fix it read 24 mV at tt and 36 mV at ff_cold, after it 4.0 mV at every corner and 12 to 20 mV on the five samples (CI run, extracted core); doc/redundancy.rst gives a total of 31 mV against 62.5 mV.
    * - R3-2
      - bias_start divided two readings of one transient, so a bias that never left its zero-current state read leakage over leakage, about 1.
      - serious
      - The start testbench divides each reading by a third bias cell whose operating point is steered into the conducting state, and the project's row bias_current holds the current itself (5 to 15 uA) at both read times.
-     - start at every corner (@START@). The planted fault bias_startup_gate (the start-up injector's gate on vss) fails both bias_start and bias_current: 5 pA and a ratio of 7e-7 at ss_cold.
+     - start at every corner (CI run: ratio 1.000 and 7.0 to 11.3 uA; 8.4 to 13.3 uA at the crossed corners). The planted fault bias_startup_gate (the start-up injector's gate on vss) fails both bias_start and bias_current: 5 pA and a ratio of 7e-7 at ss_cold.
    * - R3-3
      - The bootstrapped switch put up to 1.6 V across its gate-discharge device at every p1d edge and 1.27 to 1.31 V gate-source on its local logic.
      - serious
      - The discharge is split so that the boost drops across a gate-drain-tied device, with two devices of gate vdd protecting the rest; the local logic runs from pdb and takes no boosted node; the bottom-plate pull-down is released through a delay.
-     - stress at every corner prints the largest voltage between any two terminals of every device of the cell (row switch_stress, @STRESS@). The kit buffers and clkgen overshoot the rails by 2 to 4 percent on the cell's own pins, so the figure is taken against the larger of the supply and that pin swing; against the supply alone it reads 1.021 to 1.039. The boosted gate over the grounded substrate (1.87 to 2.00 V) is printed apart and not judged. The old cell read 1.584 V across the discharge device at ss_cold.
+     - stress at every corner prints the largest voltage between any two terminals of every device of the cell (row switch_stress, 1.000 at every corner in the CI run, 0.997 to 1.000 at the crossed corners). The kit buffers and clkgen overshoot the rails by 2 to 4 percent on the cell's own pins, so the figure is taken against the larger of the supply and that pin swing; against the supply alone it reads 1.021 to 1.039. The boosted gate over the grounded substrate (1.87 to 2.00 V) is printed apart and not judged. The old cell read 1.584 V across the discharge device at ss_cold.
    * - R3-4
      - The first residue after a release 5.5 ns before a ph2 edge was 0.54 mV off at ss_cold.
      - serious
      - The cause was not the bias: between the release and the first ph1 the amplifier wakes with its loop open, the next stage sampled its swinging outputs, and its small sampling switches could not recover the 1 V step within the first ph2. The outputs are now held at vcm from power-down until the init phase begins (cell clamp), and the testbed's next stage holds its top plates at 0.35 V in its amplify phase.
-     - wake at every corner with releases 1 ns after and 5.5 ns before a ph2 edge and 1 ns before a ph1 edge (row wake_residues, @WAKE@). make sweeps records the wake-up time against eight release phases at tt (@PHASE@).
+     - wake at every corner with releases 1 ns after and 5.5 ns before a ph2 edge and 1 ns before a ph1 edge (row wake_residues, CI run with the extracted core: 0.017 to 0.091 mV; the rerun after the clamp gained its pull-down on the CMFB control node is in the README). make sweeps records the wake-up time against eight release phases at tt (300.5 to 496.5 ns; a release within 2.5 ns before a ph2 edge waits one more period).
    * - R3-5
      - ngspice stopped with a time step too small on vrefp in wake at ff_cold and in the trim testbench's drift run at tt, so those rows were not judged there.
      - serious
      - The named node is only the first in the netlist's order to fail the convergence test; renumbering moved the name to whichever node came first, so every node failed at once, about 1 ns after cmp while the six comparators regenerate, at -40 C or with mismatch. More Newton iterations (itl4 = 100) and grounding the resistors' thermal nodes fail at the same instant with the same step history; reltol = 1e-4 and ngspice's default gmin fail the mismatch operating point. No device could be named, so the cause is recorded as a numerical failure at that edge (doc/failures.rst) and the testbench options stay.
-     - @R35@
+     - every stage testbench at every corner in the CI run gives a value; the trim bench still gives none at ff_cold, where its drift simulation at 1.26 V and -40 C fails its operating point with the 0.1 fF shunt (pending list), and in one mismatch sample, where the trim procedure stops on its own check
    * - R3-6
      - Nothing stopped both latch outputs of a DAC driver from being set, which would short vrefp to vrefn through one bottom plate.
      - minor
@@ -123,4 +123,4 @@ The last column says which run covers each finding and whether that run has been
      - A clean-clone CI run took 25 minutes and 183 CPU-minutes on 8 cores, and the extracted core, mismatch runs and faults add to it.
      - minor
      - Long sweeps are make targets (make crossed, make sweeps) with recorded results; the README records each bench's CPU time.
-     - @CI@
+     - the clean-clone CI run took 53.5 minutes and 350 CPU-minutes on 8 cores, not the 30 minutes aimed at: the extracted core, the thresholds bench and the mismatch samples more than doubled the time of a conversion; the README records each bench

@@ -9,7 +9,7 @@ xbias vdd vss pd pdb ibota ibcmfb bias
 * mdac core
 xcore vdd vss sump sumn outp outn outp outn cmc yp yn vrefn vcm bcfp bcfn bp1 bp2 bp3 bp4 bp5 bp6 bn1 bn2 bn3 bn4 bn5 bn6
 + p1 p1b p1a p2d p2db init initb trim0 trim1 trim2 trim3 trim4 ibota ibcmfb pd pdb cmd cmd core
-xclamp vdd vss pd init outp outn vcm clamp
+xclamp vdd vss pd init outp outn vcm cmc clamp
 
 * input sampling
 xsamplep vdd vss inp p1d p1db pd bcfp bp1 bp2 bp3 bp4 bp5 bp6 bootsw
