@@ -68,3 +68,9 @@ Both DAC switches of a unit closed together
 
 Start-up that could not fail
    bias_start divided two readings of one transient, which read about 1 also for a bias that never started. The start testbench now compares each reading with a third bias cell whose operating point is steered into the conducting state, and the project's row bias_current holds the current itself. With the start-up injector's gate tied to vss (the planted fault) the release case reads 5 pA and a ratio of 7e-7 at ss_cold.
+
+Power-down current through the output clamp
+   With the outputs held at vcm in power-down, the CMFB control node cmc, which only capacitors hold there, stayed near its operating value, so the output stage's NMOS sinks drew current from the vcm pin: 21.6 uA at ff_cold and -40 C in the CI run (pd testbench). The clamp cell now also pulls cmc to ground while it holds the outputs, and the init phase sets cmc from the replica as before; the same case reads 0.042 uA, and 4.79 uA at 125 C.
+
+Trim procedure stopped by its own check
+   In one of five mismatch samples the trim procedure chose code 20, whose measured gain lay 1.18 steps off the straight line through codes 0, 16 and 31, and the procedure stopped there, although that code's gain error was 0.057%. The binary trim units are drawn with m, so each bit shares one mismatch draw, which overstates its error. The procedure must measure the neighbouring codes in that case rather than stop; this is left for the release that finishes the procedure, and the two mismatch rows are on the pending list.

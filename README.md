@@ -63,9 +63,9 @@ The sub-ADC is an rppd ladder of sixteen 375 ohm units between the reference pin
 | ladder | 16-unit rppd ladder, power-down switches, tap and pin decoupling | 2 MOS, 16 rppd, 8 cap_cmim |
 | bias | beta multiplier with start-up and power-down | 13 MOS, 1 rppd |
 | clkgen | clock gating, phase delays, comparator clock, init | 92 MOS |
-| clamp | output hold from power-down to the init phase | 12 MOS |
+| clamp | output hold from power-down to the init phase, CMFB control pull-down | 13 MOS |
 
-The leaf cells are xschem schematics with symbols in cells/. The MDAC core is cells/core.sch, which joins ota, cmfb, caparray and trimarray with wires, and its layout is drawn by layout/core.tcl (Magic, the kit's device generators): the sixteen unit capacitors as a common-centroid checkerboard with a dummy ring, the input pair and the second-stage pair interdigitated with dummies, each summing node between ground shields, and guard rings on every device. The core is 189.7 um by 514.8 um (97,706 um2; doc/core_layout.png). The stage is hand-written SPICE in stage/lonmdac.spice with estimated wire loads on the nets between the cells that are not drawn. The stage has 722 MOS devices. The older leaf schematics place every device with net labels on a grid; core and clamp are drawn with wires.
+The leaf cells are xschem schematics with symbols in cells/. The MDAC core is cells/core.sch, which joins ota, cmfb, caparray and trimarray with wires, and its layout is drawn by layout/core.tcl (Magic, the kit's device generators): the sixteen unit capacitors as a common-centroid checkerboard with a dummy ring, the input pair and the second-stage pair interdigitated with dummies, each summing node between ground shields, and guard rings on every device. The core is 189.7 um by 514.8 um (97,706 um2; doc/core_layout.png). The stage is hand-written SPICE in stage/lonmdac.spice with estimated wire loads on the nets between the cells that are not drawn. The stage has 723 MOS devices. The older leaf schematics place every device with net labels on a grid; core and clamp are drawn with wires.
 
 ## Use
 
