@@ -108,7 +108,7 @@ The last column says which run covers each finding and whether that run has been
      - The first residue after a release 5.5 ns before a ph2 edge was 0.54 mV off at ss_cold.
      - serious
      - The cause was not the bias: between the release and the first ph1 the amplifier wakes with its loop open, the next stage sampled its swinging outputs, and its small sampling switches could not recover the 1 V step within the first ph2. The outputs are now held at vcm from power-down until the init phase begins (cell clamp), and the testbed's next stage holds its top plates at 0.35 V in its amplify phase.
-     - wake at every corner with releases 1 ns after and 5.5 ns before a ph2 edge and 1 ns before a ph1 edge (row wake_residues, CI run with the extracted core: 0.017 to 0.091 mV; the rerun after the clamp gained its pull-down on the CMFB control node is in the README). make sweeps records the wake-up time against eight release phases at tt (300.5 to 496.5 ns; a release within 2.5 ns before a ph2 edge waits one more period).
+     - wake at every corner with releases 1 ns after and 5.5 ns before a ph2 edge and 1 ns before a ph1 edge (row wake_residues, 0.007 to 0.030 mV with the extracted core after the clamp gained its pull-down on the CMFB control node (signoff sim at every corner; 0.017 to 0.091 mV in the CI run before that change)). make sweeps records the wake-up time against eight release phases at tt (300.5 to 496.5 ns; a release within 2.5 ns before a ph2 edge waits one more period).
    * - R3-5
      - ngspice stopped with a time step too small on vrefp in wake at ff_cold and in the trim testbench's drift run at tt, so those rows were not judged there.
      - serious

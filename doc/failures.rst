@@ -58,7 +58,7 @@ First residue after a release during ph1
    A release 5.5 ns before a ph2 edge starts the clocks only 108 ns later. The OTA's sink bias line carries the gates of 18 long devices, about 4 pF, and its reference branch charged it with 5 uA, so it took some 400 ns to settle and the first residue was 1.2 mV off at ss_cold. The reference branch is now twelve units (60 uA at the same current density).
 
 First residue after a release during ph1, the cause
-   The twelve-unit bias branch did not remove the 0.54 mV error at ss_cold. Comparing the first and a steady conversion node by node showed every bias line, the summing nodes and the stage's output within 0.2 mV of their steady values at the end of ph2; the error arose on the next stage's sampling capacitors. Between the release and the start of the clocks the amplifier wakes with its loop open and its outputs swing apart, and the next stage samples that on the ph2 before the first conversion, 0.76 V differential at ss_cold. Its small sampling switches then had to recover a step of 1.06 V in the first ph2 and were still 2.2 mV short at its end. Scaling the next stage's top-plate switches from 0.3 to 2 um removed the error but made the read itself depend on the bottom-plate switches' charge injection (0.8 mV at full scale at tt), so that change was undone. The stage now holds its outputs at vcm from power-down until the init phase begins (cell clamp: a latch set by pd and cleared by init, and two transmission gates), so the next stage only ever samples vcm while the stage has no clocks. The testbed's next stage also holds its top plates at 0.35 V in ph1, its amplify phase, as its own summing node would. The first residue after that release is now 0.2 mV off at ss_cold (wake testbench).
+   The twelve-unit bias branch did not remove the 0.54 mV error at ss_cold. Comparing the first and a steady conversion node by node showed every bias line, the summing nodes and the stage's output within 0.2 mV of their steady values at the end of ph2; the error arose on the next stage's sampling capacitors. Between the release and the start of the clocks the amplifier wakes with its loop open and its outputs swing apart, and the next stage samples that on the ph2 before the first conversion, 0.76 V differential at ss_cold. Its small sampling switches then had to recover a step of 1.06 V in the first ph2 and were still 2.2 mV short at its end. Scaling the next stage's top-plate switches from 0.3 to 2 um removed the error but made the read itself depend on the bottom-plate switches' charge injection (0.8 mV at full scale at tt), so that change was undone. The stage now holds its outputs at vcm from power-down until the init phase begins (cell clamp: a latch set by pd and cleared by init, and two transmission gates), so the next stage only ever samples vcm while the stage has no clocks. The testbed's next stage also holds its top plates at 0.35 V in ph1, its amplify phase, as its own summing node would. The first residue after that release is now 0.2 mV off at ss_cold with the schematic core and 0.03 mV with the extracted core and the clamp's pull-down on cmc (wake testbench).
 
 Time step collapse at the comparator edge
    The remaining collapses (wake at ff_cold, and with the final circuit conv and wake at tt, settle at ss_cold and three thresholds runs) named vrefp, but that node is only the first in the netlist's order to fail ngspice's convergence test. Copies of the deck with zero-valued current sources placed ahead of the stage, which renumber the nodes, named instead the bootstrapped gate or the first comparator's tail, whichever came first, so every node failed at once. Every collapse came within about 1 ns of an edge of cmp, while the six comparators regenerate or reset, mostly at -40 C or with mismatch. On a mismatch sample that stops at 0.896 us, more Newton iterations (itl4 = 100) and grounding the resistors' thermal nodes fail at the same instant with the same step history, reltol = 1e-4 and ngspice's default gmin fail the operating point, and the trapezoidal method passes that case but stops at fs_cold. 1 aF of cshunt on every node cured that sample and conv at tt but not wake at tt, which stopped at the same instant as before; 0.1 fF (cshunt = 1e-16) cured every case tried. No single device could be named. The testbenches now add 0.1 fF from every node to ground, beside the earlier rshunt, gmin and step-limit options, which stay because removing each would need a whole CI run to show it harmless. Against 1 aF it moves the conv residues at tt by at most 0.15 mV at the output (0.04 mV input-referred) and the conv error from 0.031 to 0.039 mV.

@@ -108,7 +108,7 @@ The extracted column is the clean-clone CI run of `make check` on this release's
 | bias_start | start.current_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | |
 | bias_current (project) | start.current_ua | 5 to 15 uA | 10.06 | 11.33 | 7.00 | 9.89 | |
 | wake_time | wake.time_ns | at most 1000 ns | 494 | 494 | 494 | 494 | |
-| wake_residues (project) | wake.error_mv | at most 0.49 mV | @W1@ | @W2@ | @W3@ | @W4@ | -, 0.022, 0.200, 0.002 |
+| wake_residues (project) | wake.error_mv | at most 0.49 mV | 0.030 | 0.007 | 0.027 | 0.022 | -, 0.022, 0.200, 0.002 |
 | pd_current at -40 C | pd.current_ua | at most 10 uA | 0.007 | 0.0004 | 0.0004 | 0.042 | |
 | pd_current at 125 C | pd.current_ua | at most 10 uA | 1.54 | 0.51 | 0.51 | 4.79 | |
 | active_power | power.active_mw | at most 2.4 mW | 0.652 | | | | |
@@ -150,7 +150,7 @@ The minutes are wall-clock minutes of each run while eight ran at once, read fro
 
 ## Known weaknesses
 
-- The first residue after a release 5.5 ns before a ph2 edge is 0.2 mV off at ss_cold (input-referred), against 0.02 mV or less for every other residue, because the next stage's small sampling switches recover the step from the clamped vcm more slowly there. It meets the project's wake_residues row (0.49 mV) with less margin than the other corners.
+- The first residue after a release 5.5 ns before a ph2 edge is the least accurate of a wake-up: 0.027 mV input-referred at ss_cold with the extracted core, against the 0.49 mV of the project's wake_residues row; with the schematic core it read 0.20 mV, because the next stage's small sampling switches recover the step from the clamped vcm slowly at ss_cold.
 - The output common mode sits about 20 mV above vcm at ss_hot (offset testbench), because the CMFB replica does not track the output stage exactly. At full-scale residue the outputs then reach about 0.85 V, which leaves 0.29 V across the output PMOS at 1.14 V; conv passes at ±0.98 Vref there.
 - The extracted core has less phase margin than its schematic (about 71 against 81 degrees) because the summing nodes and the compensation nodes carry 76 to 128 fF of wiring; every row still holds.
 - The stress figure of the bootstrapped switch is taken against the larger of the supply and the swing that reaches the cell's own pins, because the kit's clock buffers and clkgen overshoot the rails by 2 to 4 percent; against the supply alone it reads 1.021 to 1.039. The boosted gate sits 1.87 to 2.00 V above the grounded substrate, which an NMOS bootstrapped switch without an isolated well cannot avoid; that figure is printed and not judged.
