@@ -113,7 +113,7 @@ The last column says which run covers each finding and whether that run has been
      - ngspice stopped with a time step too small on vrefp in wake at ff_cold and in the trim testbench's drift run at tt, so those rows were not judged there.
      - serious
      - The named node is only the first in the netlist's order to fail the convergence test; renumbering moved the name to whichever node came first, so every node failed at once, about 1 ns after cmp while the six comparators regenerate, at -40 C or with mismatch. More Newton iterations (itl4 = 100) and grounding the resistors' thermal nodes fail at the same instant with the same step history; reltol = 1e-4 and ngspice's default gmin fail the mismatch operating point. No device could be named, so the cause is recorded as a numerical failure at that edge (doc/failures.rst) and the testbench options stay.
-     - every stage testbench at every corner in the CI run gives a value; the trim bench still gives none at ff_cold, where its drift simulation at 1.26 V and -40 C fails its operating point with the 0.1 fF shunt (pending list), and in one mismatch sample, where the trim procedure stops on its own check
+     - every stage testbench at every corner in the CI run gives a value. The trim bench gave none at ff_cold, where its drift simulation at 1.26 V and -40 C failed its operating point with the 0.1 fF shunt while cmc floated in power-down; with the clamp pulling cmc low it converges and the rerun meets gain_error and gain_drift there. In one mismatch sample the trim procedure stops on its own check (pending list)
    * - R3-6
      - Nothing stopped both latch outputs of a DAC driver from being set, which would short vrefp to vrefn through one bottom plate.
      - minor

@@ -73,4 +73,4 @@ Power-down current through the output clamp
    With the outputs held at vcm in power-down, the CMFB control node cmc, which only capacitors hold there, stayed near its operating value, so the output stage's NMOS sinks drew current from the vcm pin: 21.6 uA at ff_cold and -40 C in the CI run (pd testbench). The clamp cell now also pulls cmc to ground while it holds the outputs, and the init phase sets cmc from the replica as before; the same case reads 0.042 uA, and 4.79 uA at 125 C.
 
 Trim procedure stopped by its own check
-   In one of five mismatch samples the trim procedure chose code 20, whose measured gain lay 1.18 steps off the straight line through codes 0, 16 and 31, and the procedure stopped there, although that code's gain error was 0.057%. The binary trim units are drawn with m, so each bit shares one mismatch draw, which overstates its error. The procedure must measure the neighbouring codes in that case rather than stop; this is left for the release that finishes the procedure, and the two mismatch rows are on the pending list.
+   In one of five mismatch samples the trim procedure chose code 20, whose measured gain lay 1.17 to 1.18 steps off the straight line through codes 0, 16 and 31, and the procedure stopped there, although that code's gain error was 0.057% (0.031% after the clamp's change below). The binary trim units are drawn with m, so each bit shares one mismatch draw, which overstates its error. The procedure must measure the neighbouring codes in that case rather than stop; this is left for the release that finishes the procedure, and the two mismatch rows are on the pending list.

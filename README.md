@@ -97,7 +97,7 @@ The trim procedure (lonmdac/trim.py, bench trim) forces each decision through th
 
 ## Results
 
-The extracted column is the clean-clone CI run of `make check` on this release's last simulated commit (e7dbfbb), with every stage testbench simulating the core as extracted from its layout and every other cell from its schematic, at tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C), ss_cold (ss, 1.14 V, -40 C) and ff_cold (ff, 1.26 V, -40 C), resistors and capacitors at their matching corners. After that run the output clamp gained a pull-down on the CMFB control node (see pd_current below); the pd and wake rows were run again on the final netlist with `signoff sim` and those figures are given. The schematic column is one `signoff sim --schematic` run of conv, settle, loop and wake with the schematic core (commit dc5c0e1, before the testbenches gained cshunt); a dash there is a run that stopped with a time step too small. Figures are worst over the row's runs at each corner.
+The extracted column is the clean-clone CI run of `make check` on this release's last simulated commit (e7dbfbb), with every stage testbench simulating the core as extracted from its layout and every other cell from its schematic, at tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C), ss_cold (ss, 1.14 V, -40 C) and ff_cold (ff, 1.26 V, -40 C), resistors and capacitors at their matching corners. After that run the output clamp gained a pull-down on the CMFB control node (see pd_current below); the pd, wake and trim rows (trim at tt with its five samples and at ff_cold) were run again on the final netlist with `signoff sim` and those figures are given; ss_hot's trim figures are from the CI run. The schematic column is one `signoff sim --schematic` run of conv, settle, loop and wake with the schematic core (commit dc5c0e1, before the testbenches gained cshunt); a dash there is a run that stopped with a time step too small. Figures are worst over the row's runs at each corner.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Schematic core (tt, ss_hot, ss_cold, ff_cold) |
 |---|---|---|---|---|---|---|---|
@@ -112,10 +112,10 @@ The extracted column is the clean-clone CI run of `make check` on this release's
 | pd_current at -40 C | pd.current_ua | at most 10 uA | 0.007 | 0.0004 | 0.0004 | 0.042 | |
 | pd_current at 125 C | pd.current_ua | at most 10 uA | 1.54 | 0.51 | 0.51 | 4.79 | |
 | active_power | power.active_mw | at most 2.4 mW | 0.652 | | | | |
-| gain_error (27 C, 1.2 V) | trim.gain_error_pct | at most 0.1 % | 0.032 | 0.018 | | not measured | |
-| gain_drift | trim.drift_error_pct | at most 0.2 % | 0.038 | 0.029 | | not measured | |
-| gain_error_mismatch (tt, 5 seeds) | trim.gain_error_pct | at most 0.1 % | 0.003 to 0.045, sample 2 not measured | | | | |
-| gain_drift_mismatch (tt, 5 seeds) | trim.drift_error_pct | at most 0.2 % | 0.030 to 0.074, sample 2 not measured | | | | |
+| gain_error (27 C, 1.2 V) | trim.gain_error_pct | at most 0.1 % | 0.032 | 0.018 | | 0.036 | |
+| gain_drift | trim.drift_error_pct | at most 0.2 % | 0.038 | 0.029 | | 0.088 | |
+| gain_error_mismatch (tt, 5 seeds) | trim.gain_error_pct | at most 0.1 % | 0.008 to 0.027, sample 2 not measured | | | | |
+| gain_drift_mismatch (tt, 5 seeds) | trim.drift_error_pct | at most 0.2 % | 0.031 to 0.070, sample 2 not measured | | | | |
 | output_offset (project) | offset.offset_mv | at most 6 mV | 0.014 | 0.018 | 0.012 | 0.012 | |
 | output_offset_mismatch (project, tt, 5 seeds) | offset.offset_mv | at most 6 mV | 0.43 to 2.36 | | | | |
 | threshold_shift (project) | thresholds.threshold_shift_mv | at most 15 mV | 4.0 | 4.0 | 4.0 | 4.0 | |
@@ -125,7 +125,7 @@ The extracted column is the clean-clone CI run of `make check` on this release's
 
 The core has zero DRC errors and its layout matches its schematic (159 devices, 45 ports; 3,269 fF of extracted wiring), and signoff/core.toml ends in SIGNOFF PASS. Both planted faults are caught: the start-up injector's gate on vss (tests/faults/bias_startup_gate.patch) fails bias_current and bias_start, and the missing via under the capacitors' top plates (tests/faults/layout_cap_top_via.patch) fails LVS.
 
-In that CI run the stage's verdict was SIGNOFF FAIL, for two reasons. pd_current read 21.6 uA at ff_cold and -40 C: the clamp held the outputs at vcm while the CMFB control node floated near its operating value, so the output sinks drew current from the vcm pin; the clamp now also pulls that node to ground, and the rerun reads 0.042 uA. The trim bench gave no value at ff_cold and in one mismatch sample (gain_error, gain_drift and their mismatch rows), which are now on signoff/pending with their reasons, so the verdict expected from CI is SIGNOFF OPEN. Every other row is met at every corner it runs at. The stretch row for wake-up within 300 ns is missed (494 ns at every corner; 300.5 to 496.5 ns against the release phase at tt, make sweeps).
+In that CI run the stage's verdict was SIGNOFF FAIL, for two reasons. pd_current read 21.6 uA at ff_cold and -40 C: the clamp held the outputs at vcm while the CMFB control node floated near its operating value, so the output sinks drew current from the vcm pin; the clamp now also pulls that node to ground, and the rerun reads 0.042 uA. The trim bench gave no value at ff_cold, where its drift simulation at 1.26 V and -40 C failed its operating point; with cmc pulled low in power-down that operating point converges and the rerun meets both rows there. In mismatch sample 2 the trim procedure stops on its own check (gain_error_mismatch and gain_drift_mismatch), which is on signoff/pending with its reason, so the verdict expected from CI is SIGNOFF OPEN. Every other row is met at every corner it runs at. The stretch row for wake-up within 300 ns is missed (494 ns at every corner; 300.5 to 496.5 ns against the release phase at tt, make sweeps).
 
 Active power is 0.652 mW at tt. The trim bench chooses code 18 at tt, ss_hot and ff_cold and codes 17 to 20 with mismatch; the step is about 0.05 % and the span 1.4 %. Outside CI, make crossed ran the stage testbenches at the crossed corners (doc/crossed.rst) and make sweeps recorded the wake-up time against the release phase, the 100 us supply ramp, settling against phase margin and the next stage's sampling skew (doc/design_review.rst, DR6, DR8, DR10, R3-4).
 
