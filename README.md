@@ -129,7 +129,7 @@ In that CI run the stage's verdict was SIGNOFF FAIL, for two reasons. pd_current
 
 Active power is 0.652 mW at tt. The trim bench chooses code 18 at tt, ss_hot and ff_cold and codes 17 to 20 with mismatch; the step is about 0.05 % and the span 1.4 %. Outside CI, make crossed ran the stage testbenches at the crossed corners (doc/crossed.rst) and make sweeps recorded the wake-up time against the release phase, the 100 us supply ramp, settling against phase margin and the next stage's sampling skew (doc/design_review.rst, DR6, DR8, DR10, R3-4).
 
-The CI run took 53.5 minutes on 8 cores and 350 CPU-minutes from a clean clone, against the 30 minutes that CI aims at; on 2 cores expect about three hours, which is past CI's limit. The thresholds and trim benches with their mismatch samples and the extracted core set the time.
+The whole of CI was not run again on the final commit, whose last changes (the clamp's pull-down on cmc and the pending list) were checked only by the pd, wake and trim reruns above. The CI run took 53.5 minutes on 8 cores and 350 CPU-minutes from a clean clone, against the 30 minutes that CI aims at; on 2 cores expect about three hours, which is past CI's limit. The thresholds and trim benches with their mismatch samples and the extracted core set the time.
 
 | Bench | Runs | CPU minutes each (8 runs in parallel on 8 cores) |
 |---|---|---|
