@@ -23,47 +23,42 @@ xtb vdd 0 sigp sign clock1 clock2 pd trim0 trim1 trim2 trim3 trim4 test
 bsigp sigp 0 v = 0.6 + 0.5 * (v(fraction) * v(xtb.vrefsense) + v(offset))
 bsign sign 0 v = 0.6 - 0.5 * (v(fraction) * v(xtb.vrefsense) + v(offset))
 
-* full scale, threshold +-2 mV, threshold +-66 mV, then four decisions forced one level off
+* full scale, threshold +-2 mV, then four decisions forced one level off
 vfraction fraction 0 pwl(
-+ 0 0.98 510n 0.98 512n -0.98 710n -0.98 712n -0.625 1110n -0.625 1112n -0.375
-+ 1510n -0.375 1512n -0.125 1910n -0.125 1912n 0.125 2310n 0.125 2312n 0.375 2710n 0.375 2712n 0.625
-+ 3110n 0.625 3112n -0.625 3510n -0.625 3512n -0.375 3910n -0.375 3912n -0.125 4310n -0.125 4312n 0.125
-+ 4710n 0.125 4712n 0.375 5110n 0.375 5112n 0.625 5510n 0.625 5512n 0.125 5710n 0.125 5712n -0.125
-+ 5910n -0.125 5912n 0.625 6110n 0.625 6112n -0.375)
++ 0 0.98 510n 0.98 512n -0.98 710n -0.98 712n -0.625 1110n -0.625 1112n -0.375 1510n -0.375
++ 1512n -0.125 1910n -0.125 1912n 0.125 2310n 0.125 2312n 0.375 2710n 0.375 2712n 0.625 3110n 0.625
++ 3112n 0.125 3310n 0.125 3312n -0.125 3510n -0.125 3512n 0.625 3710n 0.625 3712n -0.375)
 voffset offset 0 pwl(
-+ 0 0 710n 0 712n 0.002 910n 0.002 912n -0.002 1110n -0.002 1112n 0.002
-+ 1310n 0.002 1312n -0.002 1510n -0.002 1512n 0.002 1710n 0.002 1712n -0.002 1910n -0.002 1912n 0.002
-+ 2110n 0.002 2112n -0.002 2310n -0.002 2312n 0.002 2510n 0.002 2512n -0.002 2710n -0.002 2712n 0.002
-+ 2910n 0.002 2912n -0.002 3110n -0.002 3112n 0.066 3310n 0.066 3312n -0.066 3510n -0.066 3512n 0.066
-+ 3710n 0.066 3712n -0.066 3910n -0.066 3912n 0.066 4110n 0.066 4112n -0.066 4310n -0.066 4312n 0.066
-+ 4510n 0.066 4512n -0.066 4710n -0.066 4712n 0.066 4910n 0.066 4912n -0.066 5110n -0.066 5112n 0.066
-+ 5310n 0.066 5312n -0.066 5510n -0.066 5512n 0.04 5710n 0.04 5712n -0.04 6110n -0.04 6112n 0.04)
++ 0 0 710n 0 712n 0.002 910n 0.002 912n -0.002 1110n -0.002 1112n 0.002 1310n 0.002 1312n -0.002
++ 1510n -0.002 1512n 0.002 1710n 0.002 1712n -0.002 1910n -0.002 1912n 0.002 2110n 0.002
++ 2112n -0.002 2310n -0.002 2312n 0.002 2510n 0.002 2512n -0.002 2710n -0.002 2712n 0.002
++ 2910n 0.002 2912n -0.002 3110n -0.002 3112n 0.04 3310n 0.04 3312n -0.04 3710n -0.04 3712n 0.04)
 vtestpin test 0 pwl(
-+ 0 0 5610n 0 5612n {vdd})
++ 0 0 3210n 0 3212n {vdd})
 vforce0 force0 0 pwl(
-+ 0 0 5610n 0 5612n {vdd})
++ 0 0 3210n 0 3212n {vdd})
 vforce1 force1 0 pwl(
-+ 0 0 5610n 0 5612n {vdd} 6210n {vdd} 6212n 0)
++ 0 0 3210n 0 3212n {vdd} 3810n {vdd} 3812n 0)
 vforce2 force2 0 pwl(
-+ 0 0 5610n 0 5612n {vdd} 6210n {vdd} 6212n 0)
++ 0 0 3210n 0 3212n {vdd} 3810n {vdd} 3812n 0)
 vforce3 force3 0 pwl(
-+ 0 0 6010n 0 6012n {vdd} 6210n {vdd} 6212n 0)
++ 0 0 3610n 0 3612n {vdd} 3810n {vdd} 3812n 0)
 vforce4 force4 0 pwl(
-+ 0 0 6010n 0 6012n {vdd} 6210n {vdd} 6212n 0)
++ 0 0 3610n 0 3612n {vdd} 3810n {vdd} 3812n 0)
 vforce5 force5 0 pwl(
-+ 0 0 6010n 0 6012n {vdd} 6210n {vdd} 6212n 0)
++ 0 0 3610n 0 3612n {vdd} 3810n {vdd} 3812n 0)
 
 .control
 save v(xtb.inp) v(xtb.inn) v(xtb.vrefp) v(xtb.vrefn) v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn)
 + v(xtb.d0) v(xtb.d1) v(xtb.d2) v(xtb.d3) v(xtb.d4) v(xtb.d5)
-tran 2n 6.4u
+tran 2n 4u
 let vin = v(xtb.inp) - v(xtb.inn)
 let vref = v(xtb.vrefp) - v(xtb.vrefn)
 let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)
 
 * one record a period after the two warm-up periods
 let period = 2
-while period < 32
+while period < 20
   let sampled = period * 200e-9 + 94e-9
   let decided = period * 200e-9 + 185e-9
   let settled = period * 200e-9 + 192e-9

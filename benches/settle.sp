@@ -19,7 +19,7 @@ vtrim2 trim2 0 0
 vtrim3 trim3 0 0
 vtrim4 trim4 0 {vdd}
 xtb vdd 0 sigp sign clock1 clock2 pd trim0 trim1 trim2 trim3 trim4 test
-+ test test test test test test testbed
++ test test test test test test testbed period={period}
 bsigp sigp 0 v = 0.6 + 0.5 * v(fraction) * v(xtb.vrefsense)
 bsign sign 0 v = 0.6 - 0.5 * v(fraction) * v(xtb.vrefsense)
 
@@ -36,7 +36,12 @@ foreach amplify 95e-9 1000e-9
   reset
   let period = $amplify + 105e-9
   let stop = 8 * period
-  tran 2n $&stop
+  * the long amplify phase is quiet, so its steps may grow to 10 ns
+  let maxstep = 2e-9
+  if $amplify > 100e-9
+    let maxstep = 10e-9
+  end
+  tran 2n $&stop 0 $&maxstep
   let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)
   let conversion = 1
   while conversion < 8

@@ -1,6 +1,6 @@
 * lonmdac in its application: sources, clock buffers and the next stage as load
 .subckt testbed vdd vss sigp sign clock1 clock2 pd trim0 trim1 trim2 trim3 trim4
-+ test force0 force1 force2 force3 force4 force5
++ test force0 force1 force2 force3 force4 force5 params: period=200n
 
 * references through 25 ohm
 vrefp refp_source vss 0.85
@@ -48,6 +48,17 @@ xdelay2 ph2late ph2 bench vss sg13g2_dlygate4sd3_1
 xinvert2 ph2lateb ph2late bench vss sg13g2_inv_2
 xtopgate nexttop ph1 ph2 bench vss sg13g2_or2_1
 xnext bench vss outp outn nexttop ph2late ph2lateb ph1 topp topn loadp loadn nextstage
+
+* time-step grid: a source corner every 0.2 ns where latches regenerate after each clock edge, so
+* that no time step spans the start of a regeneration; ngspice retries a failed step from the
+* failed newton iterate, from which the psp devices never converge (doc/failures.rst)
+vgrid1 grid1 vss pulse(0 1 0.2n 0.2n 0.2n 0.2n {period})
+vgrid2 grid2 vss pulse(0 1 95.2n 0.2n 0.2n 0.2n {period})
+vgrid3 grid3 vss pulse(0 1 96.0n 0.2n 0.2n 0.2n {period})
+vgrid4 grid4 vss pulse(0 1 97.6n 0.2n 0.2n 0.2n {period})
+vgrid5 grid5 vss pulse(0 1 98.4n 0.2n 0.2n 0.2n {period})
+vgrid6 grid6 vss pulse(0 1 99.2n 0.2n 0.2n 0.2n {period})
+vgrid7 grid7 vss pulse(0 1 {period - 7.3n} 0.2n 0.2n 0.2n {period})
 .ends testbed
 
 * next stage as load: 0.5 pf per side, bottom-plate sampled with its top plates at 0.35 v, and

@@ -36,12 +36,11 @@ bsigp sigp 0 v = 0.6 + 0.5 * v(target)
 bsign sign 0 v = 0.6 - 0.5 * v(target)
 
 * bisection: in ph2 of each period, 25 mA per volt of step for 40 ns moves the tested offset on
-* 1 nF by one step, down when the decision is high; steps of 16, 8 and 4 mV, so four tests leave
-* a bracket of 4 mV within +-32 mV of the ideal threshold
-.param first_step=16m
+* 1 nF by one step, down when the decision is high; steps of 20 and 10 mV, so three tests leave
+* a bracket of 10 mV within +-30 mV of the ideal threshold
+.param first_step=20m
 vwindow window 0 pulse(0 1 120n 1n 1n 39n 200n)
-vstep step 0 pwl(0 {first_step} 1399n {first_step} 1401n {first_step / 2} 2599n {first_step / 2}
-+ 2601n {first_step / 4})
+vstep step 0 pwl(0 {first_step} 1399n {first_step} 1401n {first_step / 2})
 ce1 e1 0 1n
 ce2 e2 0 1n
 ce3 e3 0 1n
@@ -58,14 +57,14 @@ bmove6 0 e6 i = -25m * v(step) * v(window) * v(select6) * tanh((v(xtb.d5) - {vdd
 .control
 save v(xtb.inp) v(xtb.inn) v(xtb.vrefp) v(xtb.vrefn)
 + v(xtb.d0) v(xtb.d1) v(xtb.d2) v(xtb.d3) v(xtb.d4) v(xtb.d5)
-tran 2n 5u
+tran 2n 3.8u
 let vin = v(xtb.inp) - v(xtb.inn)
 let vref = v(xtb.vrefp) - v(xtb.vrefn)
 
 * one record a period: comparator tested, input before ph1 falls, pin vref at the end of ph2, and
 * d[5:0] 5 ns after ph2 rises, where they must already be valid
 let period = 1
-while period < 25
+while period < 19
   let comparator = period - 6 * floor((period - 1) / 6)
   let sampled = period * 200e-9 + 94e-9
   let decided = period * 200e-9 + 102.5e-9

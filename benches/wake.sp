@@ -24,32 +24,32 @@ bsign sign 0 v = 0.6 - 0.45 * v(xtb.vrefsense)
 
 * asleep from the operating point; releases 1 ns after a ph2 edge, 5.5 ns before one (while ph1
 * is still high, so it is taken at that edge) and 1 ns before a ph1 edge
-vpd pd 0 pwl(0 {vdd} 1298.5n {vdd} 1298.7n 0 2710n 0 2710.2n {vdd}
-+ 3892n {vdd} 3892.2n 0 5410n 0 5410.2n {vdd} 6599n {vdd} 6599.2n 0)
+vpd pd 0 pwl(0 {vdd} 298.5n {vdd} 298.7n 0 1710n 0 1710.2n {vdd}
++ 2892n {vdd} 2892.2n 0 4010n 0 4010.2n {vdd} 5199n {vdd} 5199.2n 0)
 
 .control
 save v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn)
-tran 2n 7.8u
+tran 2n 6.4u
 let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)
 let common = (v(xtb.outp) + v(xtb.outn)) / 2
 
 * every residue of each awake window, held on the load after ph2 falls
 let window = 0
-foreach release 1298.5e-9 3892e-9 6599e-9
+foreach release 298.5e-9 2892e-9 5199e-9
   let window = window + 1
   echo release $&window $release
   let held = 0
   if window = 1
-    let held = 1796e-9
-    let last = 2596e-9
+    let held = 796e-9
+    let last = 1596e-9
   end
   if window = 2
-    let held = 4196e-9
-    let last = 5396e-9
+    let held = 3196e-9
+    let last = 3996e-9
   end
   if window = 3
-    let held = 6996e-9
-    let last = 7796e-9
+    let held = 5596e-9
+    let last = 6396e-9
   end
   while held <= last + 1e-9
     let sampled = held - 8e-9

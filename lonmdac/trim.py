@@ -11,11 +11,14 @@ IDEAL_GAIN = 4.0
 CODES = 32
 CENTRE = 16
 PERIOD_NS = 200.0
-WARM_PERIODS = 2
+# the first conversion after the release is valid (wake_residues)
+WARM_PERIODS = 1
+WALK = 4
 
-# forced decision (number of ones on force[5:0]) and the two dc inputs, as fractions of vref
-STEPS = [(3, -0.1, 0.1), (4, 0.15, 0.35)]
-DRIFT_STEPS = STEPS[:1]
+# forced decision (number of ones on force[5:0]) and the two dc inputs, as fractions of vref; with
+# the decision fixed the dac term cancels in the step, so one decision gives the gain
+STEPS = [(3, -0.1, 0.1)]
+DRIFT_STEPS = STEPS
 DRIFT_CONDITIONS = [(1.14, -40), (1.14, 125), (1.26, -40), (1.26, 125)]
 
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
@@ -62,11 +65,25 @@ def choose_code(measure):
                         % ((g16 - predicted) / step))
 
     code = round(CENTRE + (IDEAL_GAIN - g16) / step)
-    code = max(0, min(CODES - 1, code))
-    gain = measure([code])[code]
-    expected = g16 + step * (code - CENTRE)
-    if abs(gain - expected) > abs(step):
-        raise TrimError("gain at code %d is %.3f steps off its prediction" % (code, (gain - expected) / step))
+    code = start = max(0, min(CODES - 1, code))
+    gains = measure([code])
+
+    # walk from the predicted code towards the ideal gain until two measured neighbours bracket it;
+    # a unit's mismatch can move a code off the line by more than a step
+    for _ in range(WALK):
+        toward = 1 if (IDEAL_GAIN - gains[code]) / step > 0 else -1
+        neighbour = code + toward
+        if not 0 <= neighbour < CODES:
+            break
+        if neighbour not in gains:
+            gains.update(measure([neighbour]))
+        if (gains[neighbour] - IDEAL_GAIN) * (gains[code] - IDEAL_GAIN) <= 0:
+            break
+        code = neighbour
+    else:
+        raise TrimError("no code within %d of code %d brackets the ideal gain" % (WALK, start))
+    code = min(gains, key=lambda each: abs(gains[each] - IDEAL_GAIN))
+    gain = gains[code]
     return dict(code=code, gain=gain, step_pct=step / IDEAL_GAIN * 100, span_pct=(g31 - g0) / IDEAL_GAIN * 100)
 
 

@@ -1,6 +1,6 @@
 import pytest
 
-from lonmdac.trim import CENTRE, IDEAL_GAIN, STEPS, TrimError, choose_code, gain_from_records, stimulus
+from lonmdac.trim import CENTRE, IDEAL_GAIN, STEPS, WARM_PERIODS, TrimError, choose_code, gain_from_records, stimulus
 
 STEP = 0.0005
 
@@ -25,6 +25,27 @@ def test_step_and_span_are_reported():
     found = choose_code(plant(0.001))
     assert found["step_pct"] == pytest.approx(-STEP * 100)
     assert found["span_pct"] == pytest.approx(-STEP * 31 * 100)
+
+
+def test_code_off_its_prediction_is_walked_to_the_best():
+    # a mismatched 4-unit holds codes 20 to 23 back by 1.2 steps; the line predicts code 20
+    line = plant(0.0021)
+    def measure(codes):
+        return {code: gain + (IDEAL_GAIN * STEP * 1.2 if code & 4 and code >= 20 else 0)
+                for code, gain in line(codes).items()}
+    found = choose_code(measure)
+    gains = measure(range(32))
+    assert found["code"] == min(gains, key=lambda code: abs(gains[code] - IDEAL_GAIN))
+    assert found["code"] != 20
+
+
+def test_trim_that_never_reaches_the_ideal_gain_stops():
+    # codes 18 to 26 stick at the gain of code 17: no code within the walk brackets the ideal gain
+    line = plant(0.0031)
+    def measure(codes):
+        return {code: line([17])[17] if 18 <= code <= 26 else gain for code, gain in line(codes).items()}
+    with pytest.raises(TrimError):
+        choose_code(measure)
 
 
 def test_reversed_bit_order_is_caught():
@@ -63,7 +84,7 @@ def test_garbled_residue_record_fails():
 
 def test_stimulus_forces_each_decision_at_each_code():
     lines, points, periods = stimulus([0, 16], STEPS, 1.2)
-    assert periods == 2 + len(points) == 2 + 2 * 2 * len(STEPS)
+    assert periods == WARM_PERIODS + len(points) == WARM_PERIODS + 2 * 2 * len(STEPS)
     assert {(code, ones) for code, ones, _, _ in points} == {(c, o) for c in (0, 16) for o, _, _ in STEPS}
     trim4 = next(line for line in lines if line.startswith("vtrim4"))
     assert trim4.startswith("vtrim4 trim4 0 pwl(0 0 ") and trim4.endswith(" 1.2)")
