@@ -25,13 +25,13 @@ vsign sign 0 sin(0.6 -0.245 2.3meg)
 * the core is simulated as extracted, flat, so the amplifier's nets are xota_gp and xota_gn
 save vsupply#branch v.xtb.vrefp#branch v.xtb.vrefn#branch v.xtb.vcm#branch
 + v(xtb.xdut.xcore.xota_gp) v(xtb.xdut.xcore.xota_gn)
-tran 2n 2.4u
+tran 2n 1.4u
 
 * every pin by magnitude, so currents that leave through another pin cannot cancel
-meas tran supply_a avg i(vsupply) from=2u to=2.4u
-meas tran refp_a avg i(v.xtb.vrefp) from=2u to=2.4u
-meas tran refn_a avg i(v.xtb.vrefn) from=2u to=2.4u
-meas tran common_a avg i(v.xtb.vcm) from=2u to=2.4u
+meas tran supply_a avg i(vsupply) from=1u to=1.4u
+meas tran refp_a avg i(v.xtb.vrefp) from=1u to=1.4u
+meas tran refn_a avg i(v.xtb.vrefn) from=1u to=1.4u
+meas tran common_a avg i(v.xtb.vcm) from=1u to=1.4u
 let supply_ua = abs(supply_a) * 1e6
 let vrefp_ua = abs(refp_a) * 1e6
 let vrefn_ua = abs(refn_a) * 1e6
@@ -44,8 +44,8 @@ echo "vcm_ua = $&vcm_ua"
 echo "current_ua = $&current_ua"
 
 * second-stage gates must sit at vdd, so the output devices are off
-meas tran gate_p find v(xtb.xdut.xcore.xota_gp) at=2.4u
-meas tran gate_n find v(xtb.xdut.xcore.xota_gn) at=2.4u
+meas tran gate_p find v(xtb.xdut.xcore.xota_gp) at=1.4u
+meas tran gate_n find v(xtb.xdut.xcore.xota_gn) at=1.4u
 echo "second_stage_gate_v = $&gate_p"
 echo "second_stage_gate_v = $&gate_n"
 .endc

@@ -64,9 +64,11 @@ def choose_code(measure):
         raise TrimError("gain at code 16 is %.3f steps off the line through codes 0 and 31: trim bits out of order"
                         % ((g16 - predicted) / step))
 
-    code = round(CENTRE + (IDEAL_GAIN - g16) / step)
-    code = start = max(0, min(CODES - 1, code))
-    gains = measure([code])
+    guess = CENTRE + (IDEAL_GAIN - g16) / step
+    code = start = max(0, min(CODES - 1, round(guess)))
+    # the predicted code and its neighbour on the side of the ideal gain, in one run
+    side = code + (1 if guess > code else -1)
+    gains = measure([code, side] if 0 <= side < CODES else [code])
 
     # walk from the predicted code towards the ideal gain until two measured neighbours bracket it;
     # a unit's mismatch can move a code off the line by more than a step
