@@ -58,4 +58,4 @@ The locked corners cross process, supply and temperature one way only. Each bloc
 
 Every row holds at every crossing. The bias current comes closest to its window at sf and 125 C (13.3 against 15 uA), and the phase margin is lowest with slow MOS and bcs passives (66 degrees). The start-up ratio is 1.000 everywhere.
 
-The bootstrapped switch's stress testbench and the thresholds testbench were run at the same crossings on the schematic while those cells were redesigned. The stress ratio is 0.997 to 1.000 at every crossing; with ss MOS and bcs passives it first read 1.006, because the falling bottom plate coupled into the pull-down gate and took it to -0.05 V, and doubling that gate's driver mended it. The worst threshold shift is 4 mV at sf and fs at 1.14 V and 125 C, 8 mV with ss MOS and bcs passives and with ff MOS and wcs passives (both at -40 C in that run), and 6 mV at sf and fs at 1.26 V and -40 C, where the first runs stopped with a time step too small and were repeated with a wider first bisection step. conv was not run at the crossings.
+The bootstrapped switch's stress testbench and the thresholds testbench were run at the same crossings on the schematic while those cells were redesigned. The stress ratio is 0.997 to 1.000 at every crossing; with ss MOS and bcs passives it first read 1.006, because the falling bottom plate coupled into the pull-down gate and took it to -0.05 V, and doubling that gate's driver mended it. The worst threshold shift is 4 mV at sf and fs at 1.14 V and 125 C, 8 mV with ss MOS and bcs passives and with ff MOS and wcs passives (both at -40 C in that run), and 6 mV at sf and fs at 1.26 V and -40 C, where the first runs stopped with a time step too small and were repeated with a wider first bisection step. Those runs used the four-test thresholds testbench before the testbed gained its time-step grid (doc/failures.rst). conv was not run at the crossings.

@@ -91,71 +91,73 @@ make check    # unit tests, then signoff run on every configuration in signoff/
 | tests/ | unit tests of the measurement code and the trim procedure; tests/faults holds the planted faults |
 | doc/ | design review, design failures, redundancy budget, switch sweep, core layout picture |
 
-Every testbench drives the inputs through 50 ohm and the references through 25 ohm, buffers the clock pins through kit standard cells, and loads the residue with the next stage (one subcircuit, nextstage, in benches/testbed.spice): 0.5 pF of cap_cmim per side, bottom-plate sampled on ph2 with its top plates held at 0.35 V in ph1 as its own summing node would hold them, and six StrongARM comparators. The residue is read on that load after the next stage has sampled it. The testbenches start asleep and release pd at 90 ns, so the first conversion goes through the CMFB's init phase as in use. Devices that must mismatch (unit capacitors, comparator input pairs, ladder units, the amplifier's input and output pairs) are separate instances; devices drawn with m > 1 (current mirrors, the binary trim units) share one mismatch draw, which overstates their mismatch.
+Every testbench drives the inputs through 50 ohm and the references through 25 ohm, buffers the clock pins through kit standard cells, and loads the residue with the next stage (one subcircuit, nextstage, in benches/testbed.spice): 0.5 pF of cap_cmim per side, bottom-plate sampled on ph2 with its top plates held at 0.35 V in ph1 as its own summing node would hold them, and six StrongARM comparators. The residue is read on that load after the next stage has sampled it. The testbenches start asleep and release pd at 90 ns, so the first conversion goes through the CMFB's init phase as in use. The testbed also places a source corner every 0.2 ns in the few nanoseconds after each clock edge where the latches regenerate, so that ngspice never takes one long time step across the start of a regeneration (doc/failures.rst, "Time step collapse, the cause"). Devices that must mismatch (unit capacitors, comparator input pairs, ladder units, the amplifier's input and output pairs) are separate instances; devices drawn with m > 1 (current mirrors, the binary trim units) share one mismatch draw, which overstates their mismatch.
 
-The trim procedure (lonmdac/trim.py, bench trim) forces each decision through the test pins, measures the residue step between two DC inputs per decision at codes 0, 16 and 31, checks that code 16 lies on the line through the other two (a reversed bit order puts it next to code 1), picks the code nearest to a gain of four at 27 C and 1.2 V, verifies it, and then measures the gain with that code at 1.14 and 1.26 V and -40 and 125 C.
+The conv testbench converts 18 test points: plus and minus 0.98 Vref, 2 mV either side of each of the six thresholds (taken from the pin Vref), and four inputs within 40 mV of a threshold with the decision forced one level off through the test pins. The thresholds testbench finds each threshold in the stage with three bisection tests (steps of 20 and 10 mV) and reports the far end of the 10 mV bracket.
+
+The trim procedure (lonmdac/trim.py, bench trim) forces decision 0 through the test pins and measures the residue step between two DC inputs (plus and minus 0.1 Vref; with the decision fixed, the DAC term cancels) at codes 0, 16 and 31. It checks that code 16 lies on the line through the other two (a reversed bit order puts it next to code 1), predicts the code nearest to a gain of four at 27 C and 1.2 V, measures that code and its neighbour on the side where the line puts the ideal gain in one run, walks on one code at a time (at most four) until two measured codes bracket the ideal gain, and keeps the better of the two. It then measures the gain with that code at 1.14 and 1.26 V and -40 and 125 C.
 
 ## Results
 
-The extracted column is the clean-clone CI run of `make check` on this release's last simulated commit (e7dbfbb), with every stage testbench simulating the core as extracted from its layout and every other cell from its schematic, at tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C), ss_cold (ss, 1.14 V, -40 C) and ff_cold (ff, 1.26 V, -40 C), resistors and capacitors at their matching corners. After that run the output clamp gained a pull-down on the CMFB control node (see pd_current below); the pd, wake and trim rows (trim at tt with its five samples and at ff_cold) were run again on the final netlist with `signoff sim` and those figures are given; ss_hot's trim figures are from the CI run. The schematic column is one `signoff sim --schematic` run of conv, settle, loop and wake with the schematic core (commit dc5c0e1, before the testbenches gained cshunt); a dash there is a run that stopped with a time step too small. Figures are worst over the row's runs at each corner.
+The corner columns are the clean-clone CI run of `make check` on commit 706c29c, with every stage testbench simulating the core as extracted from its layout and every other cell from its schematic, at tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C), ss_cold (ss, 1.14 V, -40 C) and ff_cold (ff, 1.26 V, -40 C), resistors and capacitors at their matching corners. The schematic column is one `signoff sim --schematic` run of conv, settle, loop and wake with the schematic core on an earlier commit (dc5c0e1, before the testbenches gained cshunt and the time-step grid, with the longer conv and wake testbenches); a dash there is a run that stopped with a time step too small. Figures are worst over the row's runs at each corner.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Schematic core (tt, ss_hot, ss_cold, ff_cold) |
 |---|---|---|---|---|---|---|---|
-| function_tt, function | conv.error_mv | at most 0.49 mV | 0.102 | 0.076 | 0.097 | 0.117 | -, 0.068, 0.054, 0.011 |
-| settle_error | settle.error_mv | at most 0.49 mV | 0.013 | 0.020 | 0.046 | 0.012 | 0.006, 0.008, -, 0.008 |
-| ota_pm | loop.pm_deg | at least 60 deg | 71.3 | 72.1 | 70.6 | 70.4 | 81.3, 81.6, 80.7, 80.8 |
+| function_tt, function | conv.error_mv | at most 0.49 mV | 0.102 | 0.077 | 0.096 | 0.110 | -, 0.068, 0.054, 0.011 |
+| settle_error | settle.error_mv | at most 0.49 mV | 0.004 | 0.020 | 0.043 | 0.014 | 0.006, 0.008, -, 0.008 |
+| ota_pm | loop.pm_deg | at least 60 deg | 71.3 | 72.1 | 71.0 | 70.4 | 81.3, 81.6, 80.7, 80.8 |
 | cm_loop_pm | loop.cm_pm_deg | at least 45 deg | 78.2 | 80.1 | 77.8 | 75.7 | 83.6, 84.9, 83.4, 81.3 |
 | bias_start | start.current_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | |
 | bias_current (project) | start.current_ua | 5 to 15 uA | 10.06 | 11.33 | 7.00 | 9.89 | |
 | wake_time | wake.time_ns | at most 1000 ns | 494 | 494 | 494 | 494 | |
-| wake_residues (project) | wake.error_mv | at most 0.49 mV | 0.030 | 0.007 | 0.027 | 0.022 | -, 0.022, 0.200, 0.002 |
-| pd_current at -40 C | pd.current_ua | at most 10 uA | 0.007 | 0.0004 | 0.0004 | 0.042 | |
-| pd_current at 125 C | pd.current_ua | at most 10 uA | 1.54 | 0.51 | 0.51 | 4.79 | |
+| wake_residues (project) | wake.error_mv | at most 0.49 mV | 0.010 | 0.011 | 0.026 | 0.011 | -, 0.022, 0.200, 0.002 |
+| pd_current at -40 C | pd.current_ua | at most 10 uA | 0.029 | 0.017 | 0.017 | 0.038 | |
+| pd_current at 125 C | pd.current_ua | at most 10 uA | 1.51 | 0.50 | 0.50 | 4.76 | |
 | active_power | power.active_mw | at most 2.4 mW | 0.652 | | | | |
-| gain_error (27 C, 1.2 V) | trim.gain_error_pct | at most 0.1 % | 0.032 | 0.018 | | 0.036 | |
-| gain_drift | trim.drift_error_pct | at most 0.2 % | 0.038 | 0.029 | | 0.088 | |
-| gain_error_mismatch (tt, 5 seeds) | trim.gain_error_pct | at most 0.1 % | 0.008 to 0.027, sample 2 not measured | | | | |
-| gain_drift_mismatch (tt, 5 seeds) | trim.drift_error_pct | at most 0.2 % | 0.031 to 0.070, sample 2 not measured | | | | |
+| gain_error (27 C, 1.2 V) | trim.gain_error_pct | at most 0.1 % | 0.007 | 0.002 | | 0.018 | |
+| gain_drift | trim.drift_error_pct | at most 0.2 % | 0.070 | 0.027 | | 0.118 | |
+| gain_error_mismatch (tt, 5 seeds) | trim.gain_error_pct | at most 0.1 % | 0.005 to 0.019 | | | | |
+| gain_drift_mismatch (tt, 5 seeds) | trim.drift_error_pct | at most 0.2 % | 0.054 to 0.070 | | | | |
 | output_offset (project) | offset.offset_mv | at most 6 mV | 0.014 | 0.018 | 0.012 | 0.012 | |
 | output_offset_mismatch (project, tt, 5 seeds) | offset.offset_mv | at most 6 mV | 0.43 to 2.36 | | | | |
-| threshold_shift (project) | thresholds.threshold_shift_mv | at most 15 mV | 4.0 | 4.0 | 4.0 | 4.0 | |
-| threshold_shift_mismatch (project, tt, 5 seeds) | thresholds.threshold_shift_mv | at most 40 mV | 12.0 to 20.0 | | | | |
+| threshold_shift (project) | thresholds.threshold_shift_mv | at most 15 mV | 10.0 | 10.0 | 10.0 | 10.0 | |
+| threshold_shift_mismatch (project, tt, 5 seeds) | thresholds.threshold_shift_mv | at most 40 mV | 20.0 in every sample | | | | |
 | switch_stress (project) | stress.stress_ratio | at most 1.0 | 1.000 | 1.000 | 1.000 | 1.000 | |
 | core_settle_error (core alone) | core.error_mv | at most 0.49 mV | 0.0025 | 0.0149 | 0.0217 | 0.0024 | |
 
-The core has zero DRC errors and its layout matches its schematic (159 devices, 45 ports; 3,269 fF of extracted wiring), and signoff/core.toml ends in SIGNOFF PASS. Both planted faults are caught: the start-up injector's gate on vss (tests/faults/bias_startup_gate.patch) fails bias_current and bias_start, and the missing via under the capacitors' top plates (tests/faults/layout_cap_top_via.patch) fails LVS.
+Both verdicts of that run are as expected: signoff/core.toml ends in SIGNOFF PASS, and signoff/lonmdac.toml in SIGNOFF OPEN, because everything that failed is on signoff/pending (the error model, the logic, its flow and the datasheet, which are not built yet). Every locked and project row that runs on transistors gives a value at every corner it runs at and is met; the stretch row for wake-up within 300 ns is missed (494 ns at every corner; 300.5 to 496.5 ns against the release phase at tt, make sweeps). The core has zero DRC errors and its layout matches its schematic (159 devices, 45 ports; 3,269 fF of extracted wiring). Both planted faults are caught: the start-up injector's gate on vss (tests/faults/bias_startup_gate.patch) fails bias_current and bias_start, and the missing via under the capacitors' top plates (tests/faults/layout_cap_top_via.patch) fails LVS.
 
-In that CI run the stage's verdict was SIGNOFF FAIL, for two reasons. pd_current read 21.6 uA at ff_cold and -40 C: the clamp held the outputs at vcm while the CMFB control node floated near its operating value, so the output sinks drew current from the vcm pin; the clamp now also pulls that node to ground, and the rerun reads 0.042 uA. The trim bench gave no value at ff_cold, where its drift simulation at 1.26 V and -40 C failed its operating point; with cmc pulled low in power-down that operating point converges and the rerun meets both rows there. In mismatch sample 2 the trim procedure stops on its own check (gain_error_mismatch and gain_drift_mismatch), which is on signoff/pending with its reason, so the verdict expected from CI is SIGNOFF OPEN. Every other row is met at every corner it runs at. The stretch row for wake-up within 300 ns is missed (494 ns at every corner; 300.5 to 496.5 ns against the release phase at tt, make sweeps).
+The thresholds figures are the far ends of 10 mV bisection brackets, so they bound the shift rather than measure it: the four-test testbench of the earlier CI run on commit e7dbfbb read 4.0 mV at every corner and 12 to 20 mV on the same five samples (doc/redundancy.rst). The power-down current is the mean from 1.0 to 1.4 us of the run with the clock running; the CI run on commit 4601ad4 took it from 2.0 to 2.4 us and read within 2% of these figures at every corner and temperature.
 
-Active power is 0.652 mW at tt. The trim bench chooses code 18 at tt, ss_hot and ff_cold and codes 17 to 20 with mismatch; the step is about 0.05 % and the span 1.4 %. Outside CI, make crossed ran the stage testbenches at the crossed corners (doc/crossed.rst) and make sweeps recorded the wake-up time against the release phase, the 100 us supply ramp, settling against phase margin and the next stage's sampling skew (doc/design_review.rst, DR6, DR8, DR10, R3-4).
+Active power is 0.652 mW at tt. The trim bench chooses code 19 at tt and ff_cold, 18 at ss_hot and codes 17 to 22 with mismatch; the step is about 0.045% and the span 1.4%. In mismatch sample 2 the line through codes 0, 16 and 31 predicts code 21, and the walk measures codes 20 to 23 and keeps 22 (0.019%). Outside CI, make crossed ran the stage testbenches at the crossed corners (doc/crossed.rst) and make sweeps recorded the wake-up time against the release phase, the 100 us supply ramp, settling against phase margin and the next stage's sampling skew (doc/design_review.rst, DR6, DR8, DR10, R3-4).
 
-The whole of CI was not run again on the final commit, whose last changes (the clamp's pull-down on cmc and the pending list) were checked only by the pd, wake and trim reruns above. The CI run took 53.5 minutes on 8 cores and 350 CPU-minutes from a clean clone, against the 30 minutes that CI aims at; on 2 cores expect about three hours, which is past CI's limit. The thresholds and trim benches with their mismatch samples and the extracted core set the time.
+The CI run took 30.1 minutes on 8 cores and 219 CPU-minutes from a clean clone (the core's configuration 1.8 minutes, the stage's testbenches 28.3 minutes). On a 2-core machine expect about 115 minutes, close to CI's limit of 120. Commits after 706c29c change only documentation.
 
-| Bench | Runs | CPU minutes each (8 runs in parallel on 8 cores) |
+| Bench | Runs | Minutes each (8 runs in parallel on 8 cores) |
 |---|---|---|
-| conv | 4 corners | 11.2 to 11.7 |
-| settle | 4 corners | 7.7 to 8.5 |
-| loop | 4 corners | 4.2 to 5.9 |
-| wake | 4 corners | 9.8 to 11.2 |
+| conv | 4 corners | 4.8 to 5.5 |
+| settle | 4 corners | 4.1 to 4.8 |
+| loop | 4 corners | 3.4 to 5.1 |
+| wake | 4 corners | 7.0 to 7.4 |
 | start | 4 corners | under 0.1 |
-| power | tt | 3.9 |
-| pd | 4 corners at -40 and 125 C | 2.1 to 3.1 |
-| offset | 4 corners and 5 mismatch samples | 1.2 to 2.5 |
-| stress | 4 corners | 0.5 to 0.6 |
-| thresholds | 4 corners and 5 mismatch samples | 8.4 to 10.1 |
-| trim | 3 corners and 5 mismatch samples | 6.6 to 12.0 |
-| core (signoff/core.toml) | 4 corners, with DRC, LVS and extraction | 2.6 in all |
+| power | tt | 3.4 |
+| pd | 4 corners at -40 and 125 C | 1.0 to 1.6 |
+| offset | 4 corners and 5 mismatch samples | 0.8 to 1.2 |
+| stress | 4 corners | 0.3 |
+| thresholds | 4 corners and 5 mismatch samples | 4.4 to 5.1 |
+| trim | 3 corners and 5 mismatch samples | 7.3 to 9.5 |
+| core (signoff/core.toml) | 4 corners, with DRC, LVS and extraction | 1.8 in all |
 
-The minutes are wall-clock minutes of each run while eight ran at once, read from the run folders' file times; the two planted faults rerun start at every corner in 6 s.
+The minutes are wall-clock minutes of each run while up to eight ran at once, read from the run folders' file times; each run is one ngspice process on one thread, so they are also its CPU minutes. The two planted faults rerun start at every corner in 3 s.
 
 ## Known weaknesses
 
-- The first residue after a release 5.5 ns before a ph2 edge is the least accurate of a wake-up: 0.027 mV input-referred at ss_cold with the extracted core, against the 0.49 mV of the project's wake_residues row; with the schematic core it read 0.20 mV, because the next stage's small sampling switches recover the step from the clamped vcm slowly at ss_cold.
-- The output common mode sits about 20 mV above vcm at ss_hot (offset testbench), because the CMFB replica does not track the output stage exactly. At full-scale residue the outputs then reach about 0.85 V, which leaves 0.29 V across the output PMOS at 1.14 V; conv passes at ±0.98 Vref there.
+- The first residue after a release is the least accurate of a wake-up: 0.026 mV input-referred at ss_cold with the extracted core (release 1 ns after a ph2 edge, from the operating point asleep), against the 0.49 mV of the project's wake_residues row. With the schematic core and the earlier, longer wake testbench it read 0.20 mV after a release 5.5 ns before a ph2 edge, because the next stage's small sampling switches recover the step from the clamped vcm slowly at ss_cold.
+- The output common mode sits 10 mV above vcm at ss_hot and 10 to 16 mV below it at the other corners (offset testbench, CI run on 706c29c), because the CMFB replica does not track the output stage exactly. At full-scale residue at ss_hot the outputs then reach about 0.84 V, which leaves about 0.3 V across the output PMOS at 1.14 V; conv passes at ±0.98 Vref there.
 - The extracted core has less phase margin than its schematic (about 71 against 81 degrees) because the summing nodes and the compensation nodes carry 76 to 128 fF of wiring; every row still holds.
 - The stress figure of the bootstrapped switch is taken against the larger of the supply and the swing that reaches the cell's own pins, because the kit's clock buffers and clkgen overshoot the rails by 2 to 4 percent; against the supply alone it reads 1.021 to 1.039. The boosted gate sits 1.87 to 2.00 V above the grounded substrate, which an NMOS bootstrapped switch without an isolated well cannot avoid; that figure is printed and not judged.
 - The clock generator takes a release that falls in the 2.5 ns gap before a ph2 rising edge one period later, so the wake-up time depends on the release phase: 300.5 to 496.5 ns at tt (make sweeps). The 300 ns stretch row is missed by 0.5 ns at the best phase.
-- The testbenches add 1 Tohm and 0.1 fF from every node to ground (ngspice's rshunt and cshunt), raise gmin to 1e-11 S and limit the time step to 2 ns. Without cshunt, runs stopped with a time step too small within about 1 ns of a comparator clock edge; the device behind it was not found (doc/failures.rst).
+- ngspice retries a rejected time step from the failed Newton iterate, and the OSDI PSP devices start from it, so once one attempt diverges to NaN every retry fails and the run ends (doc/failures.rst). The testbed's time-step grid keeps the attempts across the latches' regeneration short; a regeneration outside the grid's windows could still end a run. The earlier numerical options stay beside the grid (1 Tohm and 0.1 fF from every node to ground, gmin of 1e-11 S, a 2 ns step limit), because removing each needs a whole CI run to show it harmless.
 - The aperture term of the redundancy budget is an estimate from a clock testbench that is not committed, the amplifier offset is the worst of five mismatch samples rather than a 3 sigma figure, and comparator noise is not measured (doc/redundancy.rst).
 - Copies made with m share one mismatch draw, which overstates the mismatch of current mirrors and binary trim units; the matched pairs are separate instances.
 
