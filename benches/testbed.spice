@@ -51,7 +51,7 @@ xnext bench vss outp outn nexttop ph2late ph2lateb ph1 topp topn loadp loadn nex
 
 * time-step grid: a source corner every 0.2 ns where latches regenerate after each clock edge, so
 * that no time step spans the start of a regeneration; ngspice retries a failed step from the
-* failed newton iterate, from which the psp devices never converge (doc/failures.rst)
+* failed newton iterate, and the psp devices start from it (doc/failures.rst)
 vgrid1 grid1 vss pulse(0 1 0.2n 0.2n 0.2n 0.2n {period})
 vgrid2 grid2 vss pulse(0 1 95.2n 0.2n 0.2n 0.2n {period})
 vgrid3 grid3 vss pulse(0 1 96.0n 0.2n 0.2n 0.2n {period})

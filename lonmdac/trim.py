@@ -18,7 +18,6 @@ WALK = 4
 # forced decision (number of ones on force[5:0]) and the two dc inputs, as fractions of vref; with
 # the decision fixed the dac term cancels in the step, so one decision gives the gain
 STEPS = [(3, -0.1, 0.1)]
-DRIFT_STEPS = STEPS
 DRIFT_CONDITIONS = [(1.14, -40), (1.14, 125), (1.26, -40), (1.26, 125)]
 
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
@@ -64,11 +63,8 @@ def choose_code(measure):
         raise TrimError("gain at code 16 is %.3f steps off the line through codes 0 and 31: trim bits out of order"
                         % ((g16 - predicted) / step))
 
-    guess = CENTRE + (IDEAL_GAIN - g16) / step
-    code = start = max(0, min(CODES - 1, round(guess)))
-    # the predicted code and its neighbour on the side of the ideal gain, in one run
-    side = code + (1 if guess > code else -1)
-    gains = measure([code, side] if 0 <= side < CODES else [code])
+    code = start = max(0, min(CODES - 1, round(CENTRE + (IDEAL_GAIN - g16) / step)))
+    gains = measure([code])
 
     # walk from the predicted code towards the ideal gain until two measured neighbours bracket it;
     # a unit's mismatch can move a code off the line by more than a step
@@ -200,7 +196,7 @@ def main():
         found = choose_code(measure_with_ngspice(folder, header, netlist, root, vdd, temp))
         drift = []
         for corner_vdd, corner_temp in DRIFT_CONDITIONS:
-            measure = measure_with_ngspice(folder, header, netlist, root, corner_vdd, corner_temp, DRIFT_STEPS)
+            measure = measure_with_ngspice(folder, header, netlist, root, corner_vdd, corner_temp)
             drift.append(abs(gain_error_pct(measure([found["code"]])[found["code"]])))
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
