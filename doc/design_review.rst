@@ -93,7 +93,7 @@ The last column says which run covers each finding and whether that run has been
      - The comparators fired as p1d fell, the edge that also opens the bootstrapped switches, so the input common mode dipped 11 to 23 mV while they integrated, and the outer comparators' two input pairs, 312 mV apart, turned the dip into an offset: outer thresholds 20 to 40 mV outward, which with the rest of the budget exceeded Vref/8.
      - serious
      - cmp rises with p1a at the sampling instant, p1d falls 1.4 to 2.7 ns after cmp once every decision is made, and p2 waits for p1d. The redundancy budget is written with measured figures in doc/redundancy.rst.
-     - thresholds finds every effective threshold in the stage by bisection at every corner and on five mismatch samples (rows threshold_shift and threshold_shift_mismatch); before the fix it read 24 mV at tt and 36 mV at ff_cold, after it 4.0 mV at every corner and 12 to 20 mV on the five samples with four bisection tests (CI run on e7dbfbb, extracted core). CI now runs three tests, whose 10 mV bracket bounds the shift at 10.0 mV at every corner and 20.0 mV in every sample (CI run on 706c29c); doc/redundancy.rst gives a total of 31 mV (37 mV with the 10 mV bound) against 62.5 mV.
+     - thresholds finds every effective threshold in the stage by bisection at every corner and on five mismatch samples (rows threshold_shift and threshold_shift_mismatch); before the fix it read 24 mV at tt and 36 mV at ff_cold, after it 4.0 mV at every corner and 12 to 20 mV on the five samples with four bisection tests (CI run on e7dbfbb, extracted core). CI now runs three tests, whose 10 mV bracket bounds the shift at 10.0 mV at every corner and 20.0 mV in every sample (CI run on f6e3511); doc/redundancy.rst gives a total of 31 mV (37 mV with the 10 mV bound) against 62.5 mV.
    * - R3-2
      - bias_start divided two readings of one transient, so a bias that never left its zero-current state read leakage over leakage, about 1.
      - serious
@@ -108,12 +108,12 @@ The last column says which run covers each finding and whether that run has been
      - The first residue after a release 5.5 ns before a ph2 edge was 0.54 mV off at ss_cold.
      - serious
      - The cause was not the bias: between the release and the first ph1 the amplifier wakes with its loop open, the next stage sampled its swinging outputs, and its small sampling switches could not recover the 1 V step within the first ph2. The outputs are now held at vcm from power-down until the init phase begins (cell clamp), and the testbed's next stage holds its top plates at 0.35 V in its amplify phase.
-     - wake at every corner with releases 1 ns after and 5.5 ns before a ph2 edge and 1 ns before a ph1 edge (row wake_residues, 0.010 to 0.026 mV with the extracted core in the CI run on 706c29c; 0.017 to 0.091 mV in the CI run on e7dbfbb, before the clamp gained its pull-down on the CMFB control node). make sweeps records the wake-up time against eight release phases at tt (300.5 to 496.5 ns; a release within 2.5 ns before a ph2 edge waits one more period).
+     - wake at every corner with releases 1 ns after and 5.5 ns before a ph2 edge and 1 ns before a ph1 edge (row wake_residues, 0.010 to 0.026 mV with the extracted core in the CI run on f6e3511; 0.017 to 0.091 mV in the CI run on e7dbfbb, before the clamp gained its pull-down on the CMFB control node). make sweeps records the wake-up time against eight release phases at tt (300.5 to 496.5 ns; a release within 2.5 ns before a ph2 edge waits one more period).
    * - R3-5
      - ngspice stopped with a time step too small on vrefp in wake at ff_cold and in the trim testbench's drift run at tt, so those rows were not judged there.
      - serious
      - The named node is only the first in the netlist's order; after the failure every node voltage and device current reads NaN. ngspice retries a rejected time step from its failed Newton iterate, and the OSDI devices (PSP103, r3_cmc), which neither predict from their states nor limit their voltages, start from it, so one diverged attempt ends the run. The attempts diverge in a step that has grown over a quiet stretch across the start of a latch's regeneration, 0.8 to 1.4 ns after ph1 falls or ph2 rises. The testbed places a source corner every 0.2 ns in the windows after each clock edge where latches regenerate, so that no step spans the start of one (doc/failures.rst). The earlier options (rshunt, cshunt, gmin, the 2 ns limit) stay, because removing each needs a whole CI run.
-     - thresholds at tt and in its mismatch sample 1, which stopped at 696 ns and 3096 ns in the CI run on c0497a6, and a copy with 1 fF of cshunt that stopped at 298.9 ns run through with the grid (plain ngspice, 14% more time points); in the CI run on 706c29c every row gives a value at every corner it runs at. The trim procedure, which stopped on its own check in one mismatch sample, now walks to the code pair that brackets the ideal gain (doc/failures.rst).
+     - thresholds at tt and in its mismatch sample 1, which stopped at 696 ns and 3096 ns in the CI run on c0497a6, and a copy with 1 fF of cshunt that stopped at 298.9 ns run through with the grid (plain ngspice, 14% more time points); in the CI runs on 706c29c and f6e3511 every row gives a value at every corner it runs at. The trim procedure, which stopped on its own check in one mismatch sample, now walks to the code pair that brackets the ideal gain (doc/failures.rst).
    * - R3-6
      - Nothing stopped both latch outputs of a DAC driver from being set, which would short vrefp to vrefn through one bottom plate.
      - minor
@@ -123,4 +123,4 @@ The last column says which run covers each finding and whether that run has been
      - A clean-clone CI run took 25 minutes and 183 CPU-minutes on 8 cores, and the extracted core, mismatch runs and faults add to it.
      - minor
      - Long sweeps are make targets (make crossed, make sweeps) with recorded results. conv keeps 18 of its 30 test points (the points 66 mV from each threshold went, which the thresholds testbench covers), thresholds runs three bisection tests instead of four, wake 6.4 us instead of 7.8 us, settle's 1 us amplify run may step up to 10 ns, pd reads its current from 1.0 to 1.4 us, and trim measures one forced decision after one warm-up period; the README records each bench's time.
-     - the clean-clone CI run on 706c29c took 30.1 minutes and 219 CPU-minutes on 8 cores (53.5 minutes and 350 CPU-minutes on e7dbfbb).
+     - the clean-clone CI run on f6e3511 took 25.5 minutes and 182 CPU-minutes on 8 cores (30.1 and 219 on 706c29c, 53.5 and 350 on e7dbfbb).

@@ -73,7 +73,7 @@ Power-down current through the output clamp
    With the outputs held at vcm in power-down, the CMFB control node cmc, which only capacitors hold there, stayed near its operating value, so the output stage's NMOS sinks drew current from the vcm pin: 21.6 uA at ff_cold and -40 C in the CI run (pd testbench). The clamp cell now also pulls cmc to ground while it holds the outputs, and the init phase sets cmc from the replica as before; the same case reads 0.042 uA, and 4.79 uA at 125 C.
 
 Time step collapse, the cause
-   The CI run after the clamp's change stopped thresholds at tt (at 695.998 ns) and in its mismatch sample 1 (at 3096.13 ns) with the same message, with the 0.1 fF shunt in place. Both instants lie 0.8 to 1.1 ns after ph1 falls, where the comparator clock rises and the latches regenerate, at the end of a time step that had grown to 0.44 ns over the quiet end of ph1. Every node voltage and device current read NaN after the failure (ngspice's show all). ngspice retries a rejected time point from its last Newton iterate, not from the last accepted solution: it cuts the step by eight and iterates again without restoring the solution vector. The built-in SPICE models start each retry from voltages predicted from their state vectors, but the OSDI devices (PSP103 and r3_cmc, neither of which limits its voltages) linearise at the previous iterate, so once one attempt diverges, every retry starts from NaN and the step falls to 2.5e-21 s. The node that ngspice names is only the first in its order. The cure keeps any step from spanning the onset of a regeneration: the testbed now places source corners every 0.2 ns in the windows after the clock edges where latches regenerate (0.2 to 0.8 ns after ph1 rises and after ph2 falls, and 95.2 to 96.6 ns and 97.6 to 99.8 ns into each period, after ph1 falls and ph2 rises), and at each corner ngspice restarts with a small first-order step. Both failing runs, and a third that stopped at 298.9 ns (1.4 ns after ph2 rose) with 1 fF of cshunt, run through with it, for 14% more time points. 1 fF of cshunt alone made that run fail earlier, so the shunt was never the cure; it stays at 0.1 fF with rshunt, gmin and the 2 ns step limit, because removing each one needs a whole CI run to show it harmless.
+   The CI run after the clamp's change stopped thresholds at tt (at 695.998 ns) and in its mismatch sample 1 (at 3096.13 ns) with the same message, with the 0.1 fF shunt in place. Both instants lie 0.8 to 1.1 ns after ph1 falls, where the comparator clock rises and the latches regenerate, at the end of a time step that had grown to 0.44 ns over the quiet end of ph1. Every node voltage and device current read NaN after the failure (ngspice's show all). ngspice retries a rejected time point from its last Newton iterate, not from the last accepted solution: it cuts the step by eight and iterates again without restoring the solution vector (dctran.c in the public ngspice sources read here, not the build on this machine; their osdiload.c hands that vector to the OSDI devices as their previous solution). The built-in SPICE models start each retry from voltages predicted from their state vectors, but the OSDI devices (PSP103 and r3_cmc, neither of which limits its voltages) linearise at the previous iterate, so once one attempt diverges, every retry starts from NaN and the step falls to 2.5e-21 s. The node that ngspice names is only the first in its order. The cure keeps any step from spanning the onset of a regeneration: the testbed now places source corners every 0.2 ns in the windows after the clock edges where latches regenerate (0.2 to 0.8 ns after ph1 rises and after ph2 falls, and 95.2 to 96.6 ns and 97.6 to 99.8 ns into each period, after ph1 falls and ph2 rises), and at each corner ngspice restarts with a small first-order step. Both failing runs, and a third that stopped at 298.9 ns (1.4 ns after ph2 rose) with 1 fF of cshunt, run through with it, for 14% more time points. 1 fF of cshunt alone made that run fail earlier, so the shunt was never the cure; it stays at 0.1 fF with rshunt, gmin and the 2 ns step limit, because removing each one needs a whole CI run to show it harmless.
 
 Trim procedure stopped by its own check
    In one of five mismatch samples the trim procedure chose code 20, whose measured gain lay 1.17 to 1.18 steps off the straight line through codes 0, 16 and 31, and the procedure stopped there, although that code's gain error was 0.057% (0.031% after the clamp's change above). The binary trim units are drawn with m, so each bit shares one mismatch draw, which overstates its error. The procedure now measures the predicted code and walks towards the ideal gain, one code at a time and at most four codes, until two measured neighbours bracket it, and keeps the better of the two; it stops only if no code within four brackets the gain. Unit tests plant a bit that moves its codes by 1.2 steps and a trim that sticks.

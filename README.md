@@ -99,7 +99,7 @@ The trim procedure (lonmdac/trim.py, bench trim) forces decision 0 through the t
 
 ## Results
 
-The corner columns are the clean-clone CI run of `make check` on commit 706c29c, with every stage testbench simulating the core as extracted from its layout and every other cell from its schematic, at tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C), ss_cold (ss, 1.14 V, -40 C) and ff_cold (ff, 1.26 V, -40 C), resistors and capacitors at their matching corners. The schematic column is one `signoff sim --schematic` run of conv, settle, loop and wake with the schematic core on an earlier commit (dc5c0e1, before the testbenches gained cshunt and the time-step grid, with the longer conv and wake testbenches); a dash there is a run that stopped with a time step too small. Figures are worst over the row's runs at each corner.
+The corner columns are the clean-clone CI run of `make check` on commit f6e3511, with every stage testbench simulating the core as extracted from its layout and every other cell from its schematic, at tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C), ss_cold (ss, 1.14 V, -40 C) and ff_cold (ff, 1.26 V, -40 C), resistors and capacitors at their matching corners. The schematic column is one `signoff sim --schematic` run of conv, settle, loop and wake with the schematic core on an earlier commit (dc5c0e1, before the testbenches gained cshunt and the time-step grid, with the longer conv and wake testbenches); a dash there is a run that stopped with a time step too small. Figures are worst over the row's runs at each corner.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Schematic core (tt, ss_hot, ss_cold, ff_cold) |
 |---|---|---|---|---|---|---|---|
@@ -114,7 +114,7 @@ The corner columns are the clean-clone CI run of `make check` on commit 706c29c,
 | pd_current at -40 C | pd.current_ua | at most 10 uA | 0.029 | 0.017 | 0.017 | 0.038 | |
 | pd_current at 125 C | pd.current_ua | at most 10 uA | 1.51 | 0.50 | 0.50 | 4.76 | |
 | active_power | power.active_mw | at most 2.4 mW | 0.652 | | | | |
-| gain_error (27 C, 1.2 V) | trim.gain_error_pct | at most 0.1 % | 0.007 | 0.002 | | 0.018 | |
+| gain_error (27 C, 1.2 V) | trim.gain_error_pct | at most 0.1 % | 0.002 | 0.005 | | 0.018 | |
 | gain_drift | trim.drift_error_pct | at most 0.2 % | 0.070 | 0.027 | | 0.118 | |
 | gain_error_mismatch (tt, 5 seeds) | trim.gain_error_pct | at most 0.1 % | 0.005 to 0.019 | | | | |
 | gain_drift_mismatch (tt, 5 seeds) | trim.drift_error_pct | at most 0.2 % | 0.054 to 0.070 | | | | |
@@ -129,31 +129,31 @@ Both verdicts of that run are as expected: signoff/core.toml ends in SIGNOFF PAS
 
 The thresholds figures are the far ends of 10 mV bisection brackets, so they bound the shift rather than measure it: the four-test testbench of the earlier CI run on commit e7dbfbb read 4.0 mV at every corner and 12 to 20 mV on the same five samples (doc/redundancy.rst). The power-down current is the mean from 1.0 to 1.4 us of the run with the clock running; the CI run on commit 4601ad4 took it from 2.0 to 2.4 us and read within 2% of these figures at every corner and temperature.
 
-Active power is 0.652 mW at tt. The trim bench chooses code 19 at tt and ff_cold, 18 at ss_hot and codes 17 to 22 with mismatch; the step is about 0.045% and the span 1.4%. In mismatch sample 2 the line through codes 0, 16 and 31 predicts code 21, and the walk measures codes 20 to 23 and keeps 22 (0.019%). Outside CI, make crossed ran the stage testbenches at the crossed corners (doc/crossed.rst) and make sweeps recorded the wake-up time against the release phase, the 100 us supply ramp, settling against phase margin and the next stage's sampling skew (doc/design_review.rst, DR6, DR8, DR10, R3-4).
+Active power is 0.652 mW at tt. The trim bench chooses code 19 at tt and ff_cold, 18 at ss_hot and codes 17 to 22 with mismatch; the step is about 0.045% and the span 1.4%. In mismatch sample 2 the line through codes 0, 16 and 31 predicts code 21, and the walk measures codes 22 and 23 and keeps 22 (0.019%). Outside CI, make crossed ran the stage testbenches at the crossed corners (doc/crossed.rst) and make sweeps recorded the wake-up time against the release phase, the 100 us supply ramp, settling against phase margin and the next stage's sampling skew (doc/design_review.rst, DR6, DR8, DR10, R3-4).
 
-The CI run took 30.1 minutes on 8 cores and 219 CPU-minutes from a clean clone (the core's configuration 1.8 minutes, the stage's testbenches 28.3 minutes). On a 2-core machine expect about 115 minutes, close to CI's limit of 120. Commits after 706c29c change only documentation.
+The CI run took 25.5 minutes on 8 cores and 182 CPU-minutes from a clean clone (the core's configuration about 1.5 minutes, the stage's testbenches 23.8 minutes); the run before it, on 706c29c, took 30.1 minutes and 219 CPU-minutes: its trim procedure often needed a third simulation, and every bench ran 15 to 30% slower than in this run on the same machine. On a 2-core machine expect about 95 minutes, against CI's limit of 120. Commits after f6e3511 change only documentation.
 
 | Bench | Runs | Minutes each (8 runs in parallel on 8 cores) |
 |---|---|---|
-| conv | 4 corners | 4.8 to 5.5 |
-| settle | 4 corners | 4.1 to 4.8 |
-| loop | 4 corners | 3.4 to 5.1 |
-| wake | 4 corners | 7.0 to 7.4 |
+| conv | 4 corners | 4.1 to 4.7 |
+| settle | 4 corners | 3.4 to 4.3 |
+| loop | 4 corners | 3.0 to 4.0 |
+| wake | 4 corners | 5.0 to 5.7 |
 | start | 4 corners | under 0.1 |
-| power | tt | 3.4 |
-| pd | 4 corners at -40 and 125 C | 1.0 to 1.6 |
-| offset | 4 corners and 5 mismatch samples | 0.8 to 1.2 |
-| stress | 4 corners | 0.3 |
-| thresholds | 4 corners and 5 mismatch samples | 4.4 to 5.1 |
-| trim | 3 corners and 5 mismatch samples | 7.3 to 9.5 |
-| core (signoff/core.toml) | 4 corners, with DRC, LVS and extraction | 1.8 in all |
+| power | tt | 2.5 |
+| pd | 4 corners at -40 and 125 C | 0.8 to 1.1 |
+| offset | 4 corners and 5 mismatch samples | 0.8 to 1.1 |
+| stress | 4 corners | 0.2 to 0.3 |
+| thresholds | 4 corners and 5 mismatch samples | 3.6 to 4.2 |
+| trim | 3 corners and 5 mismatch samples | 6.4 to 7.3 |
+| core (signoff/core.toml) | 4 corners, with DRC, LVS and extraction | about 1.5 in all |
 
 The minutes are wall-clock minutes of each run while up to eight ran at once, read from the run folders' file times; each run is one ngspice process on one thread, so they are also its CPU minutes. The two planted faults rerun start at every corner in 3 s.
 
 ## Known weaknesses
 
 - The first residue after a release is the least accurate of a wake-up: 0.026 mV input-referred at ss_cold with the extracted core (release 1 ns after a ph2 edge, from the operating point asleep), against the 0.49 mV of the project's wake_residues row. With the schematic core and the earlier, longer wake testbench it read 0.20 mV after a release 5.5 ns before a ph2 edge, because the next stage's small sampling switches recover the step from the clamped vcm slowly at ss_cold.
-- The output common mode sits 10 mV above vcm at ss_hot and 10 to 16 mV below it at the other corners (offset testbench, CI run on 706c29c), because the CMFB replica does not track the output stage exactly. At full-scale residue at ss_hot the outputs then reach about 0.84 V, which leaves about 0.3 V across the output PMOS at 1.14 V; conv passes at ±0.98 Vref there.
+- The output common mode sits 10 mV above vcm at ss_hot and 10 to 16 mV below it at the other corners (offset testbench, CI run on f6e3511), because the CMFB replica does not track the output stage exactly. At full-scale residue at ss_hot the outputs then reach about 0.84 V, which leaves about 0.3 V across the output PMOS at 1.14 V; conv passes at ±0.98 Vref there.
 - The extracted core has less phase margin than its schematic (about 71 against 81 degrees) because the summing nodes and the compensation nodes carry 76 to 128 fF of wiring; every row still holds.
 - The stress figure of the bootstrapped switch is taken against the larger of the supply and the swing that reaches the cell's own pins, because the kit's clock buffers and clkgen overshoot the rails by 2 to 4 percent; against the supply alone it reads 1.021 to 1.039. The boosted gate sits 1.87 to 2.00 V above the grounded substrate, which an NMOS bootstrapped switch without an isolated well cannot avoid; that figure is printed and not judged.
 - The clock generator takes a release that falls in the 2.5 ns gap before a ph2 rising edge one period later, so the wake-up time depends on the release phase: 300.5 to 496.5 ns at tt (make sweeps). The 300 ns stretch row is missed by 0.5 ns at the best phase.
