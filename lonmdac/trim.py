@@ -45,6 +45,16 @@ def gain_from_records(records, steps=STEPS):
     return sum(gains) / len(gains)
 
 
+def gains_from_log(log, codes, steps=STEPS, name="trim"):
+    """Gain of each code from the residue records that the trim testbench prints."""
+    try:
+        records = parse_records(log, "step", ["code", "decision", "side", "vin", "residue"])
+    except MeasureError as error:
+        raise TrimError(f"{name}: {error}")
+    return {code: gain_from_records([record for record in records if int(record["code"]) == code], steps)
+            for code in codes}
+
+
 def gain_error_pct(gain):
     return (gain / IDEAL_GAIN - 1) * 100
 
@@ -170,13 +180,8 @@ def measure_with_ngspice(folder, header, netlist, root, vdd, temp, steps=STEPS):
     def measure(codes):
         name = "gain_%s_%gV_%gC" % ("_".join("%02d" % code for code in codes), vdd, temp)
         log = simulate(folder, name, deck(header, netlist, root, codes, steps, vdd, temp))
-        try:
-            records = parse_records(log, "step", ["code", "decision", "side", "vin", "residue"])
-        except MeasureError as error:
-            raise TrimError(f"{name}: {error}")
-        gains = {}
+        gains = gains_from_log(log, codes, steps, name)
         for code in codes:
-            gains[code] = gain_from_records([record for record in records if int(record["code"]) == code], steps)
             print("gain at code %d, %g V, %g C: %.5f" % (code, vdd, temp, gains[code]))
         return gains
     return measure
