@@ -37,6 +37,18 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py build/cells/core.spice
 picture: build/layout/core.gds
 	$(PYTHON_EXE) layout/core_png.py build/layout/core.gds doc/core_layout.png
 
+# datasheet plots and results table from a finished signoff run (make plots tables RUN=...); the
+# plots need matplotlib, which ci does not install
+RUN ?= build/signoff/lonmdac
+.PHONY: plots tables
+
+plots:
+	python3 doc/plots.py $(RUN)
+
+tables:
+	python3 doc/results.py $(RUN)
+	python3 doc/results.py --markdown $(RUN)
+
 # model headers for block testbenches run outside signoff
 headers: $(CORNERS:%=build/corner_%.spice) build/corner_tt_mismatch.spice
 

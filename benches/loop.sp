@@ -178,6 +178,7 @@ foreach code 0 16 31
     let crossover_mhz = crossover / 1e6
     let low_gain_db = 20 * log10(low_gain)
     if $weight = -1
+      wrdata loop_gain_$code magnitude phase
       echo code $code differential loop: $&low_gain_db dB at 100 kHz, crossover $&crossover_mhz MHz
       echo "pm_deg = $&margin"
     end

@@ -30,7 +30,7 @@ vfraction fraction 0 pwl(0 0.98 {period + 110n} 0.98 {period + 112n} -0.98
 + {6 * period + 110n} -0.36 {6 * period + 112n} 0.6)
 
 .control
-save v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn)
+save v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn)
 foreach amplify 95e-9 1000e-9
   alterparam amplify = $amplify
   reset
@@ -43,6 +43,10 @@ foreach amplify 95e-9 1000e-9
   end
   tran 2n $&stop 0 $&maxstep
   let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)
+  let output = v(xtb.outp) - v(xtb.outn)
+  if $amplify < 100e-9
+    wrdata settle_waveform output residue
+  end
   let conversion = 1
   while conversion < 8
     let held = conversion * period + $amplify + 101e-9
