@@ -73,10 +73,13 @@ BLOCK_BENCHES := $(wildcard benches/cells/*_tb.sp)
 
 .PHONY: sim test check blocks clean
 
-# main job: one conversion bench of the whole stage at the typical corner
-sim: netlists
-	signoff sim signoff/lonmdac.toml conv --corner tt
-	@grep '^point' build/signoff/lonmdac.sim.conv/spec/conv/tt/post.log
+# main job: one conversion bench of the whole stage at the typical corner, printed as it runs
+SIM_OUT := build/signoff/lonmdac.sim.conv
+sim: netlists layout
+	@rm -rf $(SIM_OUT); mkdir -p build
+	@signoff sim signoff/lonmdac.toml conv --corner tt > build/sim.log 2>&1 & pid=$$!; \
+	  python3 -m lonmdac.measure follow $$pid $(SIM_OUT)/spec/conv/tt/run.log; \
+	  wait $$pid; status=$$?; cat build/sim.log; exit $$status
 
 test:
 	python3 -m pytest -q -p no:cacheprovider tests

@@ -51,14 +51,21 @@ vforce5 force5 0 pwl(
 .control
 save v(xtb.inp) v(xtb.inn) v(xtb.vrefp) v(xtb.vrefn) v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn)
 + v(xtb.d0) v(xtb.d1) v(xtb.d2) v(xtb.d3) v(xtb.d4) v(xtb.d5)
+* a stop after every record, so that each conversion is printed as soon as it is measured
+let period = 2
+while period < 20
+  let pause = period * 200e-9 + 197e-9
+  stop when time = $&pause
+  let period = period + 1
+end
 tran 2n 4u
-let vin = v(xtb.inp) - v(xtb.inn)
-let vref = v(xtb.vrefp) - v(xtb.vrefn)
-let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)
 
 * one record a period after the two warm-up periods
 let period = 2
 while period < 20
+  let vin = v(xtb.inp) - v(xtb.inn)
+  let vref = v(xtb.vrefp) - v(xtb.vrefn)
+  let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)
   let sampled = period * 200e-9 + 94e-9
   let decided = period * 200e-9 + 185e-9
   let settled = period * 200e-9 + 192e-9
@@ -73,6 +80,7 @@ while period < 20
   meas tran sample_d4 find v(xtb.d4) at=$&decided
   meas tran sample_d5 find v(xtb.d5) at=$&decided
   echo sample $&period $&sample_vin $&sample_vref $&sample_residue $&sample_d0 $&sample_d1 $&sample_d2 $&sample_d3 $&sample_d4 $&sample_d5
+  resume
   let period = period + 1
 end
 .endc
