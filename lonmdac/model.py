@@ -14,8 +14,8 @@ RATE = 5e6
 AMPLIFY_S = 95e-9
 CENTRE = 16
 TRIM_BITS = 5
-# one trim code moves the feedback capacitance by 0.050% (trim bench, every corner)
-TRIM_STEP = 0.0005
+# one trim code moves the gain by 0.045% (trim bench, every corner)
+TRIM_STEP = 0.00045
 BACK_END_BITS = 8
 THRESHOLDS = [-5, -3, -1, 1, 3, 5]
 
