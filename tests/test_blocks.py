@@ -1,0 +1,217 @@
+import os
+
+import pytest
+
+from lonmdac.blocks import (BlockError, amplifier_results, capacitors, capacitors_from_text, comparator_results,
+                            deck_text, noise_totals, unit_names)
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+CORE = os.path.join(CASES, "blocks_core.spice")
+AMPLIFIER = os.path.join(CASES, "blocks_amplifier.log")
+FEMTO = 1e-15
+
+
+def read(path):
+    with open(path) as handle:
+        return handle.read()
+
+
+def without(text, *starts):
+    return "\n".join(line for line in text.splitlines() if not line.startswith(starts))
+
+
+# capacitors of the made-up core: 1.5 fF/um2 plus 40 aF/um of perimeter, plus the wiring between
+# the unit's own two nets
+
+def test_feedback_and_dac_units_of_each_side():
+    found = capacitors(CORE)
+    assert found["cf_p_f"] == pytest.approx(305.2 * FEMTO, rel=1e-6)
+    assert found["cf_n_f"] == pytest.approx(303.2 * FEMTO, rel=1e-6)
+    assert found["dac_p_f"] == pytest.approx([x * FEMTO for x in [124.44, 97.28, 74.62, 54.96, 38.3, 24.64]],
+                                             rel=1e-6)
+    assert found["dac_n_f"] == pytest.approx([x * FEMTO for x in [122.94, 97.28, 74.62, 54.96, 38.3, 24.64]],
+                                             rel=1e-6)
+
+
+def test_averages_sampling_and_summing_node():
+    found = capacitors(CORE)
+    assert found["cf_f"] == pytest.approx(304.2 * FEMTO, rel=1e-6)
+    assert found["dac_f"][0] == pytest.approx(123.69 * FEMTO, rel=1e-6)
+    assert found["sampling_p_f"] == pytest.approx(719.44 * FEMTO, rel=1e-6)
+    assert found["sampling_n_f"] == pytest.approx(716.64 * FEMTO, rel=1e-6)
+    assert found["sum_parasitic_p_f"] == pytest.approx(108.25 * FEMTO, rel=1e-6)
+    assert found["sum_parasitic_n_f"] == pytest.approx(98.0 * FEMTO, rel=1e-6)
+    assert found["trim_p_f"] == pytest.approx(18.96 * FEMTO, rel=1e-6)
+
+
+def test_drawn_values_replace_the_nominal_units():
+    text = read(CORE)
+    names = unit_names(text)
+    assert names[:3] == ["x1", "x2", "x3"] and names[8:10] == ["x9", "x10"] and len(names) == 16
+    drawn = {name: 100 * FEMTO for name in names}
+    drawn["x4"] = 90 * FEMTO
+    found = capacitors_from_text(text, drawn)
+    assert found["cf_p_f"] == pytest.approx(202 * FEMTO, rel=1e-6)
+    assert found["dac_p_f"][:3] == pytest.approx([101.5 * FEMTO, 90 * FEMTO, 100 * FEMTO], rel=1e-6)
+    del drawn["x12"]
+    with pytest.raises(BlockError, match="x12"):
+        capacitors_from_text(text, drawn)
+
+
+@pytest.mark.parametrize("line", ["X5 ", "X2 ", "X16 "])
+def test_missing_unit_fails(line):
+    with pytest.raises(BlockError, match="cap_cmim units"):
+        capacitors_from_text(without(read(CORE), line))
+
+
+def test_unit_on_the_wrong_side_fails():
+    with pytest.raises(BlockError, match="sump and bp2"):
+        capacitors_from_text(read(CORE).replace("X4 sump bp2", "X4 sumn bp2"))
+
+
+def test_schematic_netlist_fails():
+    with pytest.raises(BlockError, match="not the one extracted"):
+        capacitors_from_text(without(read(CORE), "Cw"))
+
+
+def test_missing_core_fails():
+    with pytest.raises(BlockError, match="no core"):
+        capacitors_from_text(read(CORE).replace(".subckt core", ".subckt other"))
+
+
+# amplifier log
+
+def test_amplifier_figures():
+    result, lines = amplifier_results(read(AMPLIFIER))
+    assert result["vref_v"] == pytest.approx(0.495838)
+    assert result["loop_gain"] == pytest.approx(249.035)
+    assert result["crossover_hz"] == pytest.approx(2.3689e7)
+    assert result["phase_margin_deg"] == pytest.approx(71.5808)
+    assert result["slew_v_per_s"] == pytest.approx(4.13671e7)
+    assert result["start_delay_s"] == pytest.approx(1.166e-9)
+    assert result["output_noise_v2"] == pytest.approx(1e-6)
+    assert [line.split()[2] for line in lines if line.startswith("noise contributor")] == [
+        "n.xdv.xm1.nsg13_lv_pmos", "n.xdv.xr1.nr1", "r.xdv.rbig"]
+
+
+def test_noise_shares_come_from_the_generators():
+    total, devices = noise_totals(read(AMPLIFIER))
+    assert total == pytest.approx(1e-6)
+    assert devices["n.xdv.xm1.nsg13_lv_pmos"] == pytest.approx(8.5e-7)
+    assert devices["n.xdv.xr1.nr1"] == pytest.approx(0.9e-7)
+    assert sum(devices.values()) == pytest.approx(total)
+
+
+@pytest.mark.parametrize("tag", ["slew ", "reference ", "frozen ", "loop ", "onoise_total ="])
+def test_missing_amplifier_value_fails(tag):
+    with pytest.raises(BlockError):
+        amplifier_results(without(read(AMPLIFIER), tag))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("loop 249.035 2.3689E+07 71.5808", "loop 249.035 nan 71.5808"),
+    ("loop 249.035 2.3689E+07 71.5808", "loop 249.035 71.5808"),
+    ("reference 0.495838 0.1983", "reference 0.49583.8 0.1983"),
+    ("onoise_total = 1.0000000000e-03", "onoise_total = 1.0e-03x"),
+    ("onoise_total = 1.0000000000e-03", "onoise_total = 0.0"),
+    ("5.5000000000e-03", "inf"),
+])
+def test_garbled_amplifier_value_fails(old, new):
+    text = read(AMPLIFIER)
+    assert old in text
+    with pytest.raises(BlockError):
+        amplifier_results(text.replace(old, new))
+
+
+def test_silent_poly_resistor_fails():
+    text = read(AMPLIFIER).replace("nr1_body thermal noise = 3.0000000000e-04", "nr1_body thermal noise = 0.0")
+    with pytest.raises(BlockError, match="poly resistor"):
+        amplifier_results(text)
+
+
+def test_frozen_state_off_the_transient_fails():
+    with pytest.raises(BlockError, match="frozen state"):
+        amplifier_results(read(AMPLIFIER).replace("frozen 0.198271", "frozen 0.203"))
+
+
+def test_step_out_of_order_fails():
+    text = read(AMPLIFIER).replace("3.02926E-07 3.05172E-07", "3.05172E-07 3.02926E-07")
+    with pytest.raises(BlockError, match="out of order"):
+        amplifier_results(text)
+
+
+# comparator decisions
+
+VDD = 1.2
+VREF = 0.496
+EIGHTHS = [-5, -3, -1, 1, 3, 5]
+
+
+def decisions(offsets, vdd=VDD, invert=(), undecided=()):
+    lines = []
+    for index, (eighths, offset) in enumerate(zip(EIGHTHS, offsets), 1):
+        threshold = eighths / 8 * VREF + offset
+        for clock in range(120):
+            vin = eighths / 16 - 0.03 + 0.0005 * clock
+            level = vdd if (vin > threshold) != (index in invert) else -vdd
+            if index in undecided and abs(vin - threshold) < 0.0015:
+                level = 0.1
+            lines.append("decision %d %d %.6f %.6f %.5f" % (index, clock, vin, VREF, level))
+    return "\n".join(lines) + "\n"
+
+
+def test_offsets_of_each_comparator():
+    offsets = [-0.0123, 0.0041, 0.0, 0.0007, -0.0052, 0.0201]
+    found = comparator_results(decisions(offsets), VDD)
+    assert found["comparator_offsets_v"] == pytest.approx(offsets, abs=0.00026)
+    assert found["thresholds_v"][5] == pytest.approx(5 / 8 * VREF + 0.0201, abs=0.00026)
+
+
+def test_records_in_any_order():
+    offsets = [0.002, -0.003, 0.004, -0.005, 0.006, -0.007]
+    text = decisions(offsets)
+    found = comparator_results("\n".join(reversed(text.splitlines())), VDD)
+    assert found["comparator_offsets_v"] == pytest.approx(offsets, abs=0.00026)
+
+
+def test_threshold_outside_the_ramp_fails():
+    with pytest.raises(BlockError, match="comparator 2 decided low"):
+        comparator_results(decisions([0, 0.035, 0, 0, 0, 0]), VDD)
+
+
+def test_inverted_comparator_fails():
+    with pytest.raises(BlockError, match="comparator 4 decides high below"):
+        comparator_results(decisions([0] * 6, invert=(4,)), VDD)
+
+
+def test_unresolved_decisions_fail():
+    with pytest.raises(BlockError, match="comparator 3 left"):
+        comparator_results(decisions([0] * 6, undecided=(3,)), VDD)
+
+
+def test_missing_comparator_fails():
+    text = "\n".join(line for line in decisions([0] * 6).splitlines() if not line.startswith("decision 6 "))
+    with pytest.raises(BlockError, match="comparator 6"):
+        comparator_results(text, VDD)
+
+
+def test_garbled_decision_fails():
+    text = decisions([0] * 6).replace("decision 1 7 ", "decision 1 7 x", 1)
+    with pytest.raises(BlockError):
+        comparator_results(text, VDD)
+
+
+# decks
+
+def test_deck_gets_models_on_top_and_absolute_includes(tmp_path):
+    template = tmp_path / "bench.sp"
+    template.write_text("title line\n.include stage/lonmdac.spice\n* marker\n.end\n")
+    text = deck_text(str(template), "/runs/header.spice", "/runs/cells.spice", "/project", 1.14, 125,
+                     {"* marker": ["echo added"]})
+    lines = text.splitlines()
+    assert lines[0] == "title line"
+    assert lines[1:3] == [".include /runs/header.spice", ".include /runs/cells.spice"]
+    assert ".include /project/stage/lonmdac.spice" in lines and ".temp 125" in lines and ".param vdd=1.14" in lines
+    assert lines[lines.index("* marker") + 1] == "echo added"
+    with pytest.raises(BlockError, match="no line"):
+        deck_text(str(template), "h", "n", "/project", inserts={"* other": ["echo"]})
