@@ -49,6 +49,14 @@ tables:
 	python3 doc/results.py $(RUN)
 	python3 doc/results.py --markdown $(RUN)
 
+# model sweeps outside ci, on the parameters that a model run wrote at tt (linearity over every code,
+# a 65536-point spectrum, sndr against input frequency)
+PARAMETERS ?= $(RUN)/spec/model/tt/parameters.json
+.PHONY: model-sweeps
+model-sweeps:
+	@for sweep in linearity spectrum frequency; do \
+	  echo "== $$sweep"; python3 -m lonmdac.sweeps $$sweep $(PARAMETERS) || exit 1; done
+
 # model headers for block testbenches run outside signoff
 headers: $(CORNERS:%=build/corner_%.spice) build/corner_tt_mismatch.spice
 

@@ -43,7 +43,7 @@ The last column says which run covers each finding and whether that run has been
      - A 60 degree loop rings and needs 8.6 rather than 6.2 time constants, so a single-pole budget misses settling by 0.4 mV.
      - serious
      - The OTA is designed for 70 degrees at every corner and 80 MHz unity-gain frequency at ss_hot; the model's settling is second-order.
-     - settle and loop at every corner (rows settle_error and ota_pm; the extracted core's figures are in the README). make sweeps reruns loop and settle at ss_hot on the schematic core with the Miller capacitors at 0.45 and 0.7 of their area: 64.3 degrees gives 0.012 mV and 75.0 degrees 0.011 mV, against 81.6 degrees and 0.008 mV as drawn, because the unity-gain frequency rises as the margin falls.
+     - settle and loop at every corner (rows settle_error and ota_pm; the extracted core's figures are in the README). make sweeps reruns loop and settle at ss_hot on the schematic core with the Miller capacitors at 0.45 and 0.7 of their area: 64.3 degrees gives 0.012 mV and 75.0 degrees 0.011 mV, against 81.6 degrees and 0.008 mV as drawn, because the unity-gain frequency rises as the margin falls. The model's second-order settling, with the agree bench's block parameters at ss_hot (crossover 19.3 MHz, slew 34.7 V/us, signoff sim on commit 6b4341a), gives 0.006 mV at 60 degrees, 0.0005 mV at 65 and 0.00001 mV at the drawn 72 degrees, and 0.11 mV at 50 degrees.
    * - DR7
      - The OTA load first left out the trim array, the CMFB and the capacitor corner: 1.2 pF rather than 0.9 pF per side, about 53 degrees with gm2 = 0.5 mS.
      - serious

@@ -77,3 +77,18 @@ Time step collapse, the cause
 
 Trim procedure stopped by its own check
    In one of five mismatch samples the trim procedure chose code 20, whose measured gain lay 1.17 to 1.18 steps off the straight line through codes 0, 16 and 31, and the procedure stopped there, although that code's gain error was 0.057% (0.031% after the clamp's change above). The binary trim units are drawn with m, so each bit shares one mismatch draw, which overstates its error. The procedure now measures the predicted code and walks towards the ideal gain, one code at a time and at most four codes, until two measured neighbours bracket it, and keeps the better of the two; it stops only if no code within four brackets the gain. Unit tests plant a bit that moves its codes by 1.2 steps and a trim that sticks.
+
+Loop gain read where the hold resistors act
+   The first model took the amplify loop's gain at 100 kHz from the frozen amplify state, as the loop testbench reads it, and got 249 at tt. That is the dominant pole's slope, not the static gain: below 100 kHz the 10 Mohm resistors that hold the capacitor-only nodes close the summing nodes to fixed voltages and cut the loop. With 1/249 as its static gain error the model trimmed to code 7, where the transistors trim to 19. In the model's amplifier testbench the holds are now 10 Mohm at dc and open in ac and noise analysis (ngspice's ac resistance), so the summing nodes float as they do in the circuit, and the loop gain is read at 100 Hz: 1906 at tt, 2494 at ss_cold. The model then trims to code 15; the four codes left to 19 are a gain 0.18% higher on transistors than the capacitor ratios and loop gain explain, which the trim removes in both.
+
+Output noise through the closed holds
+   With the same holds closed in the noise analysis, the amplifier's flicker noise saw the open-loop gain below the hold poles, and the output noise read 6.5e-7 V2 at tt. With the holds open it reads 4.6e-7 V2 (0.17 mV rms input-referred, 0.19 mV with the sampling noise). The noise analysis also stops without a message when its output node is missing from the save list or its input source has no ac value; the testbench clears the save list and uses the loop probe as the input.
+
+Frozen amplify state under mismatch
+   Each frozen copy in the model's amplifier testbench draws its own mismatch, so the summing nodes held at the transient's values missed its offset by millivolts and drove its output to the rail in one mismatch sample (loop gain 132, 84 degrees). A servo that found the correction in a first operating point and was then cut left the open-loop second operating point 1.2 mV off the residue in another sample, because an amplifier without feedback turns the solver's microvolt tolerance into millivolts; alterparam also rounds a correction to six digits, which moved the output by 0.3 V at ff_cold. In a third sample the operating point failed altogether: the held CMFB control node put that copy's output common mode far off. The testbench now holds the summing nodes and the CMFB control node through two servos (differential output to the transient's residue, common mode to the transient's) that act at dc only, behind 1 Gohm and 1 F, and stay in place for the ac and noise runs. The five mismatch samples at tt then agree with the transient's residue within 0.1 mV, with loop gains of 1797 to 1934. The loop testbench has the same weakness and runs no mismatch samples.
+
+Comparator kickback in the offset testbench
+   The model's comparator testbench first clocked its six comparators every 3 ns on slow input ramps. Their kickback moves the ladder taps by up to 17 mV, which had not died away by the next decision, so the thresholds came out 1 to 3 mV outward instead of 7 to 8 mV inward. The clock is now high for 3 ns of every 40 ns, as the taps recover in the stage; periods of 20 to 60 ns moved a threshold by 0.5 mV at most. The testbench needs reltol of 1e-4: with the default, one run at tt lost the clock and decided low throughout, which its own checks caught.
+
+A port named force
+   The digital side's thermometer output to the stage's force[5:0] pins cannot be named force, which is a keyword of Verilog and SystemVerilog. The port is forced.

@@ -78,16 +78,28 @@ rholdsump sump servosump 10meg ac=1e15 noisy=0
 rholdsumn sumn servosumn 10meg ac=1e15 noisy=0
 rholdyp yp holdyp 10meg ac=1e15 noisy=0
 rholdyn yn holdyn 10meg ac=1e15 noisy=0
-rholdcmc cmc holdcmc 10meg ac=1e15 noisy=0
+rholdcmc cmc servocmc 10meg ac=1e15 noisy=0
 
 * a copy draws its own mismatch, so the held summing nodes miss its offset by millivolts and would
-* drive its output to the rail; a servo sets the correction that puts the output at the transient's
-* residue in a first operating point, and is then cut to hold that correction for the loop and
-* noise runs
-eservo correction target outp outn 1000
+* drive its output to the rail; a servo moves them until the output is the transient's residue.
+* It acts at dc only: its 1 gohm and 1 f put its pole far below the ac and noise sweeps, and with
+* the servo cut the open-loop operating point missed the residue by over 1 mV in one seed
+eservo servo target outp outn 1000
 vtarget target vss {-1000 * hold_residue}
+rservo servo correction 1g noisy=0
+cservo correction vss 1
 eservosump servosump holdsump correction vss 0.5
 eservosumn servosumn holdsumn correction vss -0.5
+
+* the held cmfb control node misses the copy's own mismatch too, which moved the output common
+* mode far enough in one seed that the operating point failed; a second servo of the same kind
+* corrects that hold
+bcommon common vss v = (v(outp) + v(outn)) / 2
+ecmservo cmservo cmtarget common vss 100
+vcmtarget cmtarget vss {-100 * (start_outp + start_outn) / 2}
+rcmservo cmservo cmcorrection 1g noisy=0
+ccmservo cmcorrection vss 1
+ecmhold servocmc holdcmc cmcorrection vss 1
 
 * next stage in its sampling phase
 xnext vdd vss outp outn high high vss vss topp topn loadp loadn nextstage
@@ -142,18 +154,8 @@ alterparam start_outp=$&held_outp
 alterparam start_outn=$&held_outn
 reset
 delete all
-save v(xdv.outp) v(xdv.outn) v(xdi.outp) v(xdi.outn) v(xdv.correction) v(xdi.correction)
+save v(xdv.outp) v(xdv.outn) v(xdi.outp) v(xdi.outn)
 + v.xdv.vprobep#branch v.xdv.vproben#branch v.xdi.vprobep#branch v.xdi.vproben#branch
-op
-
-* alter passes the correction at full precision, where alterparam would round it to six digits
-* and the open-loop dc gain would move the output by tenths of a volt
-let found_v = v(xdv.correction)
-let found_i = v(xdi.correction)
-alter @e.xdv.eservo[gain] = 0
-alter @e.xdi.eservo[gain] = 0
-alter @v.xdv.vtarget[dc] = found_v
-alter @v.xdi.vtarget[dc] = found_i
 op
 let frozen_residue = v(xdv.outp) - v(xdv.outn)
 echo frozen $&frozen_residue

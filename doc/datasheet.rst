@@ -1,0 +1,161 @@
+lonmdac datasheet
+=================
+
+lonmdac is the 2.5-bit first stage of a 10-bit, 5 MS/s pipelined ADC, a hard macro on IHP SG13G2 built from sg13_lv devices for 1.14 to 1.26 V and -40 to 125 C. It samples a 1.0 Vpp differential input on a bottom-plate-sampled flip-around MDAC, resolves one of seven levels with six StrongARM comparators and amplifies the residue by four for the next stage. Redundancy of Vref/8 in the sub-ADC absorbs comparator offset, so only the MDAC must be accurate to 10 bits. A 5-bit capacitor array on the feedback capacitor trims the interstage gain in production. The stage sleeps between bursts, and its first conversion after a wake-up is valid. The macro comes with its digital side (thermometer encoder, force decoder and digital correction) as synthesisable logic, and with an error-and-noise model whose parameters are simulated from the transistors at each corner.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                ph1 ph2 pd                        trim[4:0]
+                  |  |  |                             |
+               +--v--v--v--+  p1 p1a p1d p2 p2d cmp +--v--------+
+               |  clkgen   |----------------------->| trimarray |--+
+               +-----------+          |             +-----------+  |
+                                      v                            v
+    inp,inn --+--[bootsw]--> bottom plates   caparray (Cf, 6 DAC units) --sum--> [ ota ] --+--> outp,outn
+              |                  ^                                                ^     ^     |
+              |                  | vrefp/vrefn per decision                       |     |     |
+              |            +-----+------+                         vrefn (top      | [ cmfb ]<-+
+              |            |  dacdrv x6 |<-- test, force[5:0]     plate reset) ---+     ^
+              |            +-----^------+                                              | vcm
+              |                  | set/reset                       +-------+  bias lines
+              +----------> [strongarm x6] <-- taps -- [ ladder ]   | bias  |---> ota, cmfb
+                                 ^ cmp          vrefp, vrefn ^     +---^---+
+                                                      pd ----+---------+
+
+    d[5:0] --> lonmdac_logic: ones count, latency, dout = 128 (D + 3) + B --> dout[9:0]
+               force decoder --> test, force[5:0]
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.14 to 1.26 V
+   * - inp, inn
+     - in
+     - analog input, 1.0 Vpp differential (Vin = inp - inn within +-Vref) about 0.6 V
+   * - outp, outn
+     - out
+     - residue R = 4 Vin - D Vref, valid at the falling edge of ph2; drives 0.5 pF per side and the next stage's comparators
+   * - vrefp, vrefn, vcm
+     - in
+     - references of 0.85, 0.35 and 0.6 V from 25 ohm; Vref is vrefp - vrefn at the pins (0.4958 V at tt, because the ladder draws 83 uA)
+   * - ph1, ph2
+     - in
+     - two-phase non-overlapping clock, 5 MHz, 95 ns high, at least 2.5 ns apart
+   * - pd
+     - in
+     - power-down, active high; the release is taken at a ph2 rising edge and the clocks restart at the next ph1 rising edge
+   * - trim0 to trim4
+     - in
+     - feedback trim code, 16 nominal; a higher code lowers the gain by about 0.045% a step
+   * - test, force0 to force5
+     - in
+     - with test high, force[5:0] (thermometer) replaces the comparator decisions at the DAC drivers and on d[5:0]
+   * - d0 to d5
+     - out
+     - latched decisions, thermometer (d0 the lowest threshold), valid from 5 ns after ph2 rises to the end of ph2; D = (number of ones) - 3
+
+The digital side's ports are listed in doc/flow.rst.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Quantity
+     - Value
+     - Note
+   * - Supply
+     - 1.14 to 1.26 V
+     - sg13_lv devices only
+   * - Temperature
+     - -40 to 125 C
+     -
+   * - Sample rate
+     - 5 MS/s
+     - one conversion in 200 ns
+   * - Full scale
+     - +-Vref differential
+     - 1.0 Vpp with the 0.5 V reference
+   * - Input and reference source impedance
+     - 50 and 25 ohm
+     - as in every testbench
+   * - Residue load
+     - 0.5 pF per side and six comparators
+     - the next stage, sampled on ph2
+
+The corners of every figure below are tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C), ss_cold (ss, 1.14 V, -40 C) and ff_cold (ff, 1.26 V, -40 C), with resistors and capacitors at their matching corners (wcs with ss, bcs with ff); the power-down current adds 125 C and -40 C at every corner, and the trim rows run at 27 C and 1.2 V.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Event
+     - Time within a 200 ns period
+   * - ph1 rises: input sampled, outputs reset, CMFB refreshed
+     - 0
+   * - ph1 falls: top plates open (sampling instant), comparators fire
+     - 95 ns
+   * - bottom plates open, decisions latched
+     - 96 ns; decisions by 99 ns
+   * - ph2 rises: Cf to the output, DAC units to vrefp or vrefn
+     - 97.5 ns
+   * - d[5:0] valid
+     - 102.5 ns to the end of ph2
+   * - ph2 falls: residue valid, sampled by the next stage
+     - 192.5 ns
+   * - Cf, DAC and trim switches open (ph2d)
+     - about 1.5 ns after ph2 falls
+
+The digital side's clock must rise in ph2, while d[5:0] is valid. Its dout carries the stage code LATENCY clocks (default 4) after the sample, added to the back end's word of the same sample.
+
+Power-down and wake-up
+----------------------
+
+With pd high every analog current is off, the internal clocks are gated, the ladder is isolated from the reference pins, every DAC switch is open and the outputs are held at vcm by a small clamp. The clock may keep running. A release of pd is taken at the next ph2 rising edge and the clocks restart at the ph1 rising edge after it, so no runt phase reaches a switch. In that first ph1 the CMFB's sensing capacitors are initialised (outputs at vcm, control plates at the replica), and the first residue is valid at the end of the first ph2: at most 495 ns after the release, depending on the release's phase against ph2 (300.5 to 496.5 ns at tt, make sweeps). Every residue after a release, the first included, is within 0.49 mV input-referred of its steady value (row wake_residues).
+
+Trim procedure
+--------------
+
+The interstage gain is trimmed once in production, at 27 C and 1.2 V, with the procedure in lonmdac/trim.py, which the trim bench runs on the transistors. The tester holds test high and forces decision 0 (force[5:0] = 000111), so that the DAC term is the same at both inputs and cancels in the step. For each trim code to be measured it applies two DC inputs of -0.1 Vref and +0.1 Vref, each for one conversion after one warm-up conversion, and reads the residue at the end of ph2 of each; the gain is the residue step over the input step.
+
+#. Measure codes 0, 16 and 31. The gain must fall in a straight line through the three; code 16 more than two steps off the line through codes 0 and 31 means that the trim bits are out of order, and the part fails.
+#. Predict the code whose gain is closest to four from that line, and measure it.
+#. Walk one code at a time towards the ideal gain, at most four codes, until two measured neighbours bracket a gain of four, and keep the better of the two. No bracket within four codes fails the part.
+#. Write the code into the trim fuses or register.
+
+The pass criterion is a gain within 0.1% of four at the code kept. One step is about 0.045% of the gain and the span about 1.4%, centred on code 16. The procedure takes 6 to 9 conversions for the three codes, one code and the walk, each of two inputs and a warm-up conversion: with 200 ns conversions and the tester's settling of the DC inputs it is dominated by the tester, not by the stage. A missing, garbled or unreadable residue record stops the procedure (tests/test_model.py and tests/test_trim.py hold cases of each in tests/cases/).
+
+Error-and-noise model
+---------------------
+
+lonmdac/model.py models the stage as its equations. The sub-ADC compares the sampled input with thresholds at k Vref/8 (k = -5, -3, -1, 1, 3, 5) plus each comparator's offset. The residue is the charge balance of the flip-around MDAC, R = (Ctotal Vin - Vref sum(Ci si)) / Cf, with Cf and each DAC unit Ci as drawn in the extracted core (si is +1 or -1 by decision i), times T0/(1 + T0) for the loop gain T0, with the trim code's feedback capacitance. The output starts from the ph1 reset, slews at the measured slew rate while the distance left exceeds SR/wu, and then follows a second-order loop whose natural frequency and damping come from the loop's crossover and phase margin at that corner. Input-referred noise is the sampling noise 2kT/Cs of both sides plus the amplify phase's output noise from .noise over the stage gain squared, drawn per conversion from a fixed seed. An ideal 8-bit quantiser over R = +-Vref and the digital correction dout = 128 (D + 3) + B complete the converter. The model trims itself with the production procedure before it converts.
+
+Noise is estimated from .noise and kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The output noise is integrated from 1 kHz, the bin width of the 4096-point record, to 10 GHz with the amplify state frozen and the capacitor-only nodes floating in the noise analysis.
+
+The model bench (python3 -m lonmdac.model model) simulates, at the bench's corner and mismatch seed: a testbench of the whole stage that converts a full-scale input (slew rate, start delay and pin Vref) and then freezes the amplify state for the loop gain at 100 Hz, the crossover and phase margin (Tian's method) and .noise; the sixteen sampling units as the stage draws them at that corner and seed, with their extracted wiring; and a comparator testbench of the ladder and six comparators on slow input ramps. It then converts a coherent -1 dBFS sine of 4096 points at bin 2039 (2.489 MHz) and prints model.sndr_db and model.sfdr_db. The agree bench compares the model's settling error with that of the extracted transistors, on the stimulus of the settle testbench, conversion by conversion.
+
+The frozen amplifier and the comparator testbench draw their own mismatch at a seed, not the stage's own six comparators; the sampling units are the stage's own. The model leaves out the amplifier's gain variation over the output swing, the sampling switch's distortion and its tracking bandwidth, comparator noise and the amplifier's offset, so its linearity and its SNDR against frequency show the capacitor ratios, loop gain, settling and noise alone.
+
+Layout
+------
+
+The MDAC core (ota, cmfb, caparray and trimarray) is drawn as one cell by layout/core.tcl with the kit's device generators in Magic: the sixteen unit capacitors in a common-centroid checkerboard with a dummy ring, the input pair and the second-stage pair interdigitated with dummies, each summing node between ground shields, and guard rings on every device. It measures 189.7 um by 514.8 um, has zero DRC errors and matches its schematic in LVS (signoff/core.toml), and every stage testbench simulates it as extracted. The other cells are simulated from their schematics with estimated wire loads.
+
+.. image:: core_layout.png
