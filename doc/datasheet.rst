@@ -99,6 +99,139 @@ Operating conditions
 
 The corners of every figure below are tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C), ss_cold (ss, 1.14 V, -40 C) and ff_cold (ff, 1.26 V, -40 C), with resistors and capacitors at their matching corners (wcs with ss, bcs with ff); the power-down current adds 125 C and -40 C at every corner, and the trim rows run at 27 C and 1.2 V.
 
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the clean-clone CI run of ``make check`` on commit 38c72b2 (signoff run of signoff/lonmdac.toml, SIGNOFF PASS). The stage testbenches simulate the MDAC core as extracted from its layout and every other cell from its schematic; the sndr rows come from the model with parameters simulated at that corner, the logic rows from RTL simulation and the flow rows from the routed digital side. Each figure is the worst over the row's runs at that corner. The table is generated from the run by doc/results.py.
+
+.. include:: results.rst
+   :start-after: =======
+
+Active power is 0.652 mW at tt, against 2.4 mW. The power-down current peaks at ff and 125 C (4.76 uA); at -40 C it is below 0.04 uA at every corner. Every residue after a release, the first included, lies within 0.026 mV input-referred of its steady value (wake_residues). The stretch row for wake-up within 300 ns is missed: 494 ns at every corner for a release just after a ph2 rising edge, the worst phase.
+
+Model results
+-------------
+
+The model bench's parameters at each corner, from the same CI run (spec/model/CORNER/parameters.json):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Vref at the pins (V)
+     - 0.4958
+     - 0.4962
+     - 0.4962
+     - 0.4954
+   * - loop gain at 100 Hz
+     - 1905
+     - 1249
+     - 2494
+     - 2344
+   * - crossover (MHz)
+     - 23.7
+     - 19.3
+     - 20.0
+     - 30.1
+   * - phase margin (deg)
+     - 71.6
+     - 72.2
+     - 70.9
+     - 70.7
+   * - slew rate, differential (V/us)
+     - 41.4
+     - 34.7
+     - 29.9
+     - 49.0
+   * - start delay after ph2 (ns)
+     - 1.17
+     - 3.17
+     - 1.77
+     - 0.19
+   * - Cf, per side (fF)
+     - 254.8
+     - 279.9
+     - 279.7
+     - 229.7
+   * - DAC unit, per side (fF)
+     - 127.4
+     - 139.9
+     - 139.9
+     - 114.8
+   * - amplify output noise (V2)
+     - 4.60e-7
+     - 6.00e-7
+     - 3.52e-7
+     - 3.84e-7
+   * - comparator offsets, 1 to 6 (mV)
+     - +8 +7 +3 -3 -7 -8
+     - +7 +6 +2 -2 -6 -7
+     - +6 +6 +3 -3 -6 -7
+     - +9 +9 +3 -4 -9 -9
+   * - trim code chosen on the model
+     - 15
+     - 14
+     - 15
+     - 15
+   * - SNDR / SFDR (dB)
+     - 59.23 / 82.1
+     - 58.95 / 81.9
+     - 59.64 / 82.9
+     - 59.49 / 83.2
+
+The comparator offsets are positive below zero and negative above it, so every threshold lies 2 to 9 mV inside its ideal value, far within the 62.5 mV of redundancy. On the five fixed-seed mismatch samples at tt the SNDR is 58.80 to 59.20 dB, the loop gain 1797 to 1934, the phase margin 70.7 to 73.4 degrees and the comparator offsets up to 18 mV. The model's settling error is below 0.00001 mV at every corner; the extracted transistors read 0.004 (tt), 0.020 (ss_hot), 0.043 (ss_cold) and 0.014 mV (ff_cold) on the settle testbench's stimulus, so the model agrees within 0.043 mV against the 0.1 mV allowed. The transistors' part is proportional to the residue and of one sign, a slow tail that the two-pole loop of the model does not hold.
+
+The long runs of ``make model-sweeps`` on the tt parameters of that run, outside CI:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Run
+     - Result (model)
+   * - DNL and INL, noiseless ramp of 64 points a code over all 1024 codes
+     - DNL 0.016 LSB and INL 0.015 LSB (the ramp's resolution), no missing code; on mismatch sample 3 DNL 0.23 LSB and INL 0.40 LSB, on sample 2 0.16 and 0.16 LSB
+   * - 65536-point spectrum, -1 dBFS at 2.487 MHz
+     - SNDR 59.29 dB, SFDR 89.1 dB
+   * - SNDR against input frequency, 4096 points
+     - 59.27, 59.31, 59.29, 59.19 and 59.23 dB at 0.08, 0.62, 1.25, 1.87 and 2.49 MHz (58.83 to 59.01 dB at ss_hot)
+
+The SNDR is flat with frequency because the model holds no input tracking bandwidth, aperture or switch distortion; these are left to the transistor benches, where conv reads at most 0.110 mV of input-referred error at DC.
+
+Plots
+-----
+
+The plots are drawn from the same run by doc/plots.py (make plots).
+
+.. image:: residue_transfer.png
+
+Residue against input at tt: the model's seven segments and the conv testbench's transistor points.
+
+.. image:: settling.png
+
+The slowest settling of the settle testbench, conversion 2 at ss_cold, extracted core.
+
+.. image:: loop_gain.png
+
+Differential loop gain and phase at trim code 16 at every corner, extracted core.
+
+.. image:: spectrum.png
+
+The model's output spectrum at tt.
+
+.. image:: trim_gain.png
+
+Gain error against trim code at tt: the model's line and the transistor codes that the trim procedure measured.
+
+.. image:: wake.png
+
+Input-referred error of each residue after the three releases of the wake testbench, at every corner.
+
 Timing
 ------
 
@@ -140,7 +273,7 @@ The interstage gain is trimmed once in production, at 27 C and 1.2 V, with the p
 #. Walk one code at a time towards the ideal gain, at most four codes, until two measured neighbours bracket a gain of four, and keep the better of the two. No bracket within four codes fails the part.
 #. Write the code into the trim fuses or register.
 
-The pass criterion is a gain within 0.1% of four at the code kept. One step is about 0.045% of the gain and the span about 1.4%, centred on code 16. The procedure takes 6 to 9 conversions for the three codes, one code and the walk, each of two inputs and a warm-up conversion: with 200 ns conversions and the tester's settling of the DC inputs it is dominated by the tester, not by the stage. A missing, garbled or unreadable residue record stops the procedure (tests/test_model.py and tests/test_trim.py hold cases of each in tests/cases/).
+The pass criterion is a gain within 0.1% of four at the code kept. On the extracted core the procedure keeps code 19 at tt and ff_cold and 18 at ss_hot, with gain errors of 0.002 to 0.018%, and codes 17 to 22 on five mismatch samples (at most 0.019%); with the code kept, the gain stays within 0.118% over 1.14 to 1.26 V and -40 to 125 C (CI run on 38c72b2). One step is about 0.045% of the gain and the span about 1.4%, centred on code 16. The procedure takes 6 to 9 conversions for the three codes, one code and the walk, each of two inputs and a warm-up conversion: with 200 ns conversions and the tester's settling of the DC inputs it is dominated by the tester, not by the stage. A missing, garbled or unreadable residue record stops the procedure (tests/test_model.py and tests/test_trim.py hold cases of each in tests/cases/).
 
 Error-and-noise model
 ---------------------

@@ -2,7 +2,7 @@
 
 lonmdac is a hard macro for IHP SG13G2: the 2.5-bit first stage of a 10-bit, 5 MS/s pipelined ADC, built from sg13_lv devices for 1.14 to 1.26 V and -40 to 125 C. Each 200 ns conversion samples a 1.0 Vpp differential input on a bottom-plate-sampled flip-around MDAC in ph1, resolves one of seven levels with six StrongARM comparators at the end of ph1, and amplifies the residue by four in ph2, ready for the next stage at the falling edge of ph2. Redundancy of Vref/8 absorbs comparator offset, so only the MDAC needs 10-bit accuracy. A 5-bit capacitor array on the feedback capacitor trims the interstage gain in production. The stage sleeps between bursts, and its first conversion after wake-up is valid.
 
-Release 0.2 closes the corners and fixed-seed mismatch on the schematic, mends what the review of Release 0.1 found, and draws the MDAC core (ota, cmfb, caparray and trimarray) as one cell, clean in DRC and LVS, whose extracted netlist every stage testbench simulates. The error model, the digital correction logic and the datasheet are not built yet.
+Release 0.3 completes the specification. It adds the error-and-noise model (lonmdac/model.py), whose parameters the model bench simulates from the transistors at each corner and mismatch seed and which estimates SNDR with an ideal 8-bit back end, the agreement of its settling error with the extracted core, the finished production trim procedure with its test cases, the stage's digital side in SystemVerilog (rtl/) with an Icarus testbench and the stock OpenROAD flow, two more planted faults and the datasheet (doc/datasheet.rst). Release 0.2 closed the corners and fixed-seed mismatch and drew the MDAC core (ota, cmfb, caparray and trimarray) as one cell, clean in DRC and LVS, whose extracted netlist every stage testbench simulates.
 
 ## Block diagram
 
@@ -69,14 +69,14 @@ The leaf cells are xschem schematics with symbols in cells/. The MDAC core is ce
 
 ## Use
 
-The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), xschem, Python 3 with pytest, and `signoff`, the sign-off command installed on the build machines, which judges every bench against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), xschem, Magic, KLayout's Python module, Icarus Verilog, yosys, the OpenROAD flow scripts under $FLOW_HOME (default /opt/orfs/flow), Python 3 with pytest and numpy, and `signoff`, the sign-off command installed on the build machines, which judges every bench against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
 ```
-make sim      # netlists the cells, then converts every test point once at the typical corner
+make sim      # netlists the cells, draws the core, then converts every test point once at the typical corner
 make check    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim` runs the conv testbench at tt through `signoff sim` and prints, for each test point, the sampled input, the code, the residue, the pin Vref and the input-referred error. `make check` is what CI runs (.ci/run installs what it needs first): it netlists the cells, draws the core (`make layout`, about 5 s), runs the unit tests and then `signoff run` on signoff/lonmdac.toml (the stage, with the core extracted) and signoff/core.toml (the core's DRC, LVS, extraction, its own row and the layout fault). Outside CI, `make blocks` runs the block testbenches in benches/cells at tt, `make -k -j8 crossed` runs the stage testbenches at the crossed corners of benches/crossed/crossed.toml, `make -k -j8 sweeps` records the wake-up time against the release phase, the 100 us supply ramp, settling against phase margin and the next stage's sampling skew, and `make picture` redraws doc/core_layout.png from the layout.
+`make sim` runs the conv testbench at tt through `signoff sim` and prints each conversion as ngspice measures it (the first after about half a minute): the sampled input, the code, the residue and the input-referred error, then signoff's summary. `make check` is what CI runs (.ci/run installs what it needs first): it netlists the cells, draws the core (`make layout`, about 5 s), runs the unit tests and then `signoff run` on signoff/lonmdac.toml (the stage with the core extracted, the model, the logic and its flow) and signoff/core.toml (the core's DRC, LVS, extraction, its own row and the layout fault). Outside CI, `make blocks` runs the block testbenches in benches/cells at tt, `make -k -j8 crossed` runs the stage testbenches at the crossed corners of benches/crossed/crossed.toml, `make -k -j8 sweeps` records the wake-up time against the release phase, the 100 us supply ramp, settling against phase margin and the next stage's sampling skew, `make model-sweeps` runs the model's linearity over every code, a 65536-point spectrum and SNDR against input frequency on the parameters of a finished run, `make plots tables` redraws the datasheet's plots and results table from a finished run (matplotlib needed), and `make picture` redraws doc/core_layout.png from the layout.
 
 | Path | Contents |
 |---|---|
@@ -86,10 +86,12 @@ make check    # unit tests, then signoff run on every configuration in signoff/
 | benches/ | testbenches of the stage (conv, settle, loop, wake, start, power, pd, offset, stress, thresholds), of the core (core) and the shared testbed |
 | benches/cells/ | block testbenches and the switch sweep |
 | benches/crossed/, benches/sweeps/ | the crossed-corner configuration and the swept wake-up deck, outside CI |
-| lonmdac/ | measurement code (measure.py, stress.py) and the trim procedure (trim.py) |
+| lonmdac/ | measurement code (measure.py, stress.py), the trim procedure (trim.py), the error model (model.py), its block simulations (blocks.py) and long runs (sweeps.py), the logic testbench's runner (logic.py) and vector writer (vectors.py) |
+| benches/model/, benches/logic/ | the model's amplifier and comparator testbenches, the logic testbench |
+| rtl/, flow/ | the digital side in SystemVerilog, and the OpenROAD flow script with its constraints |
 | signoff/ | configurations of the stage and the core, the locked limits and the pending list |
-| tests/ | unit tests of the measurement code and the trim procedure; tests/faults holds the planted faults |
-| doc/ | design review, design failures, redundancy budget, switch sweep, core layout picture |
+| tests/ | unit tests of the measurement code, the model, the trim procedure, the block parsers, the logic runner and the results table; tests/cases holds their inputs and tests/faults the planted faults |
+| doc/ | datasheet, results table and plots with their generators (results.py, plots.py), digital side, design review, design failures, redundancy budget, switch sweep, crossed corners |
 
 Every testbench drives the inputs through 50 ohm and the references through 25 ohm, buffers the clock pins through kit standard cells, and loads the residue with the next stage (one subcircuit, nextstage, in benches/testbed.spice): 0.5 pF of cap_cmim per side, bottom-plate sampled on ph2 with its top plates held at 0.35 V in ph1 as its own summing node would hold them, and six StrongARM comparators. The residue is read on that load after the next stage has sampled it. The testbenches start asleep and release pd at 90 ns, so the first conversion goes through the CMFB's init phase as in use. The testbed also places a source corner every 0.2 ns in the few nanoseconds after each clock edge where the latches regenerate, so that ngspice never takes one long time step across the start of a regeneration (doc/failures.rst, "Time step collapse, the cause"). Devices that must mismatch (unit capacitors, comparator input pairs, ladder units, the amplifier's input and output pairs) are separate instances; devices drawn with m > 1 (current mirrors, the binary trim units) share one mismatch draw, which overstates their mismatch.
 
@@ -97,58 +99,75 @@ The conv testbench converts 18 test points: plus and minus 0.98 Vref, 2 mV eithe
 
 The trim procedure (lonmdac/trim.py, bench trim) forces decision 0 through the test pins and measures the residue step between two DC inputs (plus and minus 0.1 Vref; with the decision fixed, the DAC term cancels) at codes 0, 16 and 31. It checks that code 16 lies on the line through the other two (a reversed bit order puts it next to code 1), predicts the code nearest to a gain of four at 27 C and 1.2 V, measures that code, walks towards the ideal gain one code at a time (at most four) until two measured codes bracket it, and keeps the better of the two. It then measures the gain with that code at 1.14 and 1.26 V and -40 and 125 C.
 
+The model bench (lonmdac/model.py with lonmdac/blocks.py) simulates, at its corner and seed, a full-scale conversion of the whole stage for the slew rate and the pin Vref, the frozen amplify state for the loop gain, crossover, phase margin and .noise, the sampling units as drawn, and the ladder with six comparators for their offsets. It trims the model with the production procedure and converts a coherent -1 dBFS sine of 4096 points near Nyquist through an ideal 8-bit back end. The agree bench runs the same amplifier testbench and the settle testbench, and compares the model's settling error with the extracted transistors' conversion by conversion. The logic bench runs the digital side under Icarus against vectors that the model wrote (tests/cases/logic_vectors.txt), after a reset test that counts unknown outputs, and the flow bench runs the stock OpenROAD flow on it (doc/flow.rst). doc/datasheet.rst describes the model, the timing, power-down and the trim procedure for a production tester.
+
 ## Results
 
-The corner columns are the clean-clone CI run of `make check` on commit f6e3511, with every stage testbench simulating the core as extracted from its layout and every other cell from its schematic, at tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C), ss_cold (ss, 1.14 V, -40 C) and ff_cold (ff, 1.26 V, -40 C), resistors and capacitors at their matching corners. The schematic column is one `signoff sim --schematic` run of conv, settle, loop and wake with the schematic core on an earlier commit (dc5c0e1, before the testbenches gained cshunt and the time-step grid, with the longer conv and wake testbenches); a dash there is a run that stopped with a time step too small. Figures are worst over the row's runs at each corner.
+The table is the clean-clone CI run of `make check` on commit 38c72b2, with every stage testbench simulating the core as extracted from its layout and every other cell from its schematic, at tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C), ss_cold (ss, 1.14 V, -40 C) and ff_cold (ff, 1.26 V, -40 C), resistors and capacitors at their matching corners. The sndr rows come from the error model with parameters simulated at that corner and seed, model_match from the model against the extracted core, the logic rows from Icarus and the flow rows from the routed digital side. Figures are worst over the row's runs at each corner; the pd_current figure is its 125 C run, and at -40 C it reads 0.017 to 0.038 uA. The table is generated by doc/results.py, and doc/datasheet.rst has the same figures with the model's parameters at each corner and the plots.
 
-| Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Schematic core (tt, ss_hot, ss_cold, ff_cold) |
-|---|---|---|---|---|---|---|---|
-| function_tt, function | conv.error_mv | at most 0.49 mV | 0.102 | 0.077 | 0.096 | 0.110 | -, 0.068, 0.054, 0.011 |
-| settle_error | settle.error_mv | at most 0.49 mV | 0.004 | 0.020 | 0.043 | 0.014 | 0.006, 0.008, -, 0.008 |
-| ota_pm | loop.pm_deg | at least 60 deg | 71.3 | 72.1 | 71.0 | 70.4 | 81.3, 81.6, 80.7, 80.8 |
-| cm_loop_pm | loop.cm_pm_deg | at least 45 deg | 78.2 | 80.1 | 77.8 | 75.7 | 83.6, 84.9, 83.4, 81.3 |
-| bias_start | start.current_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | |
-| bias_current (project) | start.current_ua | 5 to 15 uA | 10.06 | 11.33 | 7.00 | 9.89 | |
-| wake_time | wake.time_ns | at most 1000 ns | 494 | 494 | 494 | 494 | |
-| wake_residues (project) | wake.error_mv | at most 0.49 mV | 0.010 | 0.011 | 0.026 | 0.011 | -, 0.022, 0.200, 0.002 |
-| pd_current at -40 C | pd.current_ua | at most 10 uA | 0.029 | 0.017 | 0.017 | 0.038 | |
-| pd_current at 125 C | pd.current_ua | at most 10 uA | 1.51 | 0.50 | 0.50 | 4.76 | |
-| active_power | power.active_mw | at most 2.4 mW | 0.652 | | | | |
-| gain_error (27 C, 1.2 V) | trim.gain_error_pct | at most 0.1 % | 0.002 | 0.005 | | 0.018 | |
-| gain_drift | trim.drift_error_pct | at most 0.2 % | 0.070 | 0.027 | | 0.118 | |
-| gain_error_mismatch (tt, 5 seeds) | trim.gain_error_pct | at most 0.1 % | 0.005 to 0.019 | | | | |
-| gain_drift_mismatch (tt, 5 seeds) | trim.drift_error_pct | at most 0.2 % | 0.054 to 0.070 | | | | |
-| output_offset (project) | offset.offset_mv | at most 6 mV | 0.014 | 0.018 | 0.012 | 0.012 | |
-| output_offset_mismatch (project, tt, 5 seeds) | offset.offset_mv | at most 6 mV | 0.43 to 2.36 | | | | |
-| threshold_shift (project) | thresholds.threshold_shift_mv | at most 15 mV | 10.0 | 10.0 | 10.0 | 10.0 | |
-| threshold_shift_mismatch (project, tt, 5 seeds) | thresholds.threshold_shift_mv | at most 40 mV | 20.0 in every sample | | | | |
-| switch_stress (project) | stress.stress_ratio | at most 1.0 | 1.000 | 1.000 | 1.000 | 1.000 | |
-| core_settle_error (core alone) | core.error_mv | at most 0.49 mV | 0.0025 | 0.0149 | 0.0217 | 0.0024 | |
+Figures of the signoff run in build/signoff/lonmdac on commit 38c72b2, worst at each corner, with the mismatch samples apart; generated by doc/results.py.
 
-Both verdicts of that run are as expected: signoff/core.toml ends in SIGNOFF PASS, and signoff/lonmdac.toml in SIGNOFF OPEN, because everything that failed is on signoff/pending (the error model, the logic, its flow and the datasheet, which are not built yet). Every locked and project row that runs on transistors gives a value at every corner it runs at and is met; the stretch row for wake-up within 300 ns is missed (494 ns at every corner; 300.5 to 496.5 ns against the release phase at tt, make sweeps). The core has zero DRC errors and its layout matches its schematic (159 devices, 45 ports; 3,269 fF of extracted wiring). Both planted faults are caught: the start-up injector's gate on vss (tests/faults/bias_startup_gate.patch) fails bias_current and bias_start, and the missing via under the capacitors' top plates (tests/faults/layout_cap_top_via.patch) fails LVS.
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Mismatch | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | at most 0.49 mV | 0.10225 |  |  |  |  | extracted core | met |
+| function | at most 0.49 mV | 0.10225 | 0.0765 | 0.09575 | 0.10975 |  | extracted core | met |
+| settle_error | at most 0.49 mV | 0.004 | 0.02025 | 0.04275 | 0.01425 |  | extracted core | met |
+| gain_error (27 C, 1.2 V) | at most 0.1 % | 0.0024 | 0.0049 |  | 0.0176 |  | extracted core | met |
+| gain_error_mismatch (27 C, 1.2 V) | at most 0.1 % |  |  |  |  | 0.0186 (sample 2 of 5) | extracted core | met |
+| gain_drift (27 C, 1.2 V) | at most 0.2 % | 0.0701 | 0.0272 |  | 0.118 |  | extracted core | met |
+| gain_drift_mismatch (27 C, 1.2 V) | at most 0.2 % |  |  |  |  | 0.0697 (sample 1 of 5) | extracted core | met |
+| ota_pm | at least 60 deg | 71.35 | 72.09 | 70.817 | 70.374 |  | extracted core | met |
+| cm_loop_pm | at least 45 deg | 78.222 | 80.108 | 77.78 | 75.685 |  | extracted core | met |
+| bias_start | 0.95 to 1.05 | 1 | 1 | 1 | 1 |  | schematic | met |
+| wake_time | at most 1000 ns | 494 | 494 | 494 | 494 |  | extracted core | met |
+| wake_time_stretch | at most 300 ns | 494 | 494 | 494 | 494 |  | extracted core | stretch, missed |
+| active_power | at most 2.4 mW | 0.65231 |  |  |  |  | extracted core | met |
+| pd_current | at most 10 uA | 1.5112 at 125 C | 0.50092 at 125 C | 0.50092 at 125 C | 4.7614 at 125 C |  | extracted core | met |
+| sndr | at least 57 dB | 59.23 | 58.952 | 59.636 | 59.488 |  | model | met |
+| sndr_mismatch | at least 57 dB |  |  |  |  | 58.798 (sample 3 of 5) | model | met |
+| sfdr_stretch | at least 70 dB | 82.106 | 81.933 | 82.878 | 83.189 |  | model | stretch, met |
+| model_match | at most 0.1 mV | 0.004 | 0.02026 | 0.04275 | 0.01425 |  | model and extracted core | met |
+| logic_bench | at most 0 | 0 |  |  |  |  | RTL | met |
+| logic_unknowns | at most 0 | 0 |  |  |  |  | RTL | met |
+| flow_violations | at most 0 | 0 |  |  |  |  | OpenROAD flow | met |
+| flow_setup_slack | at least 0 ns | 158.41 |  |  |  |  | OpenROAD flow | met |
+| flow_hold_slack | at least 0 ns | 0.107 |  |  |  |  | OpenROAD flow | met |
+| wake_residues (project) | at most 0.49 mV | 0.01 | 0.011 | 0.026 | 0.011 |  | extracted core | met |
+| bias_current (project) | 5 to 15 uA | 10.059 | 11.332 | 7.0014 | 9.8867 |  | schematic | met |
+| threshold_shift (project) | at most 15 mV | 9.995 | 9.998 | 9.996 | 9.994 |  | extracted core | met |
+| threshold_shift_mismatch (project) | at most 40 mV |  |  |  |  | 19.997 (sample 2 of 5) | extracted core | met |
+| output_offset (project) | at most 6 mV | 0.01386 | 0.017844 | 0.012125 | 0.01187 |  | extracted core | met |
+| output_offset_mismatch (project) | at most 6 mV |  |  |  |  | 2.3648 (sample 2 of 5) | extracted core | met |
+| switch_stress (project) | at most 1 | 1 | 1 | 1 | 1 |  | schematic | met |
 
-The thresholds figures are the far ends of 10 mV bisection brackets, so they bound the shift rather than measure it: the four-test testbench of the earlier CI run on commit e7dbfbb read 4.0 mV at every corner and 12 to 20 mV on the same five samples (doc/redundancy.rst). The power-down current is the mean from 1.0 to 1.4 us of the run with the clock running; the CI run on commit 4601ad4 took it from 2.0 to 2.4 us and read within 2% of these figures at every corner and temperature.
+Both verdicts of that run are SIGNOFF PASS: signoff/core.toml (the core's DRC, LVS, extraction, its own settling row and the layout fault) and signoff/lonmdac.toml (28 of 28 specification items, every locked and project row at every corner it runs at, and four planted faults), with an empty pending list. The stretch row for wake-up within 300 ns is missed (494 ns at every corner; 300.5 to 496.5 ns against the release phase at tt, make sweeps) and the stretch row for SFDR is met (81.9 to 83.2 dB); stretch rows gate nothing. The core has zero DRC errors and its layout matches its schematic (159 devices, 45 ports; 3,269 fF of extracted wiring).
 
-Active power is 0.652 mW at tt. The trim bench chooses code 19 at tt and ff_cold, 18 at ss_hot and codes 17 to 22 with mismatch; the step is about 0.045% and the span 1.4%. In mismatch sample 2 the line through codes 0, 16 and 31 predicts code 21, and the walk measures codes 22 and 23 and keeps 22 (0.019%). Outside CI, make crossed ran the stage testbenches at the crossed corners (doc/crossed.rst) and make sweeps recorded the wake-up time against the release phase, the 100 us supply ramp, settling against phase margin and the next stage's sampling skew (doc/design_review.rst, DR6, DR8, DR10, R3-4).
+Every planted fault is caught. The start-up injector's gate on vss (tests/faults/bias_startup_gate.patch) fails bias_current (5.0e-6 uA) and bias_start (7.2e-7) at ss_cold. Dac unit 3 of the positive side drawn 8.13 um long instead of 9.13 um, in schematic and layout alike (tests/faults/dac_unit_size.patch), takes the model's SNDR to 46.6 to 46.7 dB at every corner through the extracted capacitor ratios. The encoder with a priority encoder in place of the ones count (tests/faults/bubble_correction.patch) fails 14 of the logic testbench's vectors, and the missing via under the capacitors' top plates (tests/faults/layout_cap_top_via.patch) fails LVS of the core.
 
-The CI run took 25.5 minutes on 8 cores and 182 CPU-minutes from a clean clone (the core's configuration about 1.5 minutes, the stage's testbenches 23.8 minutes); the run before it, on 706c29c, took 30.1 minutes and 219 CPU-minutes: its trim procedure often needed a third simulation, and every bench ran 15 to 30% slower than in this run on the same machine. On a 2-core machine expect about 95 minutes, against CI's limit of 120. Commits after f6e3511 change only documentation.
+The thresholds figures are the far ends of 10 mV bisection brackets, so they bound the shift rather than measure it: the four-test testbench of the CI run on commit e7dbfbb read 4.0 mV at every corner and 12 to 20 mV on the same five samples (doc/redundancy.rst). The trim bench chooses code 19 at tt and ff_cold, 18 at ss_hot and 17 to 22 with mismatch; the step is about 0.045% and the span 1.4%. The flow places 146 cells (29 flip-flops) on 6439 um2 with no violation, 158.4 ns of setup slack at the slow corner and 0.107 ns of hold slack at the fast one (doc/flow.rst).
+
+The CI run took 36.4 minutes on 8 cores and 237 CPU-minutes from a clean clone: about 1.7 minutes for the core's configuration, 30.2 for the stage's rows and 4.6 for its four faults, with the build and the unit tests in well under a minute (the wrong DAC unit reruns the model at four corners). That is over the 30 minutes that CI aims at. On a 2-core machine it would take about 120 minutes, at CI's limit; the trim procedure (55 CPU-minutes, five of its eight runs on mismatch seeds) and the thresholds testbench (38) are the largest, and no cut was found that keeps every row's runs. The run before it, on f6e3511 (Release 0.2), took 25.5 minutes and 182 CPU-minutes.
 
 | Bench | Runs | Minutes each (8 runs in parallel on 8 cores) |
 |---|---|---|
-| conv | 4 corners | 4.1 to 4.7 |
-| settle | 4 corners | 3.4 to 4.3 |
-| loop | 4 corners | 3.0 to 4.0 |
-| wake | 4 corners | 5.0 to 5.7 |
+| conv | 4 corners | 5.3 to 5.7 |
+| settle | 4 corners | 4.4 to 5.3 |
+| loop | 4 corners | 3.1 to 4.4 |
+| wake | 4 corners | 5.9 to 6.8 |
 | start | 4 corners | under 0.1 |
-| power | tt | 2.5 |
-| pd | 4 corners at -40 and 125 C | 0.8 to 1.1 |
-| offset | 4 corners and 5 mismatch samples | 0.8 to 1.1 |
+| power | tt | 2.9 |
+| pd | 4 corners at -40 and 125 C | 0.9 to 1.4 |
+| offset | 4 corners and 5 mismatch samples | 0.7 to 1.1 |
 | stress | 4 corners | 0.2 to 0.3 |
-| thresholds | 4 corners and 5 mismatch samples | 3.6 to 4.2 |
-| trim | 3 corners and 5 mismatch samples | 6.4 to 7.3 |
+| thresholds | 4 corners and 5 mismatch samples | 3.9 to 4.5 |
+| trim | 3 corners and 5 mismatch samples | 6.3 to 7.5 |
+| model | 4 corners and 5 mismatch samples | 1.8 to 2.5 |
+| agree | 4 corners | 5.2 to 6.5 |
+| logic | once | under 0.1 |
+| flow | once, on two threads | 1.4 |
 | core (signoff/core.toml) | 4 corners, with DRC, LVS and extraction | about 1.5 in all |
 
-The minutes are wall-clock minutes of each run while up to eight ran at once, read from the run folders' file times; each run is one ngspice process on one thread, so they are also its CPU minutes. The two planted faults rerun start at every corner in 3 s.
+The minutes are wall-clock minutes of each run while up to eight ran at once, read from the run folders' file times; each run is one ngspice process on one thread (the flow uses two), so they are also its CPU minutes. Every bench ran 0 to 30% slower than in the Release 0.2 run, as runs on this machine have varied before.
 
 ## Known weaknesses
 
@@ -160,7 +179,10 @@ The minutes are wall-clock minutes of each run while up to eight ran at once, re
 - ngspice retries a rejected time step from the failed Newton iterate, and the OSDI PSP devices start from it, so once one attempt diverges to NaN every retry fails and the run ends (doc/failures.rst). The testbed's time-step grid keeps the attempts across the latches' regeneration short; a regeneration outside the grid's windows could still end a run. The earlier numerical options stay beside the grid (1 Tohm and 0.1 fF from every node to ground, gmin of 1e-11 S, a 2 ns step limit), because removing each needs a whole CI run to show it harmless.
 - The aperture term of the redundancy budget is an estimate from a clock testbench that is not committed, the amplifier offset is the worst of five mismatch samples rather than a 3 sigma figure, and comparator noise is not measured (doc/redundancy.rst).
 - Copies made with m share one mismatch draw, which overstates the mismatch of current mirrors and binary trim units; the matched pairs are separate instances.
+- SNDR is held by noise: the amplify phase's output noise (about 0.17 mV rms input-referred at tt) and the sampling noise (0.09 mV) leave the model about 2 dB above the 57 dB limit. Flicker noise below 1 kHz, the bin width of the 4096-point record, is left out of the estimate.
+- The model's settling error is essentially zero at every corner, while the settle testbench reads up to 0.02 to 0.04 mV on the extracted core, proportional to the residue and of one sign. That part is a slow tail or a drift over the 1 us reference run that a two-pole loop does not hold; the agreement row allows 0.1 mV.
+- The model's static gain at trim code 16 is 0.18% below the transistors': it trims to code 15 at tt where the trim bench finds 19. Both remove the difference by trim, so it does not reach SNDR.
+- The model's frozen amplifier and its comparator testbench draw their own mismatch at each seed, not the stage's; the sampling units are the stage's own. The model leaves out the amplifier's gain variation over the swing, the sampling switch's distortion and bandwidth, comparator noise and the amplifier's offset.
+- CI takes 36.4 minutes on 8 cores and 237 CPU-minutes, over its 30-minute aim, and would reach its 120-minute limit on a 2-core machine.
+- The kit's slow standard-cell library is characterised at 1.08 V, below the 1.14 V supply minimum, so the flow's setup slack is pessimistic; its hold slack at the fast corner is 0.107 ns.
 
-## Not built yet
-
-Everything listed in signoff/pending: the Python error-and-noise model and its rows (sndr, sndr_mismatch, sfdr_stretch, model_match), the digital correction logic, its testbench and its OpenROAD flow (logic and flow rows), the planted faults in the model and the logic, and the datasheet.
