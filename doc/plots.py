@@ -155,7 +155,7 @@ def residue_transfer(run, parameters, label):
     points = records(read_text(path), r"point (\d+) vin " + NUMBER + r" mV code ([-+]?\d+) residue " + NUMBER
                      + r" mV vref " + NUMBER + r" mV error " + NUMBER + " mV", path)
     vref = parameters["vref_v"]
-    quiet = dict(parameters, sampling_noise=False)
+    quiet = dict(parameters, noisy=False)
     vin = numpy.linspace(-vref, vref, 2801)
     result = model.convert_samples(vin, quiet, numpy.random.default_rng(model.SEED))
     figure, axes = pyplot.subplots(figsize=SIZE)

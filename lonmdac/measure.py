@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+import time
 
 VDD_DEFAULT = 1.2
 
@@ -201,8 +202,6 @@ def running(pid):
 
 def follow(pid, path, vdd=VDD_DEFAULT, pause=2.0):
     """Print each conversion of a conv run as ngspice writes it, until the run's process ends."""
-    import time
-
     shown = 0
     while True:
         alive = running(pid)

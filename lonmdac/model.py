@@ -40,7 +40,7 @@ def ideal_parameters():
     """A stage of exact units, 80 dB of loop gain and no noise or offset."""
     return dict(vref_v=0.5, cf_f=250e-15, dac_f=[125e-15] * 6, sampling_f=1.0e-12, loop_gain=1e4,
                 crossover_hz=100e6, phase_margin_deg=70.0, slew_v_per_s=200e6, start_delay_s=3e-9,
-                output_noise_v2=0.0, temp_c=27.0, comparator_offsets_v=[0.0] * 6, sampling_noise=False)
+                output_noise_v2=0.0, temp_c=27.0, comparator_offsets_v=[0.0] * 6, noisy=False)
 
 
 def check(parameters):
@@ -162,7 +162,7 @@ def convert_samples(vin, parameters, rng, code=None):
     check(parameters)
     trim = parameters.get("trim_code", CENTRE) if code is None else code
     vin = numpy.asarray(vin, dtype=float)
-    noise = math.sqrt(input_noise_v2(parameters)) if parameters.get("sampling_noise", True) else 0.0
+    noise = math.sqrt(input_noise_v2(parameters)) if parameters.get("noisy", True) else 0.0
     sampled = vin + noise * rng.standard_normal(vin.shape)
     thermometer = decisions(sampled, parameters)
     stage_code = thermometer.sum(axis=-1) - 3
@@ -245,7 +245,7 @@ def sndr_run(parameters, seed=SEED, points=POINTS, signal_bin=SIGNAL_BIN):
 
 def settle_errors(parameters, fractions=SETTLE_FRACTIONS):
     """Input-referred settling error of the settle testbench's conversions (no noise)."""
-    quiet = dict(parameters, sampling_noise=False)
+    quiet = dict(parameters, noisy=False)
     vin = numpy.array(fractions) * parameters["vref_v"]
     result = convert_samples(vin, quiet, numpy.random.default_rng(SEED))
     return (result["settled"] - result["residue"]) / 4

@@ -27,7 +27,7 @@ def load(path):
 
 def linearity(parameters):
     """DNL and INL in LSB from a noiseless ramp over the whole input range, 64 points a code."""
-    quiet = dict(parameters, sampling_noise=False)
+    quiet = dict(parameters, noisy=False)
     vref = parameters["vref_v"]
     points = CODES * RAMP_PER_CODE
     ramp = (numpy.arange(points) + 0.5) / points * 2 * vref - vref

@@ -12,7 +12,7 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def quiet():
-    return dict(model.ideal_parameters(), sampling_noise=False)
+    return dict(model.ideal_parameters(), noisy=False)
 
 
 def tone(points, signal_bin, amplitude):
