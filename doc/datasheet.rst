@@ -273,7 +273,7 @@ The interstage gain is trimmed once in production, at 27 C and 1.2 V, with the p
 #. Walk one code at a time towards the ideal gain, at most four codes, until two measured neighbours bracket a gain of four, and keep the better of the two. No bracket within four codes fails the part.
 #. Write the code into the trim fuses or register.
 
-The pass criterion is a gain within 0.1% of four at the code kept. On the extracted core the procedure keeps code 19 at tt and ff_cold and 18 at ss_hot, with gain errors of 0.002 to 0.018%, and codes 17 to 22 on five mismatch samples (at most 0.019%); with the code kept, the gain stays within 0.118% over 1.14 to 1.26 V and -40 to 125 C (CI run on 38c72b2). One step is about 0.045% of the gain and the span about 1.4%, centred on code 16. The procedure takes 6 to 9 conversions for the three codes, one code and the walk, each of two inputs and a warm-up conversion: with 200 ns conversions and the tester's settling of the DC inputs it is dominated by the tester, not by the stage. A missing, garbled or unreadable residue record stops the procedure (tests/test_model.py and tests/test_trim.py hold cases of each in tests/cases/).
+The pass criterion is a gain within 0.1% of four at the code kept. On the extracted core the procedure keeps code 19 at tt and ff_cold and 18 at ss_hot, with gain errors of 0.002 to 0.018%, and codes 17 to 22 on five mismatch samples (at most 0.019%); with the code kept, the gain stays within 0.118% over 1.14 to 1.26 V and -40 to 125 C (CI run on 38c72b2). One step is about 0.045% of the gain and the span about 1.4%, from +0.82% at code 0 to -0.57% at code 31 at tt, so the transistors' gain at the nominal code 16 is 0.1% high. The procedure measures four to eight codes (codes 0, 16 and 31, the predicted code and at most four in the walk), two conversions each, so the stage itself needs at most 16 conversions of 200 ns after its first conversion from a wake-up; the tester's settling of its DC inputs, not the stage, sets the test time. A missing, garbled or unreadable residue record stops the procedure (tests/test_model.py and tests/test_trim.py hold cases of each in tests/cases/).
 
 Error-and-noise model
 ---------------------
