@@ -81,13 +81,14 @@ BLOCK_BENCHES := $(wildcard benches/cells/*_tb.sp)
 
 .PHONY: sim test check blocks clean
 
-# main job: one conversion bench of the whole stage at the typical corner, printed as it runs
+# main job: conversions of the whole stage at the typical corner, the first test point alone unless
+# POINTS is given (18 is the whole conv testbench, about 4 minutes)
+POINTS ?= 1
 SIM_OUT := build/signoff/lonmdac.sim.conv
 sim: netlists layout
-	@rm -rf $(SIM_OUT); mkdir -p build
-	@signoff sim signoff/lonmdac.toml conv --corner tt > build/sim.log 2>&1 & pid=$$!; \
-	  python3 -m lonmdac.measure follow $$pid $(SIM_OUT)/spec/conv/tt/run.log; \
-	  wait $$pid; status=$$?; cat build/sim.log; exit $$status
+	@rm -rf $(SIM_OUT)
+	signoff sim signoff/lonmdac.toml conv --corner tt --at points=$(POINTS)
+	@grep -h '^point' $(SIM_OUT)/spec/conv/*/post.log
 
 test:
 	python3 -m pytest -q -p no:cacheprovider tests

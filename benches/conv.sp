@@ -6,6 +6,10 @@ lonmdac conversion at test points around every threshold
 * fire or reset (doc/failures.rst); gmin of 1e-11 and the 2 ns step limit stay from earlier cures
 .options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11
 
+* the first points alone with points below 18 (make sim)
+.param points=18
+.csparam points={points}
+
 vsupply vdd 0 {vdd}
 vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n 200n)
 vclock2 clock2 0 pulse(0 {vdd} 97.5n 0.2n 0.2n 94.8n 200n)
@@ -51,21 +55,15 @@ vforce5 force5 0 pwl(
 .control
 save v(xtb.inp) v(xtb.inn) v(xtb.vrefp) v(xtb.vrefn) v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn)
 + v(xtb.d0) v(xtb.d1) v(xtb.d2) v(xtb.d3) v(xtb.d4) v(xtb.d5)
-* a stop after every record, so that each conversion is printed as soon as it is measured
-let period = 2
-while period < 20
-  let pause = period * 200e-9 + 197e-9
-  stop when time = $&pause
-  let period = period + 1
-end
-tran 2n 4u
+let stop = (points + 2) * 200e-9
+tran 2n $&stop
+let vin = v(xtb.inp) - v(xtb.inn)
+let vref = v(xtb.vrefp) - v(xtb.vrefn)
+let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)
 
 * one record a period after the two warm-up periods
 let period = 2
-while period < 20
-  let vin = v(xtb.inp) - v(xtb.inn)
-  let vref = v(xtb.vrefp) - v(xtb.vrefn)
-  let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)
+while period < points + 2
   let sampled = period * 200e-9 + 94e-9
   let decided = period * 200e-9 + 185e-9
   let settled = period * 200e-9 + 192e-9
@@ -80,7 +78,6 @@ while period < 20
   meas tran sample_d4 find v(xtb.d4) at=$&decided
   meas tran sample_d5 find v(xtb.d5) at=$&decided
   echo sample $&period $&sample_vin $&sample_vref $&sample_residue $&sample_d0 $&sample_d1 $&sample_d2 $&sample_d3 $&sample_d4 $&sample_d5
-  resume
   let period = period + 1
 end
 .endc

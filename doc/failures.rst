@@ -92,3 +92,7 @@ Comparator kickback in the offset testbench
 
 A port named force
    The digital side's thermometer output to the stage's force[5:0] pins cannot be named force, which is a keyword of Verilog and SystemVerilog. The port is forced.
+
+Time step collapse after a resumed run
+   For a while the conv testbench stopped ngspice after each record with stop and resume, so that each conversion could be printed as it was measured. With the schematic core at ss_cold that run stopped with a time step too small at 1001.25 ns, 4.25 ns after it resumed from the stop at 997 ns and 1.25 ns after ph1 rose; the same deck without the stops ran through all 18 points. The extracted core ran through in both CI runs with the stops, but a resumed run no longer follows the time steps that the testbed's grid was made for, so conv runs one transient again, and make sim converts the first test point alone (about 50 s) instead.
+

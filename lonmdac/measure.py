@@ -3,7 +3,6 @@
 import math
 import os
 import sys
-import time
 
 VDD_DEFAULT = 1.2
 
@@ -190,48 +189,9 @@ def read_log(folder):
         raise MeasureError(f"cannot read {path}: {error}")
 
 
-def running(pid):
-    try:
-        os.kill(pid, 0)
-    except ProcessLookupError:
-        return False
-    except PermissionError:
-        pass
-    return True
-
-
-def follow(pid, path, vdd=VDD_DEFAULT, pause=2.0):
-    """Print each conversion of a conv run as ngspice writes it, until the run's process ends."""
-    shown = 0
-    while True:
-        alive = running(pid)
-        try:
-            with open(path) as handle:
-                text = handle.read()
-        except OSError:
-            text = ""
-        lines = [line for line in text.splitlines(True) if line.startswith("sample ") and line.endswith("\n")]
-        for line in lines[shown:]:
-            try:
-                result = conversions(line, vdd)[0]
-            except MeasureError as error:
-                print(f"unreadable record: {error}")
-                continue
-            print("conversion %d vin %+.3f mV code %+d residue %+.3f mV error %.4f mV" % (
-                result["period"] - 1, result["vin"] * 1e3, result["code"], result["residue"] * 1e3, result["error"] * 1e3),
-                flush=True)
-        shown = max(shown, len(lines))
-        if not alive:
-            return shown
-        time.sleep(pause)
-
-
 def main(argv):
-    if len(argv) == 4 and argv[1] == "follow":
-        follow(int(argv[2]), argv[3])
-        return 0
     if len(argv) != 2 or argv[1] not in REPORTS:
-        print("usage: python3 -m lonmdac.measure {%s} | follow PID LOG" % ",".join(REPORTS), file=sys.stderr)
+        print("usage: python3 -m lonmdac.measure {%s}" % ",".join(REPORTS), file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", VDD_DEFAULT))

@@ -202,21 +202,3 @@ def test_threshold_overlapping_decisions_keep_the_far_end():
     assert report[-1] == "threshold_shift_mv = 8.000"
     assert "decisions overlap" in report[-3]
 
-
-def test_follow_prints_finished_records_of_a_run_that_ended(tmp_path, capsys):
-    import subprocess
-
-    from lonmdac.measure import follow
-
-    ended = subprocess.Popen(["true"])
-    ended.wait()
-    log = tmp_path / "run.log"
-    log.write_text("sample 2 0.1 0.5 0.4 1.2 1.2 1.2 1.2 0 0\n"
-                   "Reference value : 1e-7\n"
-                   "sample 3 -0.1 0.5 -0.4 1.2 1.2 0 0 0 0\n"
-                   "sample 4 0.2 0.5")
-    assert follow(ended.pid, str(log), pause=0) == 2
-    printed = capsys.readouterr().out.splitlines()
-    assert printed[0].startswith("conversion 1 vin +100.000 mV code +1 residue +400.000 mV")
-    assert printed[1].startswith("conversion 2 vin -100.000 mV code -1 residue -400.000 mV")
-    assert len(printed) == 2

@@ -72,11 +72,11 @@ The leaf cells are xschem schematics with symbols in cells/. The MDAC core is ce
 The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), xschem, Magic, KLayout's Python module, Icarus Verilog, yosys, the OpenROAD flow scripts under $FLOW_HOME (default /opt/orfs/flow), Python 3 with pytest and numpy, and `signoff`, the sign-off command installed on the build machines, which judges every bench against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
 ```
-make sim      # netlists the cells, draws the core, then converts every test point once at the typical corner
+make sim      # netlists the cells, draws the core, then converts the first test point at the typical corner
 make check    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim` runs the conv testbench at tt through `signoff sim` and prints each conversion as ngspice measures it (the first after about half a minute): the sampled input, the code, the residue and the input-referred error, then signoff's summary. `make check` is what CI runs (.ci/run installs what it needs first): it netlists the cells, draws the core (`make layout`, about 5 s), runs the unit tests and then `signoff run` on signoff/lonmdac.toml (the stage with the core extracted, the model, the logic and its flow) and signoff/core.toml (the core's DRC, LVS, extraction, its own row and the layout fault). Outside CI, `make blocks` runs the block testbenches in benches/cells at tt, `make -k -j8 crossed` runs the stage testbenches at the crossed corners of benches/crossed/crossed.toml, `make -k -j8 sweeps` records the wake-up time against the release phase, the 100 us supply ramp, settling against phase margin and the next stage's sampling skew, `make model-sweeps` runs the model's linearity over every code, a 65536-point spectrum and SNDR against input frequency on the parameters of a finished run, `make plots tables` redraws the datasheet's plots and results table from a finished run (matplotlib needed), and `make picture` redraws doc/core_layout.png from the layout.
+`make sim` runs the conv testbench at tt through `signoff sim` with its first test point alone (+0.98 Vref, about 50 s) and prints the sampled input, the code, the residue, the pin Vref and the input-referred error after signoff's summary; `make sim POINTS=18` converts all 18 test points (about 4 minutes). `make check` is what CI runs (.ci/run installs what it needs first): it netlists the cells, draws the core (`make layout`, about 5 s), runs the unit tests and then `signoff run` on signoff/lonmdac.toml (the stage with the core extracted, the model, the logic and its flow) and signoff/core.toml (the core's DRC, LVS, extraction, its own row and the layout fault). Outside CI, `make blocks` runs the block testbenches in benches/cells at tt, `make -k -j8 crossed` runs the stage testbenches at the crossed corners of benches/crossed/crossed.toml, `make -k -j8 sweeps` records the wake-up time against the release phase, the 100 us supply ramp, settling against phase margin and the next stage's sampling skew, `make model-sweeps` runs the model's linearity over every code, a 65536-point spectrum and SNDR against input frequency on the parameters of a finished run, `make plots tables` redraws the datasheet's plots and results table from a finished run (matplotlib needed), and `make picture` redraws doc/core_layout.png from the layout.
 
 | Path | Contents |
 |---|---|
