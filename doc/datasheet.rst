@@ -102,10 +102,97 @@ The corners of every figure below are tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.14 V, 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of ``make check`` on commit 38c72b2 (signoff run of signoff/lonmdac.toml, SIGNOFF PASS). The stage testbenches simulate the MDAC core as extracted from its layout and every other cell from its schematic; the sndr rows come from the model with parameters simulated at that corner, the logic rows from RTL simulation and the flow rows from the routed digital side. Each figure is the worst over the row's runs at that corner. The table is generated from the run by doc/results.py.
+Every figure below comes from the clean-clone CI run of ``make check`` on commit afc21a7 (signoff run of signoff/lonmdac.toml, SIGNOFF PASS). The stage testbenches simulate the MDAC core as extracted from its layout and every other cell from its schematic; the sndr rows come from the model with parameters simulated at that corner, the logic rows from RTL simulation and the flow rows from the routed digital side. Each figure is the worst over the row's runs at that corner. The table is generated from the run by doc/results.py.
 
 .. include:: results.rst
    :start-after: =======
+
+The rows that the extracted core carries, beside the same testbenches on the schematic core (``signoff sim --schematic`` of conv, settle, loop and wake on commit 3cf495c) and the model (agree bench of the CI run):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Figure
+     - Source
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - conv.error_mv (mV)
+     - extracted
+     - 0.102
+     - 0.077
+     - 0.096
+     - 0.110
+   * -
+     - schematic
+     - 0.042
+     - 0.039
+     - 0.023
+     - 0.047
+   * - settle.error_mv (mV)
+     - extracted
+     - 0.004
+     - 0.020
+     - 0.043
+     - 0.014
+   * -
+     - schematic
+     - 0.002
+     - 0.008
+     - 0.061
+     - 0.016
+   * -
+     - model
+     - 0.00000
+     - 0.00001
+     - 0.00001
+     - 0.00000
+   * - loop.pm_deg (deg)
+     - extracted
+     - 71.4
+     - 72.1
+     - 70.8
+     - 70.4
+   * -
+     - schematic
+     - 81.3
+     - 81.6
+     - 81.1
+     - 80.8
+   * - loop.cm_pm_deg (deg)
+     - extracted
+     - 78.2
+     - 80.1
+     - 77.8
+     - 75.7
+   * -
+     - schematic
+     - 83.6
+     - 84.9
+     - 83.4
+     - 81.3
+   * - wake.error_mv (mV)
+     - extracted
+     - 0.010
+     - 0.011
+     - 0.026
+     - 0.011
+   * -
+     - schematic
+     - 0.002
+     - 0.002
+     - 0.013
+     - 0.005
+   * - wake.time_ns (ns)
+     - both
+     - 494
+     - 494
+     - 494
+     - 494
+
+The schematic run of conv at ss_cold stopped with a time step too small, because conv then paused after each record (doc/failures.rst, "Time step collapse after a resumed run"); its figure is that run's deck rerun by hand without the pauses. The extracted core's wiring (76 to 128 fF on the summing and compensation nodes) costs about 10 degrees of phase margin and raises the conversion error two- to fourfold, to at most a quarter of the 0.49 mV limit.
 
 Active power is 0.652 mW at tt, against 2.4 mW. The power-down current peaks at ff and 125 C (4.76 uA); at -40 C it is below 0.04 uA at every corner. Every residue after a release, the first included, lies within 0.026 mV input-referred of its steady value (wake_residues). The stretch row for wake-up within 300 ns is missed: 494 ns at every corner for a release just after a ph2 rising edge, the worst phase.
 
@@ -273,7 +360,7 @@ The interstage gain is trimmed once in production, at 27 C and 1.2 V, with the p
 #. Walk one code at a time towards the ideal gain, at most four codes, until two measured neighbours bracket a gain of four, and keep the better of the two. No bracket within four codes fails the part.
 #. Write the code into the trim fuses or register.
 
-The pass criterion is a gain within 0.1% of four at the code kept. On the extracted core the procedure keeps code 19 at tt and ff_cold and 18 at ss_hot, with gain errors of 0.002 to 0.018%, and codes 17 to 22 on five mismatch samples (at most 0.019%); with the code kept, the gain stays within 0.118% over 1.14 to 1.26 V and -40 to 125 C (CI run on 38c72b2). One step is about 0.045% of the gain and the span about 1.4%, from +0.82% at code 0 to -0.57% at code 31 at tt, so the transistors' gain at the nominal code 16 is 0.1% high. The procedure measures four to eight codes (codes 0, 16 and 31, the predicted code and at most four in the walk), two conversions each, so the stage itself needs at most 16 conversions of 200 ns after its first conversion from a wake-up; the tester's settling of its DC inputs, not the stage, sets the test time. A missing, garbled or unreadable residue record stops the procedure (tests/test_model.py and tests/test_trim.py hold cases of each in tests/cases/).
+The pass criterion is a gain within 0.1% of four at the code kept. On the extracted core the procedure keeps code 19 at tt and ff_cold and 18 at ss_hot, with gain errors of 0.002 to 0.018%, and codes 17 to 22 on five mismatch samples (at most 0.019%); with the code kept, the gain stays within 0.118% over 1.14 to 1.26 V and -40 to 125 C (CI run on afc21a7). One step is about 0.045% of the gain and the span about 1.4%, from +0.82% at code 0 to -0.57% at code 31 at tt, so the transistors' gain at the nominal code 16 is 0.1% high. The procedure measures four to eight codes (codes 0, 16 and 31, the predicted code and at most four in the walk), two conversions each, so the stage itself needs at most 16 conversions of 200 ns after its first conversion from a wake-up; the tester's settling of its DC inputs, not the stage, sets the test time. A missing, garbled or unreadable residue record stops the procedure (tests/test_model.py and tests/test_trim.py hold cases of each in tests/cases/).
 
 Error-and-noise model
 ---------------------
