@@ -7,9 +7,8 @@ import resource
 import subprocess
 
 from lonmdac.measure import MeasureError, parse_records
+from lonmdac.trim import STDCELLS
 
-STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
-                        "sg13g2_stdcell.spice")
 BENCHES = os.path.join("benches", "model")
 
 # cap_cmim at the typical corner as the kit's model computes it from w and l in um: area plus sidewall
@@ -385,11 +384,10 @@ def comparators(folder, header, netlist, root, vdd, temp):
 # settling on transistors
 
 def settle_run(folder, header, netlist, root):
-    """Residue records (amplify_s, conversion, residue_v) of the project's settle testbench."""
+    """Residue records (amplify, conversion, residue) of the project's settle testbench."""
     text = deck_text(os.path.join(root, "benches", "settle.sp"), header, netlist, root)
     log = simulate(folder, "settle", text)
-    rows = records(log, "residue", ["amplify", "conversion", "residue"], "settle")
-    return [(row["amplify"], int(row["conversion"]), row["residue"]) for row in rows]
+    return records(log, "residue", ["amplify", "conversion", "residue"], "settle")
 
 
 # all parameters

@@ -79,16 +79,21 @@ def report_conv(text, vdd):
     return lines
 
 
-def report_settle(text, vdd):
-    """Residue at the nominal amplify phase against the same conversion with a long one."""
-    rows = parse_records(text, "residue", ["amplify", "conversion", "residue"])
+def settle_pairs(rows):
+    """Residue of each conversion at the nominal amplify phase and at the long one."""
     phases = sorted({row["amplify"] for row in rows})
     if len(phases) != 2:
         raise MeasureError(f"expected two amplify phases, found {len(phases)}")
-    nominal = {row["conversion"]: row["residue"] for row in rows if row["amplify"] == phases[0]}
-    settled = {row["conversion"]: row["residue"] for row in rows if row["amplify"] == phases[1]}
+    nominal = {int(row["conversion"]): row["residue"] for row in rows if row["amplify"] == phases[0]}
+    settled = {int(row["conversion"]): row["residue"] for row in rows if row["amplify"] == phases[1]}
     if set(nominal) != set(settled):
         raise MeasureError("conversions of the two runs differ")
+    return nominal, settled
+
+
+def report_settle(text, vdd):
+    """Residue at the nominal amplify phase against the same conversion with a long one."""
+    nominal, settled = settle_pairs(parse_records(text, "residue", ["amplify", "conversion", "residue"]))
     errors = []
     lines = []
     for conversion in sorted(nominal):

@@ -295,6 +295,7 @@ def model_bench():
 
 def agree_bench():
     from lonmdac import blocks
+    from lonmdac.measure import settle_pairs
 
     place = environment()
     parameters = blocks.characterise(place["folder"], place["header"], place["netlist"], place["root"],
@@ -303,14 +304,9 @@ def agree_bench():
     parameters["temp_c"] = place["temp"]
     print_parameters(parameters)
     model = settle_errors(dict(parameters, trim_code=CENTRE))
-    records = blocks.settle_run(place["folder"], place["header"], place["netlist"], place["root"])
-    phases = sorted({record[0] for record in records})
-    if len(phases) != 2:
-        raise ModelError(f"settle run gave {len(phases)} amplify phases, expected 2")
-    nominal = {conversion: residue for amplify, conversion, residue in records if amplify == phases[0]}
-    settled = {conversion: residue for amplify, conversion, residue in records if amplify == phases[1]}
+    nominal, settled = settle_pairs(blocks.settle_run(place["folder"], place["header"], place["netlist"], place["root"]))
     conversions = sorted(nominal)
-    if conversions != list(range(1, len(SETTLE_FRACTIONS) + 1)) or sorted(settled) != conversions:
+    if conversions != list(range(1, len(SETTLE_FRACTIONS) + 1)):
         raise ModelError("settle run conversions are %s, expected 1 to %d" % (conversions, len(SETTLE_FRACTIONS)))
     deltas = []
     for conversion in conversions:
