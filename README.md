@@ -146,7 +146,7 @@ Every planted fault is caught. The start-up injector's gate on vss (tests/faults
 
 The thresholds figures are the far ends of 10 mV bisection brackets, so they bound the shift rather than measure it: the four-test testbench of the CI run on commit e7dbfbb read 4.0 mV at every corner and 12 to 20 mV on the same five samples (doc/redundancy.rst). The trim bench chooses code 19 at tt and ff_cold, 18 at ss_hot and 17 to 22 with mismatch; the step is about 0.045% and the span 1.4%. The flow places 146 cells (29 flip-flops) on 6439 um2 with no violation, 158.4 ns of setup slack at the slow corner and 0.107 ns of hold slack at the fast one (doc/flow.rst).
 
-The CI run took 34.8 minutes on 8 cores and 236 CPU-minutes from a clean clone: about 1.6 minutes for the core's configuration, 28.0 for the stage's rows and 4.9 for its four faults (the wrong DAC unit reruns the model at four corners), with the build and the unit tests in well under a minute. Two earlier clean-clone runs of this release gave the same verdicts and identical figures: 38c72b2 in 36.4 minutes and 237 CPU-minutes, and 0508d0e in 36.6 minutes and 256 CPU-minutes (conv then paused after each record, doc/failures.rst). That is over the 30 minutes that CI aims at. On a 2-core machine it would take 120 to 130 minutes, past CI's limit of 120; the trim procedure (47 to 56 CPU-minutes, five of its eight runs on mismatch seeds) and the thresholds testbench (38 to 42) are the largest, and no cut was found that keeps every row's runs. The run of Release 0.2, on f6e3511, took 25.5 minutes and 182 CPU-minutes.
+The CI run took 34.8 minutes on 8 cores and 236 CPU-minutes from a clean clone: about 1.6 minutes for the core's configuration, 28.0 for the stage's rows and 4.9 for its four faults (the wrong DAC unit reruns the model at four corners), with the build and the unit tests in well under a minute. A last clean-clone run on 5e64c11 (the settle residues paired by one function for the settle and agree benches) gave the same verdicts and identical figures in 33.2 minutes and 233 CPU-minutes. Two earlier clean-clone runs of this release did too: 38c72b2 in 36.4 minutes and 237 CPU-minutes, and 0508d0e in 36.6 minutes and 256 CPU-minutes (conv then paused after each record, doc/failures.rst). That is over the 30 minutes that CI aims at. On a 2-core machine it would take 120 to 130 minutes, past CI's limit of 120; the trim procedure (47 to 56 CPU-minutes, five of its eight runs on mismatch seeds) and the thresholds testbench (38 to 42) are the largest, and no cut was found that keeps every row's runs. The run of Release 0.2, on f6e3511, took 25.5 minutes and 182 CPU-minutes.
 
 | Bench | Runs | Minutes each (8 runs in parallel on 8 cores) |
 |---|---|---|
@@ -183,6 +183,6 @@ The minutes are wall-clock minutes of each run while up to eight ran at once, re
 - The model's settling error is essentially zero at every corner, while the settle testbench reads up to 0.02 to 0.04 mV on the extracted core, proportional to the residue and of one sign. That part is a slow tail or a drift over the 1 us reference run that a two-pole loop does not hold; the agreement row allows 0.1 mV.
 - The model's static gain at trim code 16 is 0.18% below the transistors': it trims to code 15 at tt where the trim bench finds 19. Both remove the difference by trim, so it does not reach SNDR.
 - The model's frozen amplifier and its comparator testbench draw their own mismatch at each seed, not the stage's; the sampling units are the stage's own. The model leaves out the amplifier's gain variation over the swing, the sampling switch's distortion and bandwidth, comparator noise and the amplifier's offset.
-- CI takes 34.8 to 36.6 minutes on 8 cores and 236 to 256 CPU-minutes, over its 30-minute aim, and would pass its 120-minute limit on a 2-core machine.
+- CI takes 33.2 to 36.6 minutes on 8 cores and 233 to 256 CPU-minutes, over its 30-minute aim, and would pass its 120-minute limit on a 2-core machine.
 - The kit's slow standard-cell library is characterised at 1.08 V, below the 1.14 V supply minimum, so the flow's setup slack is pessimistic; its hold slack at the fast corner is 0.107 ns.
 
