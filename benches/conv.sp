@@ -54,12 +54,13 @@ vforce5 force5 0 pwl(
 
 .control
 save v(xtb.inp) v(xtb.inn) v(xtb.vrefp) v(xtb.vrefn) v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn)
-+ v(xtb.d0) v(xtb.d1) v(xtb.d2) v(xtb.d3) v(xtb.d4) v(xtb.d5)
++ v(xtb.outp) v(xtb.outn) v(xtb.nexttop) v(xtb.ph2) v(xtb.d0) v(xtb.d1) v(xtb.d2) v(xtb.d3) v(xtb.d4) v(xtb.d5)
 let stop = (points + 2) * 200e-9
 tran 2n $&stop
 let vin = v(xtb.inp) - v(xtb.inn)
 let vref = v(xtb.vrefp) - v(xtb.vrefn)
 let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)
+let output = v(xtb.outp) - v(xtb.outn)
 
 * one record a period after the two warm-up periods
 let period = 2
@@ -67,17 +68,20 @@ while period < points + 2
   let sampled = period * 200e-9 + 94e-9
   let decided = period * 200e-9 + 185e-9
   let settled = period * 200e-9 + 192e-9
-  let held = period * 200e-9 + 196e-9
+  let late = period * 200e-9 + 150e-9
   meas tran sample_vin find vin at=$&sampled
   meas tran sample_vref find vref at=$&settled
-  meas tran sample_residue find residue at=$&held
+  * the residue as the next stage holds it, once its top plates have opened; the output beside it
+  * as ph2 falls, before the next stage's own switches kick it
+  meas tran sample_residue find residue when v(xtb.nexttop)=0.5 fall=1 from=$&late
+  meas tran sample_output find output when v(xtb.ph2)=0.5 fall=1 from=$&late
   meas tran sample_d0 find v(xtb.d0) at=$&decided
   meas tran sample_d1 find v(xtb.d1) at=$&decided
   meas tran sample_d2 find v(xtb.d2) at=$&decided
   meas tran sample_d3 find v(xtb.d3) at=$&decided
   meas tran sample_d4 find v(xtb.d4) at=$&decided
   meas tran sample_d5 find v(xtb.d5) at=$&decided
-  echo sample $&period $&sample_vin $&sample_vref $&sample_residue $&sample_d0 $&sample_d1 $&sample_d2 $&sample_d3 $&sample_d4 $&sample_d5
+  echo sample $&period $&sample_vin $&sample_vref $&sample_residue $&sample_output $&sample_d0 $&sample_d1 $&sample_d2 $&sample_d3 $&sample_d4 $&sample_d5
   let period = period + 1
 end
 .endc

@@ -70,22 +70,22 @@ xloadp topp loadp cap_cmim w=18.26u l=18.26u m=1
 xloadn topn loadn cap_cmim w=18.26u l=18.26u m=1
 
 .control
-save v(loadp) v(loadn) v(topp) v(topn)
-* the residues of conversions 2 and 3, one of each sign, held on the load: first with a 600 ns
-* amplify phase, then with the normal one
+save v(loadp) v(loadn) v(topp) v(topn) v(ph2)
+* the residues of conversions 2 and 3, one of each sign, as the next stage holds them once its top
+* plates have opened: first with a 600 ns amplify phase, then with the normal one
 alterparam amplify = 600e-9
 reset
 tran 2n 2.82u
 set slow = $curplot
 let residue = v(loadp) - v(topp) - v(loadn) + v(topn)
-meas tran settled2 find residue at=2.111u
-meas tran settled3 find residue at=2.816u
+meas tran settled2 find residue when v(ph2)=0.5 fall=1 from=2.05u
+meas tran settled3 find residue when v(ph2)=0.5 fall=1 from=2.75u
 alterparam amplify = 95e-9
 reset
 tran 2n 0.8u
 let residue = v(loadp) - v(topp) - v(loadn) + v(topn)
-meas tran final2 find residue at=596n
-meas tran final3 find residue at=796n
+meas tran final2 find residue when v(ph2)=0.5 fall=1 from=550n
+meas tran final3 find residue when v(ph2)=0.5 fall=1 from=750n
 let settled = vector(2)
 let settled[0] = {$slow}.settled2
 let settled[1] = {$slow}.settled3

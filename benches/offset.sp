@@ -25,24 +25,31 @@ vsigp sigp 0 0.6
 vsign sign 0 0.6
 
 .control
-save v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn) v(xtb.vcm)
+save v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn) v(xtb.vcm) v(xtb.nexttop) v(xtb.ph2)
 + v(xtb.d0) v(xtb.d1) v(xtb.d2) v(xtb.d3) v(xtb.d4) v(xtb.d5)
 tran 2n 800n
 let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)
+let output = v(xtb.outp) - v(xtb.outn)
 let common = (v(xtb.outp) + v(xtb.outn)) / 2 - v(xtb.vcm)
 
 * the second and third conversions; the first runs through the init phase
 foreach held 596e-9 796e-9
   let sampled = $held - 8e-9
-  meas tran offset_residue find residue at=$held
+  let late = $held - 50e-9
+  * the residue as the next stage holds it, once its top plates have opened; the output beside it
+  * as ph2 falls, before the next stage's own switches kick it
+  meas tran offset_residue find residue when v(xtb.nexttop)=0.5 fall=1 from=$&late
+  meas tran offset_output find output when v(xtb.ph2)=0.5 fall=1 from=$&late
   meas tran offset_common find common at=$&sampled
   meas tran offset_d2 find v(xtb.d2) at=$&sampled
   meas tran offset_d3 find v(xtb.d3) at=$&sampled
   let offset_mv = abs(offset_residue) / 4 * 1e3
   let common_mv = offset_common * 1e3
+  let reading_uv = abs(offset_residue - offset_output) * 1e6
   echo decisions $&offset_d2 $&offset_d3
   echo "offset_mv = $&offset_mv"
   echo "common_mv = $&common_mv"
+  echo "reading_uv = $&reading_uv"
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-lonmdac residue settling against a 1 us amplify phase
+lonmdac residue settling against a 400 ns amplify phase
 .include stage/lonmdac.spice
 .include benches/testbed.spice
 * 1 tohm and 0.1 ff from every node: the first lets the operating point converge with the nodes
@@ -30,8 +30,8 @@ vfraction fraction 0 pwl(0 0.98 {period + 110n} 0.98 {period + 112n} -0.98
 + {6 * period + 110n} -0.36 {6 * period + 112n} 0.6)
 
 .control
-save v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn)
-foreach amplify 95e-9 1000e-9
+save v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn) v(xtb.nexttop)
+foreach amplify 95e-9 400e-9
   alterparam amplify = $amplify
   reset
   let period = $amplify + 105e-9
@@ -49,8 +49,9 @@ foreach amplify 95e-9 1000e-9
   end
   let conversion = 1
   while conversion < 8
-    let held = conversion * period + $amplify + 101e-9
-    meas tran settle_residue find residue at=$&held
+    * the residue as the next stage holds it, once its top plates have opened
+    let late = conversion * period + $amplify + 60e-9
+    meas tran settle_residue find residue when v(xtb.nexttop)=0.5 fall=1 from=$&late
     echo residue $amplify $&conversion $&settle_residue
     let conversion = conversion + 1
   end

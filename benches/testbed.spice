@@ -43,7 +43,9 @@ xread5 dr5 d5 bench vss sg13g2_inv_1
 
 * next stage: its top plates open on the ph2 edge and its input switches about 0.4 ns later,
 * before ph2d opens this stage's loop; in ph1, its amplify phase, the top plates sit at its
-* virtual ground, so they float only while the residue is read
+* virtual ground. The residue is read as it holds it: loadp - topp - loadn + topn once nexttop
+* has fallen through 0.5 v, before the input switches open. After that both plates of each
+* capacitor float and jump, and their difference is no longer the residue
 xdelay2 ph2late ph2 bench vss sg13g2_dlygate4sd3_1
 xinvert2 ph2lateb ph2late bench vss sg13g2_inv_2
 xtopgate nexttop ph1 ph2 bench vss sg13g2_or2_1

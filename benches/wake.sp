@@ -28,12 +28,12 @@ vpd pd 0 pwl(0 {vdd} 298.5n {vdd} 298.7n 0 1710n 0 1710.2n {vdd}
 + 2892n {vdd} 2892.2n 0 4010n 0 4010.2n {vdd} 5199n {vdd} 5199.2n 0)
 
 .control
-save v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn)
+save v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn) v(xtb.nexttop)
 tran 2n 6.4u
 let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)
 let common = (v(xtb.outp) + v(xtb.outn)) / 2
 
-* every residue of each awake window, held on the load after ph2 falls
+* every residue of each awake window, as the next stage holds it once its top plates have opened
 let window = 0
 foreach release 298.5e-9 2892e-9 5199e-9
   let window = window + 1
@@ -53,7 +53,8 @@ foreach release 298.5e-9 2892e-9 5199e-9
   end
   while held <= last + 1e-9
     let sampled = held - 8e-9
-    meas tran wake_residue find residue at=$&held
+    let late = held - 50e-9
+    meas tran wake_residue find residue when v(xtb.nexttop)=0.5 fall=1 from=$&late
     meas tran wake_common find common at=$&sampled
     echo residue $&window $&held $&wake_residue $&wake_common
     let held = held + 200e-9

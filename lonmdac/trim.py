@@ -28,7 +28,7 @@ class TrimError(Exception):
     pass
 
 
-def gain_from_records(records, steps=STEPS):
+def gain_from_records(records, steps=STEPS, field="residue"):
     """Mean residue step over input step, per forced decision."""
     by_point = {}
     for record in records:
@@ -41,17 +41,18 @@ def gain_from_records(records, steps=STEPS):
         step_in = high["vin"] - low["vin"]
         if step_in <= 0:
             raise TrimError(f"input step for decision {ones - 3:+d} is not positive")
-        gains.append((high["residue"] - low["residue"]) / step_in)
+        gains.append((high[field] - low[field]) / step_in)
     return sum(gains) / len(gains)
 
 
-def gains_from_log(log, codes, steps=STEPS, name="trim"):
-    """Gain of each code from the residue records that the trim testbench prints."""
+def gains_from_log(log, codes, steps=STEPS, name="trim", field="residue"):
+    """Gain of each code from the residue records that the trim testbench prints; field "output" gives
+    the gain of the stage's own output as ph2 falls."""
     try:
-        records = parse_records(log, "step", ["code", "decision", "side", "vin", "residue"])
+        records = parse_records(log, "step", ["code", "decision", "side", "vin", "residue", "output"])
     except MeasureError as error:
         raise TrimError(f"{name}: {error}")
-    return {code: gain_from_records([record for record in records if int(record["code"]) == code], steps)
+    return {code: gain_from_records([record for record in records if int(record["code"]) == code], steps, field)
             for code in codes}
 
 
@@ -147,15 +148,21 @@ def deck(header, netlist, root, codes, steps, vdd, temp):
             "bsign sign 0 v = 0.6 - 0.5 * (v(fraction) * v(xtb.vrefsense) + v(offset))"]
     text += lines
     text += [".control",
-             "save v(xtb.inp) v(xtb.inn) v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn)",
+             "save v(xtb.inp) v(xtb.inn) v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn)",
+             "+ v(xtb.nexttop) v(xtb.ph2)",
              "tran 2n %gn" % (periods * PERIOD_NS),
              "let vin = v(xtb.inp) - v(xtb.inn)",
-             "let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)"]
+             "let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)",
+             "let output = v(xtb.outp) - v(xtb.outn)"]
     for index, (code, ones, side, _) in enumerate(points):
         period = WARM_PERIODS + index
         text.append("meas tran trim_vin find vin at=%gn" % (period * PERIOD_NS + 94))
-        text.append("meas tran trim_residue find residue at=%gn" % (period * PERIOD_NS + 196))
-        text.append("echo step %d %d %d $&trim_vin $&trim_residue" % (code, ones, side))
+        # the residue as the next stage holds it, once its top plates have opened; the stage's own
+        # output as ph2 falls beside it
+        late = period * PERIOD_NS + 150
+        text.append("meas tran trim_residue find residue when v(xtb.nexttop)=0.5 fall=1 from=%gn" % late)
+        text.append("meas tran trim_output find output when v(xtb.ph2)=0.5 fall=1 from=%gn" % late)
+        text.append("echo step %d %d %d $&trim_vin $&trim_residue $&trim_output" % (code, ones, side))
     text += [".endc", ".end"]
     return "\n".join(text) + "\n"
 
@@ -181,8 +188,9 @@ def measure_with_ngspice(folder, header, netlist, root, vdd, temp, steps=STEPS):
         name = "gain_%s_%gV_%gC" % ("_".join("%02d" % code for code in codes), vdd, temp)
         log = simulate(folder, name, deck(header, netlist, root, codes, steps, vdd, temp))
         gains = gains_from_log(log, codes, steps, name)
+        outputs = gains_from_log(log, codes, steps, name, field="output")
         for code in codes:
-            print("gain at code %d, %g V, %g C: %.5f" % (code, vdd, temp, gains[code]))
+            print("gain at code %d, %g V, %g C: %.5f (stage output %.5f)" % (code, vdd, temp, gains[code], outputs[code]))
         return gains
     return measure
 

@@ -5,9 +5,10 @@ from lonmdac.measure import MeasureError, conversion_error, conversions, decisio
 VDD = 1.2
 
 
-def record(period, vin, vref, residue, ones):
+def record(period, vin, vref, residue, ones, output=None):
     levels = " ".join("1.2" if bit < ones else "0.0" for bit in range(6))
-    return "sample %d %g %g %g %s" % (period, vin, vref, residue, levels)
+    output = residue if output is None else output
+    return "sample %d %g %g %.9g %.9g %s" % (period, vin, vref, residue, output, levels)
 
 
 def test_code_counts_thermometer_ones():
@@ -55,8 +56,17 @@ def test_report_prints_worst_error_in_mv():
     text = "\n".join([record(2, 0.1, vref, 4 * 0.1 - vref + 0.001, 4),
                       record(3, -0.1, vref, 4 * -0.1 + vref - 0.003, 2)])
     lines = report_conv(text, VDD)
-    assert lines[-1] == "error_mv = 0.75000"
+    assert "error_mv = 0.75000" in lines
     assert "vref_mv = 500.0000" in lines
+
+
+def test_reading_is_worst_distance_from_the_output_in_either_order():
+    # 8 uV and 3 uV apart, of both signs; a factor of 2 or a swapped pick fails
+    vref = 0.5
+    first = record(2, 0.1, vref, 0.1, 4, output=0.100008)
+    second = record(3, -0.1, vref, -0.1, 2, output=-0.099997)
+    for text in (first + "\n" + second, second + "\n" + first):
+        assert "reading_uv = 8.000" in report_conv(text, VDD)
 
 
 def test_missing_records_fail():
@@ -66,17 +76,17 @@ def test_missing_records_fail():
 
 def test_garbled_record_fails():
     with pytest.raises(MeasureError):
-        conversions("sample 2 0.1 0.5 abc 1.2 1.2 1.2 1.2 0 0\n", VDD)
+        conversions("sample 2 0.1 0.5 abc 0.1 1.2 1.2 1.2 1.2 0 0\n", VDD)
 
 
 def test_short_record_fails():
     with pytest.raises(MeasureError):
-        conversions("sample 2 0.1 0.5 0.1 1.2 1.2\n", VDD)
+        conversions("sample 2 0.1 0.5 0.1 0.1 1.2 1.2\n", VDD)
 
 
 def test_non_finite_record_fails():
     with pytest.raises(MeasureError):
-        conversions("sample 2 0.1 nan 0.1 1.2 1.2 1.2 1.2 0 0\n", VDD)
+        conversions("sample 2 0.1 nan 0.1 0.1 1.2 1.2 1.2 1.2 0 0\n", VDD)
 
 
 def settle_text(nominal, settled):

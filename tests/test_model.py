@@ -152,6 +152,11 @@ def test_trim_reads_a_good_record():
     assert gains[16] == pytest.approx((0.198411 + 0.198291) / (2 * 0.0495912))
 
 
+def test_trim_reads_the_stage_output_beside_the_held_residue():
+    outputs = gains_from_log(read_case("trim_good.log"), [16], field="output")
+    assert outputs[16] == pytest.approx((0.197961 + 0.198141) / (2 * 0.0495912))
+
+
 @pytest.mark.parametrize("case", ["trim_missing_side.log", "trim_garbled.log", "trim_unreadable.log", "trim_nan.log"])
 def test_trim_fails_on_a_missing_or_garbled_record(case):
     with pytest.raises(TrimError):
