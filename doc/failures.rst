@@ -79,7 +79,7 @@ Trim procedure stopped by its own check
    In one of five mismatch samples the trim procedure chose code 20, whose measured gain lay 1.17 to 1.18 steps off the straight line through codes 0, 16 and 31, and the procedure stopped there, although that code's gain error was 0.057% (0.031% after the clamp's change above). The binary trim units are drawn with m, so each bit shares one mismatch draw, which overstates its error. The procedure now measures the predicted code and walks towards the ideal gain, one code at a time and at most four codes, until two measured neighbours bracket it, and keeps the better of the two; it stops only if no code within four brackets the gain. Unit tests plant a bit that moves its codes by 1.2 steps and a trim that sticks.
 
 Loop gain read where the hold resistors act
-   The first model took the amplify loop's gain at 100 kHz from the frozen amplify state, as the loop testbench reads it, and got 249 at tt. That is the dominant pole's slope, not the static gain: below 100 kHz the 10 Mohm resistors that hold the capacitor-only nodes close the summing nodes to fixed voltages and cut the loop. With 1/249 as its static gain error the model trimmed to code 7, where the transistors trim to 19. In the model's amplifier testbench the holds are now 10 Mohm at dc and open in ac and noise analysis (ngspice's ac resistance), so the summing nodes float as they do in the circuit, and the loop gain is read at 100 Hz: 1906 at tt, 2494 at ss_cold. The model then trims to code 15; the four codes left to 19 are a gain 0.18% higher on transistors than the capacitor ratios and loop gain explain, which the trim removes in both.
+   The first model took the amplify loop's gain at 100 kHz from the frozen amplify state, as the loop testbench reads it, and got 249 at tt. That is the dominant pole's slope, not the static gain: below 100 kHz the 10 Mohm resistors that hold the capacitor-only nodes close the summing nodes to fixed voltages and cut the loop. With 1/249 as its static gain error the model trimmed to code 7, where the transistors trim to 19. In the model's amplifier testbench the holds are now 10 Mohm at dc and open in ac and noise analysis (ngspice's ac resistance), so the summing nodes float as they do in the circuit, and the loop gain is read at 100 Hz: 1906 at tt, 2494 at ss_cold. The model then trims to code 15. The four codes left to 19 were not the transistors' but the testbenches' read-out, which added 0.15% of gain after the next stage had let go of the residue ("Residue read after the next stage let go of it" below); with the residue read as the next stage holds it, the trim bench also keeps code 15 at tt.
 
 Output noise through the closed holds
    With the same holds closed in the noise analysis, the amplifier's flicker noise saw the open-loop gain below the hold poles, and the output noise read 6.5e-7 V2 at tt. With the holds open it reads 4.6e-7 V2 (0.17 mV rms input-referred, 0.19 mV with the sampling noise). The noise analysis also stops without a message when its output node is missing from the save list or its input source has no ac value; the testbench clears the save list and uses the loop probe as the input.
@@ -96,3 +96,6 @@ A port named force
 Time step collapse after a resumed run
    For a while the conv testbench stopped ngspice after each record with stop and resume, so that each conversion could be printed as it was measured. With the schematic core at ss_cold that run stopped with a time step too small at 1001.25 ns, 4.25 ns after it resumed from the stop at 997 ns and 1.25 ns after ph1 rose; the same deck without the stops ran through all 18 points. The extracted core ran through in both CI runs with the stops, but a resumed run no longer follows the time steps that the testbed's grid was made for, so conv runs one transient again, and make sim converts the first test point alone (about 50 s) instead.
 
+
+Residue read after the next stage let go of it
+   Until Release 0.4 every testbench read loadp - topp - loadn + topn 3.5 ns after ph2 fell, after the next stage's input switches had opened as well as its top plates. Both plates of each load capacitor then float, and the input switches' charge moves them by up to 0.4 V, so the difference moved by about 0.3 mV for 0.2 V of residue, a gain of +0.15% that the stage does not have. The trim procedure trimmed it away: at tt it kept code 19, where the stage's own output gave -0.150%. The testbenches now read the plate difference once the next stage's top plates have opened (its top-plate gate below 0.5 V) and before its input switches open 0.3 ns later, which is the charge that the next stage holds. At tt that reading stays within 3 uV while the top plates open, and conv and offset hold it within 10 uV of outp - outn taken as ph2 falls. Read at the same instant as the plates, outp - outn differs by 50 to 90 uV, because the next stage's own top-plate switches kick this stage's output as they open; the held charge does not follow that kick. With the new reading the trim procedure keeps code 15 at tt (gain error 0.002%), where the model also trims.

@@ -93,7 +93,7 @@ make check    # unit tests, then signoff run on every configuration in signoff/
 | tests/ | unit tests of the measurement code, the model, the trim procedure, the block parsers, the logic runner and the results table; tests/cases holds their inputs and tests/faults the planted faults |
 | doc/ | datasheet, results table and plots with their generators (results.py, plots.py), digital side, design review, design failures, redundancy budget, switch sweep, crossed corners |
 
-Every testbench drives the inputs through 50 ohm and the references through 25 ohm, buffers the clock pins through kit standard cells, and loads the residue with the next stage (one subcircuit, nextstage, in benches/testbed.spice): 0.5 pF of cap_cmim per side, bottom-plate sampled on ph2 with its top plates held at 0.35 V in ph1 as its own summing node would hold them, and six StrongARM comparators. The residue is read on that load after the next stage has sampled it. The testbenches start asleep and release pd at 90 ns, so the first conversion goes through the CMFB's init phase as in use. The testbed also places a source corner every 0.2 ns in the few nanoseconds after each clock edge where the latches regenerate, so that ngspice never takes one long time step across the start of a regeneration (doc/failures.rst, "Time step collapse, the cause"). Devices that must mismatch (unit capacitors, comparator input pairs, ladder units, the amplifier's input and output pairs) are separate instances; devices drawn with m > 1 (current mirrors, the binary trim units) share one mismatch draw, which overstates their mismatch.
+Every testbench drives the inputs through 50 ohm and the references through 25 ohm, buffers the clock pins through kit standard cells, and loads the residue with the next stage (one subcircuit, nextstage, in benches/testbed.spice): 0.5 pF of cap_cmim per side, bottom-plate sampled on ph2 with its top plates held at 0.35 V in ph1 as its own summing node would hold them, and six StrongARM comparators. The residue is read as the next stage holds it: the difference across its two load capacitors once its top plates have opened at the falling edge of ph2 and before its input switches open 0.3 ns later (after that both plates of each capacitor float and their difference is no longer the residue, doc/failures.rst). conv and offset print that reading against outp - outn as ph2 falls, and the project's reading rows hold the two within 10 uV. The testbenches start asleep and release pd at 90 ns, so the first conversion goes through the CMFB's init phase as in use. The testbed also places a source corner every 0.2 ns in the few nanoseconds after each clock edge where the latches regenerate, so that ngspice never takes one long time step across the start of a regeneration (doc/failures.rst, "Time step collapse, the cause"). Devices that must mismatch (unit capacitors, comparator input pairs, ladder units, the amplifier's input and output pairs) are separate instances; devices drawn with m > 1 (current mirrors, the binary trim units) share one mismatch draw, which overstates their mismatch.
 
 The conv testbench converts 18 test points: plus and minus 0.98 Vref, 2 mV either side of each of the six thresholds (taken from the pin Vref), and four inputs within 40 mV of a threshold with the decision forced one level off through the test pins. The thresholds testbench finds each threshold in the stage with three bisection tests (steps of 20 and 10 mV) and reports the far end of the 10 mV bracket.
 
@@ -181,7 +181,6 @@ The minutes are wall-clock minutes of each run while up to eight ran at once, re
 - Copies made with m share one mismatch draw, which overstates the mismatch of current mirrors and binary trim units; the matched pairs are separate instances.
 - SNDR is held by noise: the amplify phase's output noise (about 0.17 mV rms input-referred at tt) and the sampling noise (0.09 mV) leave the model about 2 dB above the 57 dB limit. Flicker noise below 1 kHz, the bin width of the 4096-point record, is left out of the estimate.
 - The model's settling error is essentially zero at every corner, while the settle testbench reads up to 0.02 to 0.04 mV on the extracted core, proportional to the residue and of one sign. That part is a slow tail or a drift over the 1 us reference run that a two-pole loop does not hold; the agreement row allows 0.1 mV.
-- The model's static gain at trim code 16 is 0.18% below the transistors': it trims to code 15 at tt where the trim bench finds 19. Both remove the difference by trim, so it does not reach SNDR.
 - The model's frozen amplifier and its comparator testbench draw their own mismatch at each seed, not the stage's; the sampling units are the stage's own. The model leaves out the amplifier's gain variation over the swing, the sampling switch's distortion and bandwidth, comparator noise and the amplifier's offset.
 - CI takes 33.2 to 36.6 minutes on 8 cores and 233 to 256 CPU-minutes, over its 30-minute aim, and would pass its 120-minute limit on a 2-core machine.
 - The kit's slow standard-cell library is characterised at 1.08 V, below the 1.14 V supply minimum, so the flow's setup slack is pessimistic; its hold slack at the fast corner is 0.107 ns.
