@@ -1,4 +1,4 @@
-lonmdac wake-up: releases after and before a ph2 edge and before a ph1 edge
+lonmdac wake-up: releases in the gap before a ph2 edge, in ph1 and before a ph1 edge
 .include stage/lonmdac.spice
 .include benches/testbed.spice
 * 1 tohm and 0.1 ff from every node: the first lets the operating point converge with the nodes
@@ -22,20 +22,22 @@ xtb vdd 0 sigp sign clock1 clock2 pd trim0 trim1 trim2 trim3 trim4 test
 bsigp sigp 0 v = 0.6 + 0.45 * v(xtb.vrefsense)
 bsign sign 0 v = 0.6 - 0.45 * v(xtb.vrefsense)
 
-* asleep from the operating point; releases 1 ns after a ph2 edge, 5.5 ns before one (while ph1
-* is still high, so it is taken at that edge) and 1 ns before a ph1 edge
-vpd pd 0 pwl(0 {vdd} 298.5n {vdd} 298.7n 0 1710n 0 1710.2n {vdd}
+* asleep from the operating point; releases 1 ns before a ph2 edge (after ph1 has fallen, so it is
+* taken one period later), 5.5 ns before one (while ph1 is still high, so it is taken at that edge)
+* and 1 ns before a ph1 edge
+vpd pd 0 pwl(0 {vdd} 296.5n {vdd} 296.7n 0 1710n 0 1710.2n {vdd}
 + 2892n {vdd} 2892.2n 0 4010n 0 4010.2n {vdd} 5199n {vdd} 5199.2n 0)
 
 .control
 save v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn)
+save v(xtb.vcm) v(xtb.xdut.init)
 tran 2n 6.4u
 let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)
 let common = (v(xtb.outp) + v(xtb.outn)) / 2
 
 * every residue of each awake window, held on the load after ph2 falls
 let window = 0
-foreach release 298.5e-9 2892e-9 5199e-9
+foreach release 296.5e-9 2892e-9 5199e-9
   let window = window + 1
   echo release $&window $release
   let held = 0
@@ -58,6 +60,38 @@ foreach release 298.5e-9 2892e-9 5199e-9
     echo residue $&window $&held $&wake_residue $&wake_common
     let held = held + 200e-9
   end
+end
+
+* outputs against vcm where the next stage samples them, as ph2 falls, while asleep (from one
+* period after pd rises) and from each release until init; the peaks between are its comparators'
+* kickback and are printed only
+let hold_common = (v(xtb.outp) + v(xtb.outn)) / 2 - v(xtb.vcm)
+let hold_differential = v(xtb.outp) - v(xtb.outn)
+let window = 0
+foreach release 296.5e-9 2892e-9 5199e-9
+  let window = window + 1
+  let asleep = 0
+  if window = 2
+    let asleep = 1910e-9
+  end
+  if window = 3
+    let asleep = 4210e-9
+  end
+  meas tran init_rise when v(xtb.xdut.init)=0.5 rise=1 from=$release
+  echo init $&window $&init_rise
+  let instant = 192.5e-9
+  while instant < init_rise
+    if instant > asleep
+      meas tran sampled_common find hold_common at=$&instant
+      meas tran sampled_differential find hold_differential at=$&instant
+      echo hold $&window $&instant $&sampled_common $&sampled_differential
+    end
+    let instant = instant + 200e-9
+  end
+  meas tran peak_common_high max hold_common from=$&asleep to=$&init_rise
+  meas tran peak_common_low min hold_common from=$&asleep to=$&init_rise
+  meas tran peak_differential_high max hold_differential from=$&asleep to=$&init_rise
+  meas tran peak_differential_low min hold_differential from=$&asleep to=$&init_rise
 end
 .endc
 .end

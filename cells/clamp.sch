@@ -12,6 +12,8 @@ C {iopin.sym} -600 -320 0 0 {name=p5 lab=outp}
 C {iopin.sym} -600 -300 0 0 {name=p6 lab=outn}
 C {iopin.sym} -600 -280 0 0 {name=p7 lab=vcm}
 C {iopin.sym} -600 -260 0 0 {name=p8 lab=cmc}
+C {opin.sym} -600 -240 0 0 {name=p9 lab=hold}
+C {opin.sym} -600 -220 0 0 {name=p10 lab=holdb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MHPa l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {hold latch, set in power-down} 40 -480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=vdd}
@@ -94,6 +96,7 @@ C {lab_pin.sym} 580 200 0 0 {name=l34 lab=vdd}
 T {outputs held at vcm from power-down until the init phase, so the next stage never samples a stage without clocks} -20 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cmc to ground, or the output sinks pull the clamped outputs from vcm} 840 120 0 0 0.2 0.2 {}
+T {hold also keeps the amplifier and the cmfb replica powered down until init, or once the bias is up the output pmos overpower these small switches} -20 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 170 0 0 {name=l90 lab=cmc}
 C {lab_pin.sym} 780 200 0 0 {name=l91 lab=hold}
 C {lab_pin.sym} 820 230 0 0 {name=l92 lab=vss}

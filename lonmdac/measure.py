@@ -137,6 +137,57 @@ def report_wake(text, vdd):
     return lines
 
 
+def hold_windows(text):
+    """Output common mode against vcm and output differential where the next stage samples, in each
+    window asleep before the release and from the release until init."""
+    releases = {row["window"]: row["time"] for row in parse_records(text, "release", ["window", "time"])}
+    inits = {}
+    for row in parse_records(text, "init", ["window", "time"]):
+        if row["window"] in inits:
+            raise MeasureError(f"window {row['window']:g} has two init records")
+        inits[row["window"]] = row["time"]
+    if set(inits) != set(releases):
+        raise MeasureError("init records of windows %s, releases of %s" % (sorted(inits), sorted(releases)))
+    rows = parse_records(text, "hold", ["window", "time", "common", "differential"])
+    unknown = {row["window"] for row in rows} - set(releases)
+    if unknown:
+        raise MeasureError("hold records of windows without a release: %s" % sorted(unknown))
+    parts = []
+    for window in sorted(releases):
+        release, init = releases[window], inits[window]
+        if init <= release:
+            raise MeasureError(f"window {window:g} init at {init:g} s, not after its release at {release:g} s")
+        own = [row for row in rows if row["window"] == window]
+        if any(row["time"] >= init for row in own):
+            raise MeasureError(f"window {window:g} has a hold record after init")
+        for part, instants in (("asleep", [row for row in own if row["time"] <= release]),
+                               ("released", [row for row in own if row["time"] > release])):
+            if not instants:
+                raise MeasureError(f"window {window:g} has no hold record {part}")
+            parts.append(dict(window=window, part=part, instants=len(instants),
+                              common=worst(instants, key=lambda row: abs(row["common"]))["common"],
+                              differential=worst(instants, key=lambda row: abs(row["differential"]))["differential"]))
+    return parts
+
+
+def report_hold(text, vdd):
+    """Worst output common mode against vcm and worst output differential before each init."""
+    parts = hold_windows(text)
+    lines = []
+    for part in parts:
+        lines.append("window %d %s, %d samples: common %+.3f mV differential %+.3f mV" % (
+            part["window"], part["part"], part["instants"], part["common"] * 1e3, part["differential"] * 1e3))
+    lines.append("hold_common_mv = %.6f" % (abs(worst(parts, key=lambda part: abs(part["common"]))["common"]) * 1e3))
+    lines.append("hold_differential_mv = %.6f" % (
+        abs(worst(parts, key=lambda part: abs(part["differential"]))["differential"]) * 1e3))
+    return lines
+
+
+def report_wake_hold(text, vdd):
+    """Residues and wake-up time, then the held outputs before each init."""
+    return report_wake(text, vdd) + report_hold(text, vdd)
+
+
 THRESHOLD_FRACTIONS = [-0.625, -0.375, -0.125, 0.125, 0.375, 0.625]
 THRESHOLD_FIELDS = ["period", "comparator", "vin", "vref", "d0", "d1", "d2", "d3", "d4", "d5"]
 
@@ -209,7 +260,8 @@ def main(argv):
     return 0
 
 
-REPORTS = {"conv": report_conv, "settle": report_settle, "wake": report_wake, "thresholds": report_thresholds}
+REPORTS = {"conv": report_conv, "settle": report_settle, "wake": report_wake, "wake_hold": report_wake_hold,
+           "thresholds": report_thresholds}
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

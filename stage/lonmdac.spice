@@ -6,10 +6,10 @@
 xclock vdd vss ph1 ph2 pd pdb p1 p1b p1a p1ab p1d p1db p2 p2b p2d p2db cmp init initb clkgen
 xbias vdd vss pd pdb ibota ibcmfb bias
 
-* mdac core
+* mdac core, powered down by the clamp's latch until init
 xcore vdd vss sump sumn outp outn outp outn cmc yp yn vrefn vcm bcfp bcfn bp1 bp2 bp3 bp4 bp5 bp6 bn1 bn2 bn3 bn4 bn5 bn6
-+ p1 p1b p1a p2d p2db init initb trim0 trim1 trim2 trim3 trim4 ibota ibcmfb pd pdb cmd cmd core
-xclamp vdd vss pd init outp outn vcm cmc clamp
++ p1 p1b p1a p2d p2db init initb trim0 trim1 trim2 trim3 trim4 ibota ibcmfb hold holdb cmd cmd core
+xclamp vdd vss pd init outp outn vcm cmc hold holdb clamp
 
 * input sampling
 xsamplep vdd vss inp p1d p1db pd bcfp bp1 bp2 bp3 bp4 bp5 bp6 bootsw

@@ -202,3 +202,94 @@ def test_threshold_overlapping_decisions_keep_the_far_end():
     assert report[-1] == "threshold_shift_mv = 8.000"
     assert "decisions overlap" in report[-3]
 
+
+
+
+def hold_text(asleep=((0.001, -0.002),), released=((0.004, 0.003), (-0.001, -0.005)),
+              window=1, release=2.965e-07, init=6.0012e-07):
+    """A window's release, init and samples (common against vcm, differential), asleep and after the release."""
+    lines = ["release %d %g" % (window, release), "init %d %g" % (window, init)]
+    for index, (common, differential) in enumerate(asleep):
+        lines.append("hold %d %g %g %g" % (window, release - 104e-9 - index * 200e-9, common, differential))
+    for index, (common, differential) in enumerate(released):
+        lines.append("hold %d %g %g %g" % (window, release + 96e-9 + index * 200e-9, common, differential))
+    return "\n".join(lines)
+
+
+def test_hold_reads_the_largest_sample_in_mv():
+    from lonmdac.measure import report_hold
+    lines = report_hold(hold_text(), VDD)
+    assert lines[-2] == "hold_common_mv = 4.000000"
+    assert lines[-1] == "hold_differential_mv = 5.000000"
+    assert lines[0] == "window 1 asleep, 1 samples: common +1.000 mV differential -2.000 mV"
+    assert lines[1] == "window 1 released, 2 samples: common +4.000 mV differential -5.000 mV"
+
+
+def test_hold_counts_either_sign():
+    from lonmdac.measure import report_hold
+    lines = report_hold(hold_text(asleep=((-0.012, 0.001),), released=((0.003, -0.0155),)), VDD)
+    assert lines[-2] == "hold_common_mv = 12.000000"
+    assert lines[-1] == "hold_differential_mv = 15.500000"
+    lines = report_hold(hold_text(asleep=((0.012, -0.001),), released=((-0.003, 0.0155),)), VDD)
+    assert lines[-2] == "hold_common_mv = 12.000000"
+    assert lines[-1] == "hold_differential_mv = 15.500000"
+
+
+def test_hold_worst_sample_in_either_order():
+    from lonmdac.measure import report_hold
+    small = (0.001, -0.002)
+    large = (-0.009, 0.007)
+    for released in ((small, large), (large, small)):
+        lines = report_hold(hold_text(released=released), VDD)
+        assert lines[-2] == "hold_common_mv = 9.000000"
+        assert lines[-1] == "hold_differential_mv = 7.000000"
+
+
+def test_hold_worst_part_and_window_in_either_order():
+    from lonmdac.measure import report_hold
+    first = hold_text(asleep=((0.0, 0.018),), released=((0.001, 0.0),))
+    second = hold_text(window=2, release=2.892e-06, init=3.0005e-06,
+                       asleep=((0.0, 0.0),), released=((-0.006, 0.0),))
+    for text in (first + "\n" + second, second + "\n" + first):
+        lines = report_hold(text, VDD)
+        assert lines[-2] == "hold_common_mv = 6.000000"
+        assert lines[-1] == "hold_differential_mv = 18.000000"
+
+
+def test_wake_hold_reports_residues_and_hold():
+    from lonmdac.measure import report_wake_hold
+    text = wake_text([0.3001, 0.3, 0.3]).replace("release 1 1.2985e-06", hold_text(release=1.2985e-06, init=1.6e-06))
+    lines = report_wake_hold(text, VDD)
+    assert "error_mv = 0.02500" in lines
+    assert "time_ns = 494.00" in lines
+    assert lines[-2:] == ["hold_common_mv = 4.000000", "hold_differential_mv = 5.000000"]
+
+
+def test_hold_missing_records_fail():
+    from lonmdac.measure import report_hold
+    text = hold_text()
+    for tag in ("release", "init", "hold"):
+        with pytest.raises(MeasureError):
+            report_hold("\n".join(line for line in text.splitlines() if line.split()[0] != tag), VDD)
+    # no sample asleep, or none between the release and init
+    for text in (hold_text(asleep=()), hold_text(released=())):
+        with pytest.raises(MeasureError):
+            report_hold(text, VDD)
+
+
+def test_hold_garbled_records_fail():
+    from lonmdac.measure import report_hold
+    good = hold_text()
+    cases = [good.replace("hold 1 3.925e-07 0.004", "hold 1 3.925e-07 x"),
+             good.replace("hold 1 3.925e-07 0.004", "hold 1 3.925e-07 nan"),
+             good.replace("hold 1 3.925e-07 0.004 0.003", "hold 1 3.925e-07 0.004"),
+             # init before the release, a sample after init, init twice
+             hold_text(init=2.9e-07, released=()),
+             hold_text(init=5e-07),
+             good + "\ninit 1 6.1e-07",
+             # samples or an init of a window without a release
+             good + "\nhold 2 1.9925e-06 0 0",
+             good + "\ninit 2 3.0005e-06"]
+    for text in cases:
+        with pytest.raises(MeasureError):
+            report_hold(text, VDD)
