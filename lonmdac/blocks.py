@@ -26,6 +26,13 @@ UNDECIDED_LIMIT = 2
 NOISE_TOP = 10
 FROZEN_TOLERANCE_V = 1e-3
 
+# the small step must move the residue by at least this much, start from rest and be settled within
+# RESPONSE_SETTLED of itself over the last 10 ns of its record
+RESPONSE_MINIMUM_V = 5e-3
+RESPONSE_SETTLED = 1e-3
+RESPONSE_QUIET_S = 10e-9
+STEP_PATHS = ["dac", "load"]
+
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9, "p": 1e-12,
             "f": 1e-15, "a": 1e-18}
 
@@ -117,6 +124,9 @@ def single(log, tag, fields, name):
 # amplifier
 
 UNITS_MARKER = "* drawn unit capacitors of the stage (lines added by lonmdac/blocks.py)"
+DEVICES_MARKER = "* device capacitance on the summing nodes (lines added by lonmdac/blocks.py)"
+# operating-point capacitance of a mos terminal to all others, by its position on the card
+TERMINAL_CAPACITANCE = ["cdd", "cgg", "css"]
 SLEW_FIELDS = ["edge", "moved", "time_low", "time_high", "step", "slope"]
 
 
@@ -160,6 +170,36 @@ def noise_totals(log):
     return total, devices
 
 
+def step_response(log, name="amplifier"):
+    """Normalised errors e(t) = (final - v(t)) / (final - v(0)) of the frozen loop's small steps on a dac
+    unit's plate (dac) and on the next stage's load (load).
+
+    The deck prints the residue's change from its operating point at even times from the steps, and
+    the change at a later time as the final value."""
+    rows = records(log, "response", ["time"] + STEP_PATHS, name)
+    finals = single(log, "response_final", STEP_PATHS, name)
+    if len(rows) < 3:
+        raise BlockError(f"{name}: {len(rows)} step response records")
+    interval = rows[1]["time"]
+    if interval <= 0 or any(abs(row["time"] - index * interval) > 1e-3 * interval for index, row in enumerate(rows)):
+        raise BlockError(f"{name}: step response records are not evenly spaced from zero")
+    result = dict(step_interval_s=interval)
+    for path in STEP_PATHS:
+        final = finals[path]
+        if abs(final) < RESPONSE_MINIMUM_V:
+            raise BlockError("%s: the %s step moved the residue by %.3g mV" % (name, path, final * 1e3))
+        errors = [(final - row[path]) / final for row in rows]
+        if abs(errors[0] - 1) > RESPONSE_SETTLED:
+            raise BlockError(f"{name}: the {path} step response does not start from the operating point")
+        quiet = errors[-int(round(RESPONSE_QUIET_S / interval)) - 1:]
+        if len(quiet) >= len(errors) or max(abs(error) for error in quiet) > RESPONSE_SETTLED:
+            raise BlockError("%s: the %s step response has not settled by the end of its record (%.3g at %.1f ns)" % (
+                name, path, errors[-1], rows[-1]["time"] * 1e9))
+        result["step_error_" + path] = errors
+        result["step_%s_v" % path] = final
+    return result
+
+
 def amplifier_results(log, name="amplifier"):
     """Parameters of the amplifier from its deck's log, and lines that say how they were found."""
     slew = single(log, "slew", SLEW_FIELDS, name)
@@ -179,17 +219,27 @@ def amplifier_results(log, name="amplifier"):
             frozen["residue"], reference["residue"]))
     if loop["gain"] <= 1 or loop["crossover"] <= 0:
         raise BlockError("loop gain %g at 100 Hz, crossover %g Hz" % (loop["gain"], loop["crossover"]))
+    response = step_response(log, name)
     result = dict(vref_v=reference["vref"], loop_gain=loop["gain"], crossover_hz=loop["crossover"],
                   phase_margin_deg=loop["margin"], slew_v_per_s=slew["slope"],
-                  start_delay_s=slew["moved"] - slew["edge"], output_noise_v2=total)
+                  start_delay_s=slew["moved"] - slew["edge"], output_noise_v2=total,
+                  step_interval_s=response["step_interval_s"],
+                  **{"step_error_" + path: response["step_error_" + path] for path in STEP_PATHS})
 
     intercept = slew["time_low"] - 0.3 * slew["step"] / slew["slope"]
+    interval = response["step_interval_s"] * 1e9
+    every = max(1, int(round(10 / interval)))
     lines = ["full-scale step %.4f V after the ph2 pin edge at %.3f ns: 5%% at %.3f ns, slope %.4g V/us between "
              "the last crossings of 30%% (%.3f ns) and 50%% (%.3f ns), whose line leaves the start at %.3f ns" % (
                  slew["step"], slew["edge"] * 1e9, slew["moved"] * 1e9, slew["slope"] * 1e-6,
                  slew["time_low"] * 1e9, slew["time_high"] * 1e9, intercept * 1e9),
              "residue %.4f V at the end of ph2 of the small conversion, %.4f V in the frozen state" % (
-                 reference["residue"], frozen["residue"])]
+                 reference["residue"], frozen["residue"]),
+             "small steps of %s at the output" % ", ".join(
+                 "%.2f mV (%s)" % (response["step_%s_v" % path] * 1e3, path) for path in STEP_PATHS)]
+    for index in range(0, len(response["step_error_dac"]), every):
+        lines.append("step error at %.0f ns: %s" % (index * interval, ", ".join(
+            "%s %.3g" % (path, response["step_error_" + path][index]) for path in STEP_PATHS)))
     for device, power in sorted(devices.items(), key=lambda item: -item[1])[:NOISE_TOP]:
         lines.append("noise contributor %s %.4g V2" % (device, power))
     return result, lines
@@ -204,11 +254,22 @@ def unit_lines(units):
     return lines
 
 
-def amplifier(folder, header, netlist, root, vdd, temp, units=None):
-    """Slew, start delay, pin vref, loop gain, crossover, phase margin and output noise at this corner.
+def device_lines(devices):
+    """Control lines printing, in the frozen state, the capacitance of each device terminal on a summing node."""
+    lines = []
+    for index, (instance, model, terminal, _) in enumerate(devices):
+        lines.append("let capacitance = @n.xdv.xcore.%s.n%s[%s]" % (instance, model, TERMINAL_CAPACITANCE[terminal]))
+        lines.append("echo summing %d $&capacitance" % index)
+    return lines
 
-    With units (instance names of cap_cmim in the core) it also returns their drawn values in the stage."""
-    inserts = {UNITS_MARKER: unit_lines(units or [])}
+
+def amplifier(folder, header, netlist, root, vdd, temp, units=None, devices=None):
+    """Slew, start delay, pin vref, loop gain, crossover, phase margin, output noise and step response at this
+    corner.
+
+    With units (instance names of cap_cmim in the core) it also returns their drawn values in the stage, and
+    with devices (from summing_devices) the capacitance that those devices add to each summing node."""
+    inserts = {UNITS_MARKER: unit_lines(units or []), DEVICES_MARKER: device_lines(devices or [])}
     text = deck_text(os.path.join(root, BENCHES, "amplifier.sp"), header, netlist, root, vdd, temp, inserts)
     log = simulate(folder, "amplifier", text)
     result, lines = amplifier_results(log)
@@ -218,6 +279,15 @@ def amplifier(folder, header, netlist, root, vdd, temp, units=None):
         if [int(row["index"]) for row in drawn] != list(range(len(units))):
             raise BlockError("amplifier: drawn unit values do not match the units asked for")
         result["drawn"] = {unit: row["value"] for unit, row in zip(units, drawn)}
+    if devices:
+        found = records(log, "summing", ["index", "value"], "amplifier")
+        if [int(row["index"]) for row in found] != list(range(len(devices))):
+            raise BlockError("amplifier: summing-node device capacitances do not match the devices asked for")
+        if any(row["value"] <= 0 for row in found):
+            raise BlockError("amplifier: a summing-node device has no capacitance")
+        for side, node in SIDES.items():
+            result["summing_devices_%s_f" % side] = sum(
+                row["value"] for row, device in zip(found, devices) if device[3] == node)
     return result
 
 
@@ -283,6 +353,23 @@ def core_capacitors(text):
     if not parasitics:
         raise BlockError("the core has no parasitic C elements: this netlist is not the one extracted from the layout")
     return units, parasitics
+
+
+def summing_devices(text):
+    """MOS terminals on either summing node: instance, model, terminal (0 drain, 1 gate, 2 source) and node."""
+    devices = []
+    for card in core_cards(text):
+        words = card.split()
+        positional = [word for word in words[1:] if "=" not in word]
+        if not words[0].startswith("x") or len(positional) != 5 or "mos" not in positional[-1]:
+            continue
+        for terminal, node in enumerate(positional[:3]):
+            if node in SIDES.values():
+                devices.append((words[0], positional[-1], terminal, node))
+    for node in SIDES.values():
+        if not any(device[3] == node and device[2] == 1 for device in devices):
+            raise BlockError(f"no amplifier input on {node} in the core")
+    return devices
 
 
 def unit_names(text):
@@ -383,9 +470,18 @@ def comparators(folder, header, netlist, root, vdd, temp):
 
 # settling on transistors
 
-def settle_run(folder, header, netlist, root):
-    """Residue records (amplify, conversion, residue) of the project's settle testbench."""
+def settle_run(folder, header, netlist, root, phases=()):
+    """Residue records (amplify, conversion, residue) of the project's settle testbench.
+
+    Further amplify phases (in s) go on the end of the deck's own list of phases."""
     text = deck_text(os.path.join(root, "benches", "settle.sp"), header, netlist, root)
+    if phases:
+        lines = text.splitlines()
+        loops = [index for index, line in enumerate(lines) if line.split()[:2] == ["foreach", "amplify"]]
+        if len(loops) != 1:
+            raise BlockError("settle.sp has %d lines 'foreach amplify', expected one" % len(loops))
+        lines[loops[0]] += "".join(" %g" % phase for phase in phases)
+        text = "\n".join(lines) + "\n"
     log = simulate(folder, "settle", text)
     return records(log, "residue", ["amplify", "conversion", "residue"], "settle")
 
@@ -400,16 +496,21 @@ def characterise(folder, header, netlist, root, vdd, temp, comparators=True):
     """Every block parameter of the model at this corner and seed.
 
     The sampling units are taken as drawn in the amplifier deck's stage, so they carry the corner and
-    the mismatch sample; the wiring, summing-node and trim capacitance are the netlist's."""
+    the mismatch sample; the wiring, summing-node and trim capacitance are the netlist's. The whole
+    summing node adds to the sampling units the extracted wiring, the trim units and the capacitance of
+    the devices on it in the frozen amplify state."""
     try:
         with open(netlist) as handle:
             text = handle.read()
     except OSError as error:
         raise BlockError(f"cannot read {netlist}: {error}")
     units = unit_names(text)
-    parameters = amplifier(folder, header, netlist, root, vdd, temp, units=units)
+    parameters = amplifier(folder, header, netlist, root, vdd, temp, units=units, devices=summing_devices(text))
     drawn = parameters.pop("drawn")
     parameters.update(capacitors_from_text(text, drawn))
+    parameters["summing_devices_f"] = (parameters["summing_devices_p_f"] + parameters["summing_devices_n_f"]) / 2
+    parameters["summing_f"] = (parameters["sampling_f"] + parameters["sum_parasitic_f"] + parameters["trim_f"]
+                               + parameters["summing_devices_f"])
     if comparators:
         parameters.update(comparator_bench(folder, header, netlist, root, vdd, temp))
     return parameters

@@ -12,6 +12,11 @@ KELVIN = 273.15
 
 RATE = 5e6
 AMPLIFY_S = 95e-9
+# the agree bench's shortened amplify phase
+SHORT_AMPLIFY_S = 50e-9
+# agreement allowed there: 0.1 mV or 10% of the transistors' error, whichever is larger
+SHORT_ALLOWANCE_V = 0.1e-3
+SHORT_ALLOWANCE_FRACTION = 0.1
 CENTRE = 16
 TRIM_BITS = 5
 # one trim code moves the gain by 0.045% (trim bench, every corner)
@@ -28,8 +33,10 @@ SEED = 1
 # the settle testbench's inputs, as fractions of vref, one per conversion
 SETTLE_FRACTIONS = [0.98, -0.98, 0.98, -0.98, 0.36, -0.36, 0.6]
 
-REQUIRED = ["vref_v", "cf_f", "dac_f", "sampling_f", "loop_gain", "crossover_hz", "phase_margin_deg",
-            "slew_v_per_s", "start_delay_s", "output_noise_v2", "temp_c", "comparator_offsets_v"]
+REQUIRED = ["vref_v", "cf_f", "dac_f", "sampling_f", "summing_f", "loop_gain", "crossover_hz", "phase_margin_deg",
+            "slew_v_per_s", "start_delay_s", "step_interval_s", "step_error_dac", "step_error_load",
+            "output_noise_v2", "temp_c", "comparator_offsets_v"]
+STEP_PATHS = ["dac", "load"]
 
 
 class ModelError(Exception):
@@ -37,9 +44,12 @@ class ModelError(Exception):
 
 
 def ideal_parameters():
-    """A stage of exact units, 80 dB of loop gain and no noise or offset."""
-    return dict(vref_v=0.5, cf_f=250e-15, dac_f=[125e-15] * 6, sampling_f=1.0e-12, loop_gain=1e4,
+    """A stage of exact units, 80 dB of loop gain, a two-pole loop and no noise, offset or parasitic."""
+    interval = 0.25e-9
+    return dict(vref_v=0.5, cf_f=250e-15, dac_f=[125e-15] * 6, sampling_f=1.0e-12, summing_f=1.0e-12, loop_gain=1e4,
                 crossover_hz=100e6, phase_margin_deg=70.0, slew_v_per_s=200e6, start_delay_s=3e-9,
+                step_interval_s=interval, step_error_dac=two_pole_step(100e6, 70.0, interval, 601),
+                step_error_load=[0.0] * 601,
                 output_noise_v2=0.0, temp_c=27.0, comparator_offsets_v=[0.0] * 6, noisy=False)
 
 
@@ -53,11 +63,19 @@ def check(parameters):
             raise ModelError(f"parameter {name} is not a finite number: {parameters[name]!r}")
     if len(parameters["dac_f"]) != 6 or len(parameters["comparator_offsets_v"]) != 6:
         raise ModelError("six dac units and six comparator offsets are needed")
-    for name in ["vref_v", "cf_f", "sampling_f", "loop_gain", "crossover_hz", "slew_v_per_s"]:
+    for name in ["vref_v", "cf_f", "sampling_f", "loop_gain", "crossover_hz", "slew_v_per_s", "step_interval_s"]:
         if parameters[name] <= 0:
             raise ModelError(f"parameter {name} must be positive: {parameters[name]}")
-    if not 0 < parameters["phase_margin_deg"] < 90:
-        raise ModelError("phase margin outside the two-pole model: %g deg" % parameters["phase_margin_deg"])
+    if parameters["summing_f"] < parameters["sampling_f"]:
+        raise ModelError("summing node capacitance %g F is less than its sampling units' %g F" % (
+            parameters["summing_f"], parameters["sampling_f"]))
+    tables = [parameters["step_error_" + path] for path in STEP_PATHS]
+    if not all(isinstance(table, list) and len(table) >= 2 for table in tables):
+        raise ModelError("a step response is not a table")
+    if abs(tables[0][0] - 1) > 0.01:
+        raise ModelError("the dac step response does not start at 1")
+    if len({len(table) for table in tables}) != 1:
+        raise ModelError("the step responses differ in length")
 
 
 def trim_capacitance(cf, code, bit_weights=(1, 2, 4, 8, 16)):
@@ -87,10 +105,12 @@ def static_residue(vin, thermometer, parameters, code=CENTRE, bit_weights=(1, 2,
 
 
 def closed_loop(parameters):
-    """Natural frequency and damping of the amplify loop from its crossover and phase margin.
+    """Natural frequency and damping of a two-pole loop from its crossover and phase margin.
 
     With T(s) = wu p2 / (s (s + p2)), PM = 90 deg - atan(wc / p2) and |T(jwc)| = 1; the closed loop is
     wu p2 / (s^2 + p2 s + wu p2)."""
+    if not 0 < parameters["phase_margin_deg"] < 90:
+        raise ModelError("phase margin outside the two-pole loop: %g deg" % parameters["phase_margin_deg"])
     crossover = 2 * math.pi * parameters["crossover_hz"]
     second_pole = crossover * math.tan(math.radians(parameters["phase_margin_deg"]))
     unity = crossover * math.sqrt(1 + (crossover / second_pole) ** 2)
@@ -112,29 +132,49 @@ def linear_error(error, slope, time, natural, damping):
     return weight * math.exp(fast * time) + (error - weight) * math.exp(slow * time)
 
 
-def settling_error(target, parameters, amplify=AMPLIFY_S):
-    """Residue's distance from its settled value at the end of the amplify phase.
+def two_pole_step(crossover_hz, phase_margin_deg, interval, points):
+    """Normalised step error of a two-pole loop, tabulated like the amplifier testbench's step."""
+    natural, damping, _ = closed_loop(dict(crossover_hz=crossover_hz, phase_margin_deg=phase_margin_deg))
+    return [linear_error(1.0, 0.0, index * interval, natural, damping) for index in range(points)]
 
-    The output starts from the ph1 reset (zero) and slews at SR while the distance left exceeds
-    SR / wu, then follows the linear loop from that distance and slope."""
-    natural, damping, unity = closed_loop(parameters)
-    slew = parameters["slew_v_per_s"]
+
+def settling_error(target, parameters, amplify=AMPLIFY_S, previous=0.0):
+    """Residue's distance from its settled value at the end of the amplify phase, as the next stage holds it.
+
+    Alone, a residue V would settle as the frozen loop's small step, leaving V eD(t). The output starts
+    from the ph1 reset (zero) and slews at SR until it meets that response at t0, the last time at
+    which it moves faster than SR (V |eD'(t0)| = SR), then follows it: after slewing for
+    ts = V (1 - eD(t0)) / SR, the distance at time t is V eD(t0 + t - ts). The next stage's load starts
+    from the previous residue Vp and lets go of it as eL(t), which leaves a further - Vp eL(t)."""
+    interval = parameters["step_interval_s"]
+    table = numpy.asarray(parameters["step_error_dac"], dtype=float)
+    times = interval * numpy.arange(len(table))
     window = amplify - parameters["start_delay_s"]
+    if not 0 <= window <= times[-1]:
+        raise ModelError("%.2f ns lies outside the step responses' %.2f ns" % (window * 1e9, times[-1] * 1e9))
+    held = previous * float(numpy.interp(window, times, parameters["step_error_load"]))
+
     size = abs(target)
-    linear_from = slew / unity
-    if size > linear_from:
-        slewing = (size - linear_from) / slew
+    sign = math.copysign(1.0, target)
+    slew = parameters["slew_v_per_s"]
+    faster = numpy.flatnonzero(size * numpy.abs(numpy.gradient(table, interval)) >= slew)
+    if faster.size:
+        meeting = faster[-1]
+        slewing = size * (1 - table[meeting]) / slew
         if slewing >= window:
-            return math.copysign(size - slew * window, target)
-        remaining = linear_error(linear_from, -slew, window - slewing, natural, damping)
-    else:
-        remaining = linear_error(size, 0.0, window, natural, damping)
-    return math.copysign(remaining, target)
+            return sign * (size - slew * window) - held
+        window += meeting * interval - slewing
+        if window > times[-1]:
+            raise ModelError("%.2f ns lies outside the step responses' %.2f ns" % (window * 1e9, times[-1] * 1e9))
+    return sign * size * float(numpy.interp(window, times, table)) - held
 
 
 def sampling_noise_v2(parameters):
-    """kT/C of both sides' sampling capacitors, input-referred and differential."""
-    return 2 * BOLTZMANN * (parameters["temp_c"] + KELVIN) / parameters["sampling_f"]
+    """kT/C of both sides, input-referred and differential.
+
+    The top-plate switch opens on the whole summing node, so each side keeps a charge of variance
+    kT Csum, which the sampling units Cs turn into an input of variance kT Csum / Cs^2."""
+    return 2 * BOLTZMANN * (parameters["temp_c"] + KELVIN) * parameters["summing_f"] / parameters["sampling_f"] ** 2
 
 
 def stage_gain(parameters):
@@ -157,7 +197,7 @@ def digital_output(code, word):
     return 2 ** (BACK_END_BITS - 1) * (numpy.asarray(code) + 3) + numpy.asarray(word)
 
 
-def convert_samples(vin, parameters, rng, code=None):
+def convert_samples(vin, parameters, rng, code=None, amplify=AMPLIFY_S):
     """One conversion per input: noise, decisions, settled residue, back end and correction."""
     check(parameters)
     trim = parameters.get("trim_code", CENTRE) if code is None else code
@@ -167,7 +207,11 @@ def convert_samples(vin, parameters, rng, code=None):
     thermometer = decisions(sampled, parameters)
     stage_code = thermometer.sum(axis=-1) - 3
     settled = static_residue(sampled, thermometer, parameters, trim)
-    residue = settled - numpy.array([settling_error(target, parameters) for target in settled.ravel()]).reshape(settled.shape)
+    # the conversions follow one another, the first after a wake-up with the next stage at zero
+    targets = settled.ravel()
+    previous = numpy.concatenate(([0.0], targets[:-1]))
+    errors = [settling_error(target, parameters, amplify, held) for target, held in zip(targets, previous)]
+    residue = settled - numpy.array(errors).reshape(settled.shape)
     word = back_end(residue, parameters["vref_v"])
     return dict(thermometer=thermometer, code=stage_code, settled=settled, residue=residue, back_end=word,
                 dout=digital_output(stage_code, word))
@@ -243,11 +287,11 @@ def sndr_run(parameters, seed=SEED, points=POINTS, signal_bin=SIGNAL_BIN):
     return spectrum_figures(result["dout"], signal_bin), result
 
 
-def settle_errors(parameters, fractions=SETTLE_FRACTIONS):
+def settle_errors(parameters, fractions=SETTLE_FRACTIONS, amplify=AMPLIFY_S):
     """Input-referred settling error of the settle testbench's conversions (no noise)."""
     quiet = dict(parameters, noisy=False)
     vin = numpy.array(fractions) * parameters["vref_v"]
-    result = convert_samples(vin, quiet, numpy.random.default_rng(SEED))
+    result = convert_samples(vin, quiet, numpy.random.default_rng(SEED), amplify=amplify)
     return (result["settled"] - result["residue"]) / 4
 
 
@@ -293,6 +337,18 @@ def model_bench():
     print("sfdr_db = %.3f" % figures["sfdr_db"])
 
 
+def compare(model, nominal, settled, label=""):
+    """Model and transistors, input-referred, conversion by conversion; prints each and returns both."""
+    conversions = sorted(nominal)
+    if conversions != list(range(1, len(SETTLE_FRACTIONS) + 1)):
+        raise ModelError("settle run conversions are %s, expected 1 to %d" % (conversions, len(SETTLE_FRACTIONS)))
+    transistors = numpy.array([(settled[conversion] - nominal[conversion]) / 4 for conversion in conversions])
+    for conversion, own, theirs in zip(conversions, model, transistors):
+        print("%sconversion %d model %.4f mV transistors %.4f mV difference %+.4f mV" % (
+            label, conversion, own * 1e3, theirs * 1e3, (own - theirs) * 1e3))
+    return numpy.asarray(model), transistors
+
+
 def agree_bench():
     from lonmdac import blocks
     from lonmdac.measure import settle_pairs
@@ -303,22 +359,32 @@ def agree_bench():
     parameters.setdefault("comparator_offsets_v", [0.0] * 6)
     parameters["temp_c"] = place["temp"]
     print_parameters(parameters)
-    model = settle_errors(dict(parameters, trim_code=CENTRE))
-    nominal, settled = settle_pairs(blocks.settle_run(place["folder"], place["header"], place["netlist"], place["root"]))
-    conversions = sorted(nominal)
-    if conversions != list(range(1, len(SETTLE_FRACTIONS) + 1)):
-        raise ModelError("settle run conversions are %s, expected 1 to %d" % (conversions, len(SETTLE_FRACTIONS)))
-    deltas = []
-    for conversion in conversions:
-        transistors = (settled[conversion] - nominal[conversion]) / 4
-        delta = model[conversion - 1] - transistors
-        deltas.append(abs(delta))
-        print("conversion %d model %.4f mV transistors %.4f mV difference %+.4f mV" % (
-            conversion, model[conversion - 1] * 1e3, transistors * 1e3, delta * 1e3))
-    transistor_worst = max(abs(settled[c] - nominal[c]) / 4 for c in conversions)
+    centred = dict(parameters, trim_code=CENTRE)
+
+    # the short run shares the long one's reference: the same conversions with a longer period
+    rows = blocks.settle_run(place["folder"], place["header"], place["netlist"], place["root"], [SHORT_AMPLIFY_S])
+    phases = sorted({row["amplify"] for row in rows})
+    if len(phases) != 3 or not math.isclose(phases[0], SHORT_AMPLIFY_S, rel_tol=1e-6):
+        raise ModelError("settle run amplify phases are %s, expected %g s and two longer" % (phases, SHORT_AMPLIFY_S))
+    nominal, settled = settle_pairs([row for row in rows if row["amplify"] != phases[0]])
+    short, _ = settle_pairs([row for row in rows if row["amplify"] != phases[1]])
+
+    model, transistors = compare(settle_errors(centred, amplify=phases[1]), nominal, settled)
     print("model_settle_mv = %.5f" % (numpy.abs(model).max() * 1e3))
-    print("transistor_settle_mv = %.5f" % (transistor_worst * 1e3))
-    print("settle_delta_mv = %.5f" % (max(deltas) * 1e3))
+    print("transistor_settle_mv = %.5f" % (numpy.abs(transistors).max() * 1e3))
+    print("settle_delta_mv = %.5f" % (numpy.abs(model - transistors).max() * 1e3))
+
+    model, transistors = compare(settle_errors(centred, amplify=phases[0]), short, settled,
+                                 "amplify %.0f ns " % (phases[0] * 1e9))
+    worst = numpy.abs(transistors).max()
+    delta = numpy.abs(model - transistors).max()
+    allowance = max(SHORT_ALLOWANCE_V, SHORT_ALLOWANCE_FRACTION * worst)
+    print("short_amplify_ns = %.1f" % (phases[0] * 1e9))
+    print("short_model_mv = %.5f" % (numpy.abs(model).max() * 1e3))
+    print("short_transistor_mv = %.5f" % (worst * 1e3))
+    print("short_delta_mv = %.5f" % (delta * 1e3))
+    print("short_allowance_mv = %.5f" % (allowance * 1e3))
+    print("short_agreement = %.4f" % (delta / allowance))
 
 
 BENCHES = {"model": model_bench, "agree": agree_bench}

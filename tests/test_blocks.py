@@ -2,8 +2,10 @@ import os
 
 import pytest
 
+import math
+
 from lonmdac.blocks import (BlockError, amplifier_results, capacitors, capacitors_from_text, comparator_results,
-                            deck_text, noise_totals, unit_names)
+                            deck_text, device_lines, noise_totals, step_response, summing_devices, unit_names)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 CORE = os.path.join(CASES, "blocks_core.spice")
@@ -79,6 +81,20 @@ def test_missing_core_fails():
         capacitors_from_text(read(CORE).replace(".subckt core", ".subckt other"))
 
 
+def test_devices_on_the_summing_nodes():
+    devices = summing_devices(read(CORE))
+    assert devices == [("x20", "sg13_lv_pmos", 1, "sump"), ("x21", "sg13_lv_pmos", 1, "sumn"),
+                       ("x22", "sg13_lv_nmos", 0, "sump")]
+    assert device_lines(devices)[::2] == ["let capacitance = @n.xdv.xcore.x20.nsg13_lv_pmos[cgg]",
+                                          "let capacitance = @n.xdv.xcore.x21.nsg13_lv_pmos[cgg]",
+                                          "let capacitance = @n.xdv.xcore.x22.nsg13_lv_nmos[cdd]"]
+
+
+def test_summing_node_without_amplifier_input_fails():
+    with pytest.raises(BlockError, match="sumn"):
+        summing_devices(without(read(CORE), "X21 "))
+
+
 # amplifier log
 
 def test_amplifier_figures():
@@ -92,6 +108,51 @@ def test_amplifier_figures():
     assert result["output_noise_v2"] == pytest.approx(1e-6)
     assert [line.split()[2] for line in lines if line.startswith("noise contributor")] == [
         "n.xdv.xm1.nsg13_lv_pmos", "n.xdv.xr1.nr1", "r.xdv.rbig"]
+
+
+def test_step_response_of_the_case():
+    # the case holds a second-order step of 30 MHz and damping 0.7 on the dac unit and a 5 ns pole on
+    # the load, every 1 ns
+    result = step_response(read(AMPLIFIER))
+    natural = 2 * math.pi * 30e6
+    assert result["step_interval_s"] == pytest.approx(1e-9)
+    assert [result["step_%s_v" % path] for path in ("dac", "load")] == pytest.approx([-0.05, -0.1])
+    assert result["step_error_load"][7] == pytest.approx(math.exp(-7 / 5), abs=2e-5)
+    damping = 0.7
+    ringing = natural * math.sqrt(1 - damping ** 2)
+    for index in (0, 5, 13, 40):
+        time = index * 1e-9
+        expected = math.exp(-damping * natural * time) * (
+            math.cos(ringing * time) + damping * natural / ringing * math.sin(ringing * time))
+        assert result["step_error_dac"][index] == pytest.approx(expected, abs=2e-5)
+
+
+def response_lines(text):
+    return [line for line in text.splitlines() if line.startswith("response ")]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: without(text, "response "),
+    lambda text: without(text, "response_final"),
+    lambda text: text.replace(response_lines(text)[30], "response 3e-08 nan -0.1"),
+    lambda text: text.replace(response_lines(text)[30], "response 3e-08 -0.05"),
+    lambda text: text.replace(response_lines(text)[30], "response 3e-08 -0.0x5 -0.1"),
+    lambda text: text.replace(response_lines(text)[30], "response 3.5e-08 -0.05 -0.1"),
+    lambda text: text.replace(response_lines(text)[0], ""),
+    lambda text: "\n".join(line for line in text.splitlines() if line not in response_lines(text)[40:]),
+    lambda text: text.replace("response_final -0.05 -0.1", "response_final -0.0001 -0.1"),
+    lambda text: text.replace("response_final -0.05 -0.1", "response_final -0.05"),
+    lambda text: text.replace("response_final -0.05 -0.1", "response_final -0.05 -0.1\nresponse_final -0.05 -0.1"),
+    lambda text: text.replace(response_lines(text)[0], "response 0 0.01 0"),
+    lambda text: text.replace(response_lines(text)[-1], response_lines(text)[-1].rsplit(" ", 2)[0] + " -0.045 -0.1"),
+    lambda text: text.replace(response_lines(text)[-1], response_lines(text)[-1].rsplit(" ", 1)[0] + " -0.08"),
+])
+def test_missing_or_garbled_step_response_fails(garble):
+    text = garble(read(AMPLIFIER))
+    with pytest.raises(BlockError):
+        step_response(text)
+    with pytest.raises(BlockError):
+        amplifier_results(text)
 
 
 def test_noise_shares_come_from_the_generators():

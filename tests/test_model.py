@@ -103,6 +103,103 @@ def test_single_pole_limit_decays_at_the_crossover():
     assert error == pytest.approx(math.exp(-2 * math.pi * 100e6 * 20e-9), rel=0.02)
 
 
+def second_order(time, natural, damping):
+    ringing = natural * math.sqrt(1 - damping ** 2)
+    return math.exp(-damping * natural * time) * (
+        math.cos(ringing * time) + damping * natural / ringing * math.sin(ringing * time))
+
+
+def with_response(function, interval=0.25e-9, points=601, **changes):
+    table = [function(index * interval) for index in range(points)]
+    return dict(quiet(), step_interval_s=interval, step_error_dac=table, step_error_load=[0.0] * points, **changes)
+
+
+@pytest.mark.parametrize("amplify", [12e-9, 20e-9, 31e-9, 45e-9])
+def test_linear_settling_follows_a_known_second_order_step(amplify):
+    natural, damping = 2 * math.pi * 30e6, 0.6
+    parameters = with_response(lambda time: second_order(time, natural, damping), slew_v_per_s=1e12)
+    window = amplify - parameters["start_delay_s"]
+    expected = 0.4 * second_order(window, natural, damping)
+    assert model.settling_error(0.4, parameters, amplify) == pytest.approx(expected, rel=0.01)
+    assert model.settling_error(-0.4, parameters, amplify) == pytest.approx(-expected, rel=0.01)
+
+
+def test_overshoot_keeps_its_sign():
+    natural, damping = 2 * math.pi * 30e6, 0.6
+    parameters = with_response(lambda time: second_order(time, natural, damping), slew_v_per_s=1e12)
+    amplify = 18e-9 + parameters["start_delay_s"]
+    assert second_order(18e-9, natural, damping) < 0
+    assert model.settling_error(0.4, parameters, amplify) < 0
+    assert model.settling_error(-0.4, parameters, amplify) > 0
+
+
+def test_slewing_then_a_known_single_pole():
+    # the output slews until the step's own slope falls to SR, where the error is SR tau, and then
+    # decays from there: the classic slew-then-settle result
+    tau, slew, size = 5e-9, 50e6, 0.45
+    parameters = with_response(lambda time: math.exp(-time / tau), 0.05e-9, 3001, slew_v_per_s=slew)
+    window = 30e-9
+    slewing = (size - slew * tau) / slew
+    expected = slew * tau * math.exp(-(window - slewing) / tau)
+    amplify = window + parameters["start_delay_s"]
+    assert model.settling_error(size, parameters, amplify) == pytest.approx(expected, rel=0.01)
+    small = 0.2
+    assert model.settling_error(small, parameters, amplify) == pytest.approx(small * math.exp(-window / tau), rel=0.01)
+
+
+def test_next_stage_lets_go_of_the_previous_residue():
+    natural, tau = 2 * math.pi * 30e6, 11e-9
+    parameters = with_response(lambda time: second_order(time, natural, 0.6), slew_v_per_s=1e12)
+    parameters["step_error_load"] = [math.exp(-index * 0.25e-9 / tau) for index in range(601)]
+    amplify = 40e-9 + parameters["start_delay_s"]
+    alone = 0.4 * second_order(40e-9, natural, 0.6)
+    expected = alone - (-0.45) * math.exp(-40e-9 / tau)
+    assert model.settling_error(0.4, parameters, amplify, previous=-0.45) == pytest.approx(expected, rel=0.01)
+    first, second = model.convert_samples([0.1, 0.1], dict(parameters, noisy=False), numpy.random.default_rng(1))["residue"]
+    assert first != second
+
+
+@pytest.mark.parametrize("change", [
+    dict(step_error_dac=None),
+    dict(step_error_dac=[]),
+    dict(step_error_dac=[1.0]),
+    dict(step_error_dac=[1.0, float("nan"), 0.0]),
+    dict(step_error_dac=[1.0, "settled", 0.0]),
+    dict(step_error_dac=[0.0] * 601),
+    dict(step_error_dac=[1.0] * 300),
+    dict(step_error_load=None),
+    dict(step_error_load=[1.0, float("inf")] + [0.0] * 599),
+    dict(step_interval_s=0.0),
+    dict(step_interval_s=None),
+])
+def test_missing_or_garbled_step_response_fails(change):
+    parameters = quiet()
+    parameters.update(change)
+    for name, value in change.items():
+        if value is None:
+            del parameters[name]
+    with pytest.raises(model.ModelError):
+        model.check(parameters)
+    with pytest.raises(model.ModelError):
+        model.convert_samples([0.1], parameters, numpy.random.default_rng(1))
+
+
+def test_step_response_shorter_than_the_window_fails():
+    parameters = dict(quiet(), **{"step_error_" + path: quiet()["step_error_" + path][:200] for path in model.STEP_PATHS})
+    with pytest.raises(model.ModelError, match="outside the step response"):
+        model.settle_errors(parameters)
+
+
+def test_sampling_noise_counts_the_whole_summing_node():
+    parameters = dict(quiet(), temp_c=27.0)
+    plain = 2 * model.BOLTZMANN * (27.0 + model.KELVIN) / parameters["sampling_f"]
+    assert model.sampling_noise_v2(parameters) == pytest.approx(plain)
+    loaded = dict(parameters, summing_f=1.3 * parameters["sampling_f"])
+    assert model.sampling_noise_v2(loaded) == pytest.approx(1.3 * plain)
+    with pytest.raises(model.ModelError, match="summing node"):
+        model.check(dict(parameters, summing_f=0.9 * parameters["sampling_f"]))
+
+
 def test_missing_or_garbled_parameter_fails():
     parameters = quiet()
     del parameters["crossover_hz"]

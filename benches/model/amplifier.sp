@@ -1,9 +1,9 @@
-lonmdac amplifier for the error model: full-scale slew, then loop gain and noise of the frozen amplify state
+lonmdac amplifier for the error model: full-scale slew, then loop gain, noise and small-step response of the frozen amplify state
 .include stage/lonmdac.spice
 .include benches/testbed.spice
 .options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11
 
-.param transient=1
+.param transient=1 response=0
 .param hold_sump=0.35 hold_sumn=0.35 hold_yp=0.6 hold_yn=0.6 hold_cmc=0.45 hold_residue=0.2
 .param start_outp=0.7 start_outn=0.5
 
@@ -30,6 +30,14 @@ vholdyp holdyp 0 {hold_yp}
 vholdyn holdyn 0 {hold_yn}
 vholdcmc holdcmc 0 {hold_cmc}
 
+.if (response == 1)
+* small steps on a dac unit's plate, and on the next stage's load, which holds the previous residue
+* when its switches close
+xdac vdd 0 holdsump holdsumn holdyp holdyn holdcmc frozen step=0.1
+xload vdd 0 holdsump holdsumn holdyp holdyn holdcmc frozen previous=0.1
+.nodeset v(xdac.outp)={start_outp} v(xdac.outn)={start_outn} v(xload.outp)={start_outp} v(xload.outn)={start_outn}
+
+.else
 * both injections of the differential loop
 xdv vdd 0 holdsump holdsumn holdyp holdyn holdcmc frozen voltagep=1 voltagen=-1
 xdi vdd 0 holdsump holdsumn holdyp holdyn holdcmc frozen currentp=1 currentn=-1
@@ -38,10 +46,11 @@ xdi vdd 0 holdsump holdsumn holdyp holdyn holdcmc frozen currentp=1 currentn=-1
 * point of a mismatched copy can settle with its outputs on the rails
 .nodeset v(xdv.outp)={start_outp} v(xdv.outn)={start_outn} v(xdi.outp)={start_outp} v(xdi.outn)={start_outn}
 .endif
+.endif
 
 * frozen amplify state: ph2 and ph2d high, ph1 phases low, D = 0 forced, trim code 16
 .subckt frozen vdd vss holdsump holdsumn holdyp holdyn holdcmc
-+ voltagep=0 voltagen=0 currentp=0 currentn=0
++ voltagep=0 voltagen=0 currentp=0 currentn=0 step=0 previous=0
 vrefp refp_source vss 0.85
 vrefn refn_source vss 0.35
 vcm cm_source vss 0.6
@@ -58,12 +67,16 @@ xcore vdd vss sump sumn otap otan outp outn cmc yp yn vrefn vcm bcfp bcfn bp1 bp
 + vss high vss high vss vss high vss vss vss vss high ibota ibcmfb vss high cmd cmd core
 xsamplep vdd vss inp vss high high bcfp bp1 bp2 bp3 bp4 bp5 bp6 bootsw
 xsamplen vdd vss inn vss high high bcfn bn1 bn2 bn3 bn4 bn5 bn6 bootsw
-xdrive1 vdd vss vss vss high high vss high vss vrefp vrefn bp1 bn1 d0 dacdrv
+xdrive1 vdd vss vss vss high high vss high vss vrefp vrefn drivep1 driven1 d0 dacdrv
 xdrive2 vdd vss vss vss high high vss high vss vrefp vrefn bp2 bn2 d1 dacdrv
 xdrive3 vdd vss vss vss high high vss high vss vrefp vrefn bp3 bn3 d2 dacdrv
 xdrive4 vdd vss vss vss high vss vss high vss vrefp vrefn bp4 bn4 d3 dacdrv
 xdrive5 vdd vss vss vss high vss vss high vss vrefp vrefn bp5 bn5 d4 dacdrv
 xdrive6 vdd vss vss vss high vss vss high vss vrefp vrefn bp6 bn6 d5 dacdrv
+
+* differential step on dac unit 1, zero at dc: about 50 mV at the output, well inside the linear range
+vstepp bp1 drivep1 pwl(0 0 50p {step / 2})
+vstepn bn1 driven1 pwl(0 0 50p {-step / 2})
 
 * loop break at the amplifier outputs: + side on the load, - side on the amplifier
 vprobep outp otap dc 0 ac {voltagep}
@@ -101,8 +114,10 @@ rcmservo cmservo cmcorrection 1g noisy=0
 ccmservo cmcorrection vss 1
 ecmhold servocmc holdcmc cmcorrection vss 1
 
-* next stage in its sampling phase
-xnext vdd vss outp outn high high vss vss topp topn loadp loadn nextstage
+* next stage in its sampling phase, behind a step that is zero at dc
+xnext vdd vss nextp nextn high high vss vss topp topn loadp loadn nextstage
+vpreviousp outp nextp pwl(0 0 50p {previous / 2})
+vpreviousn outn nextn pwl(0 0 50p {-previous / 2})
 .ends frozen
 
 .control
@@ -160,6 +175,8 @@ op
 let frozen_residue = v(xdv.outp) - v(xdv.outn)
 echo frozen $&frozen_residue
 
+* device capacitance on the summing nodes (lines added by lonmdac/blocks.py)
+
 * tian's method on the differential loop
 ac dec 20 10 10g
 let y1 = (v(xdv.outp) - v(xdv.outn)) / 2
@@ -185,5 +202,29 @@ noise v(xdv.outp, xdv.outn) v.xdv.vprobep dec 20 1k 10g 1
 * integrated noise, total and per generator; noise leaves its integrated plot current, and plot
 * names follow the number of analyses run before
 print all
+
+* small-step responses, as the residue's change from the operating point every 0.25 ns to 130 ns.
+* They need 0.25 ns steps: 1 ns steps moved the linearised error by 5e-4 of the step after 35 ns
+alterparam response=1
+reset
+delete all
+save v(xdac.loadp) v(xdac.topp) v(xdac.loadn) v(xdac.topn) v(xload.loadp) v(xload.topp) v(xload.loadn) v(xload.topn)
+tran 0.25n 140n 0 0.25n
+let residue_dac = v(xdac.loadp) - v(xdac.topp) - v(xdac.loadn) + v(xdac.topn)
+let residue_load = v(xload.loadp) - v(xload.topp) - v(xload.loadn) + v(xload.topn)
+let change_dac = residue_dac - residue_dac[0]
+let change_load = residue_load - residue_load[0]
+meas tran dac_final find change_dac at = 140n
+meas tran load_final find change_load at = 140n
+echo response_final $&dac_final $&load_final
+linearize change_dac change_load
+let index = 0
+while index <= 520
+  let moment = time[index]
+  let dac = change_dac[index]
+  let load = change_load[index]
+  echo response $&moment $&dac $&load
+  let index = index + 1
+end
 .endc
 .end

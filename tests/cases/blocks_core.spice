@@ -22,6 +22,8 @@ X17 sump trimp cap_cmim l=2u w=2u m=3
 X18 sumn trimn cap_cmim l=2u w=2u m=3
 X19 vss vss cap_cmim l=10u w=10u
 X20 otap sump xota_tail vdd sg13_lv_pmos ad=1.7p pd=10.68u as=1.7p ps=10.68u w=5u l=0.5u pre_layout=0
+X21 otan sumn xota_tail vdd sg13_lv_pmos ad=1.7p pd=10.68u as=1.7p ps=10.68u w=5u l=0.5u pre_layout=0
+X22 sump p1a vrefn vss sg13_lv_nmos w=4u l=0.13u
 Cw0 bcfp sump 2f
 Cw1 sump bp1 1.5f
 Cw2 bn1 sump 0.25f
