@@ -45,7 +45,7 @@ The code is D = (number of ones in d) - 3 and the residue is R = 4 Vin - D Vref.
 
 The MDAC samples on 125 fF cap_cmim units, eight per side: two form Cf and six are DAC units, one per comparator, so the gain is (Cf + 6 Cu)/Cf = 4. The top plates sit at vrefn (0.35 V), so the top-plate switches are plain NMOS; the bottom plates are driven by a bootstrapped NMOS switch with one boosted gate for the seven plates of each side. In ph2 each DAC unit goes to vrefp or vrefn through a PMOS or NMOS switch that closes only once its comparator's decision is latched; the two switch gates of a unit are cross-coupled, so a unit can never connect both references. Cf flips around to the output through a transmission gate. The Cf, DAC and CMFB switches open on ph2d, about 1.5 ns after ph2 falls, so the next stage has sampled before this stage opens its loop.
 
-The OTA is a PMOS-input folded cascode with a common-source PMOS second stage and Miller compensation with an rppd nulling resistor. Its first-stage common mode has a local loop, and in ph1, while the outputs are shorted, a small transmission gate joins the first-stage outputs so that the stage cannot saturate on its own offset; the output common mode is set by a switched-capacitor CMFB refreshed in ph1 from vcm and a replica of the output sink. In the first ph1 after a release from power-down the CMFB's init phase resets the outputs to vcm and the control plates to the replica. From power-down until that init phase a small clamp holds both outputs at vcm, so the next stage never samples an amplifier that has no clocks.
+The OTA is a PMOS-input folded cascode with a common-source PMOS second stage and Miller compensation with an rppd nulling resistor. Its first-stage common mode has a local loop, and in ph1, while the outputs are shorted, a small transmission gate joins the first-stage outputs so that the stage cannot saturate on its own offset; the output common mode is set by a switched-capacitor CMFB refreshed in ph1 from vcm and a replica of the output sink. In the first ph1 after a release from power-down the CMFB's init phase resets the outputs to vcm and the control plates to the replica. From power-down until that init phase a small clamp holds both outputs at vcm, so the next stage never samples an amplifier that has no clocks. The clamp's latch, set by pd and cleared by init, also powers down the amplifier and the CMFB replica and pulls cmc to ground over that time, so the output stage stays off until the init phase, in which both come up.
 
 The trim array adds or subtracts feedback capacitance in binary steps. Each output drives a 20 fF / 600 fF capacitive divider, and each trim unit's far plate sits on the same-side divider (adds feedback) or the opposite one (subtracts), selected statically by its code bit. Code 16 is nominal.
 
@@ -63,7 +63,7 @@ The sub-ADC is an rppd ladder of sixteen 375 ohm units between the reference pin
 | ladder | 16-unit rppd ladder, power-down switches, tap and pin decoupling | 2 MOS, 16 rppd, 8 cap_cmim |
 | bias | beta multiplier with start-up and power-down | 13 MOS, 1 rppd |
 | clkgen | clock gating, phase delays, comparator clock, init | 92 MOS |
-| clamp | output hold from power-down to the init phase, CMFB control pull-down | 13 MOS |
+| clamp | output hold and amplifier power-down from power-down to the init phase, CMFB control pull-down | 13 MOS |
 
 The leaf cells are xschem schematics with symbols in cells/. The MDAC core is cells/core.sch, which joins ota, cmfb, caparray and trimarray with wires, and its layout is drawn by layout/core.tcl (Magic, the kit's device generators): the sixteen unit capacitors as a common-centroid checkerboard with a dummy ring, the input pair and the second-stage pair interdigitated with dummies, each summing node between ground shields, and guard rings on every device. The core is 189.7 um by 514.8 um (97,706 um2; doc/core_layout.png). The stage is hand-written SPICE in stage/lonmdac.spice with estimated wire loads on the nets between the cells that are not drawn. The stage has 723 MOS devices. The older leaf schematics place every device with net labels on a grid; core and clamp are drawn with wires.
 
