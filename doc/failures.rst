@@ -96,8 +96,8 @@ A port named force
 Time step collapse after a resumed run
    For a while the conv testbench stopped ngspice after each record with stop and resume, so that each conversion could be printed as it was measured. With the schematic core at ss_cold that run stopped with a time step too small at 1001.25 ns, 4.25 ns after it resumed from the stop at 997 ns and 1.25 ns after ph1 rose; the same deck without the stops ran through all 18 points. The extracted core ran through in both CI runs with the stops, but a resumed run no longer follows the time steps that the testbed's grid was made for, so conv runs one transient again, and make sim converts the first test point alone (about 50 s) instead.
 
-
 Residue read after the next stage let go of it
    Until Release 0.4 every testbench read loadp - topp - loadn + topn 3.5 ns after ph2 fell, after the next stage's input switches had opened as well as its top plates. Both plates of each load capacitor then float, and the input switches' charge moves them by up to 0.4 V, so the difference moved by about 0.3 mV for 0.2 V of residue, a gain of +0.15% that the stage does not have. The trim procedure trimmed it away: at tt it kept code 19, where the stage's own output gave -0.150%. The testbenches now read the plate difference once the next stage's top plates have opened (its top-plate gate below 0.5 V) and before its input switches open 0.3 ns later, which is the charge that the next stage holds. At tt that reading stays within 3 uV while the top plates open, and conv and offset hold it within 10 uV of outp - outn taken as ph2 falls. Read at the same instant as the plates, outp - outn differs by 50 to 90 uV, because the next stage's own top-plate switches kick this stage's output as they open; the held charge does not follow that kick. With the new reading the trim procedure keeps code 15 at tt (gain error 0.002%), where the model also trims.
+
 Outputs pulled from vcm between the release and init
    The clamp held the outputs through two small transmission gates and pulled cmc to ground, but the amplifier woke at the release, 108 to 304 ns before the init phase. Without clocks its first-stage outputs fell from vdd, and the output PMOS (36 um / 0.35 um), facing sinks that cmc kept off, overpowered the clamp. As ph2 fell before init, where the next stage samples, the output common mode stood 438 mV above vcm at ss_cold and 469 mV at ff_cold, and the differential reached 506 and 606 mV (the wake testbench of e1208fb on the circuit of ee01f56, extracted core). The clamp's latch, set by pd and cleared by init, now drives the core's power-down pins in place of pd, so the amplifier and the CMFB replica stay powered down, with the first-stage outputs at vdd, until the init phase starts, and come up within it. On e1208fb the same readings are at most 2.07 mV and 1.14 mV at ss_cold, 4.09 mV and 0.07 mV at ss_hot, and under 0.07 mV at tt and ff_cold, against the 20 mV of the project's rows wake_hold_common and wake_hold_differential. The first residue after a release is 0.038 mV off at ss_cold, where it was 0.026 mV, and the power-down current at ff_cold and ss_hot, at -40 and 125 C, is unchanged within 0.5 nA (pd testbench). Between the sampling instants the next stage's comparators kick the clamped outputs at every ph1 edge, by 164 to 235 mV in common mode and at most 14 mV differentially, before and after the change alike. The kicks die away within the phase, so the testbench prints their peaks without judging them.
