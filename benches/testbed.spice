@@ -55,6 +55,9 @@ xnext bench vss outp outn nexttop ph2late ph2lateb ph1 topp topn loadp loadn nex
 * that no time step spans the start of a regeneration; ngspice retries a failed step from the
 * failed newton iterate, and the psp devices start from it (doc/failures.rst)
 vgrid1 grid1 vss pulse(0 1 0.2n 0.2n 0.2n 0.2n {period})
+* the next stage's comparators regenerate late on equal inputs, while the outputs are clamped
+vgrid8 grid8 vss pulse(0 1 1.0n 0.2n 0.2n 0.2n {period})
+vgrid9 grid9 vss pulse(0 1 1.8n 0.2n 0.2n 0.2n {period})
 vgrid2 grid2 vss pulse(0 1 95.2n 0.2n 0.2n 0.2n {period})
 vgrid3 grid3 vss pulse(0 1 96.0n 0.2n 0.2n 0.2n {period})
 vgrid4 grid4 vss pulse(0 1 97.6n 0.2n 0.2n 0.2n {period})
