@@ -101,3 +101,6 @@ Residue read after the next stage let go of it
 
 Outputs pulled from vcm between the release and init
    The clamp held the outputs through two small transmission gates and pulled cmc to ground, but the amplifier woke at the release, 108 to 304 ns before the init phase. Without clocks its first-stage outputs fell from vdd, and the output PMOS (36 um / 0.35 um), facing sinks that cmc kept off, overpowered the clamp. As ph2 fell before init, where the next stage samples, the output common mode stood 438 mV above vcm at ss_cold and 469 mV at ff_cold, and the differential reached 506 and 606 mV (the wake testbench of e1208fb on the circuit of ee01f56, extracted core). The clamp's latch, set by pd and cleared by init, now drives the core's power-down pins in place of pd, so the amplifier and the CMFB replica stay powered down, with the first-stage outputs at vdd, until the init phase starts, and come up within it. On e1208fb the same readings are at most 2.07 mV and 1.14 mV at ss_cold, 4.09 mV and 0.07 mV at ss_hot, and under 0.07 mV at tt and ff_cold, against the 20 mV of the project's rows wake_hold_common and wake_hold_differential. The first residue after a release is 0.038 mV off at ss_cold, where it was 0.026 mV, and the power-down current at ff_cold and ss_hot, at -40 and 125 C, is unchanged within 0.5 nA (pd testbench). Between the sampling instants the next stage's comparators kick the clamped outputs at every ph1 edge, by 164 to 235 mV in common mode and at most 14 mV differentially, before and after the change alike. The kicks die away within the phase, so the testbench prints their peaks without judging them.
+
+Time step collapse on clamped outputs
+   With the wake testbench shortened to three residues a window, its run at ss_cold stopped with a time step too small 1.2 ns after a ph1 edge while the stage slept. Asleep, both outputs sit at vcm, so the next stage's comparators, which fire on every ph1 edge, start from equal inputs and regenerate later than the testbed's grid then covered (0.2 to 0.8 ns after the edge). The grid now also places source corners from 1.0 to 2.4 ns after each ph1 edge, and the same run went through.
