@@ -365,13 +365,13 @@ The pass criterion is a gain within 0.1% of four at the code kept. On the extrac
 Error-and-noise model
 ---------------------
 
-lonmdac/model.py models the stage as its equations. The sub-ADC compares the sampled input with thresholds at k Vref/8 (k = -5, -3, -1, 1, 3, 5) plus each comparator's offset. The residue is the charge balance of the flip-around MDAC, R = (Ctotal Vin - Vref sum(Ci si)) / Cf, with Cf and each DAC unit Ci as drawn in the extracted core (si is +1 or -1 by decision i), times T0/(1 + T0) for the loop gain T0, with the trim code's feedback capacitance. The output starts from the ph1 reset, slews at the measured slew rate while the distance left exceeds SR/wu, and then follows a second-order loop whose natural frequency and damping come from the loop's crossover and phase margin at that corner. Input-referred noise is the sampling noise 2kT/Cs of both sides plus the amplify phase's output noise from .noise over the stage gain squared, drawn per conversion from a fixed seed. An ideal 8-bit quantiser over R = +-Vref and the digital correction dout = 128 (D + 3) + B complete the converter. The model trims itself with the production procedure before it converts.
+lonmdac/model.py models the stage as its equations. The sub-ADC compares the sampled input with thresholds at k Vref/8 (k = -5, -3, -1, 1, 3, 5) plus each comparator's offset. The residue is the charge balance of the flip-around MDAC, R = (Ctotal Vin - Vref sum(Ci si)) / Cf, with Cf and each DAC unit Ci as drawn in the extracted core (si is +1 or -1 by decision i), times T0/(1 + T0) for the loop gain T0, with the trim code's feedback capacitance. Settling is taken from the transistors' own small-step response at that corner. In the frozen amplify state, a 100 mV differential step on one DAC unit's plates gives the normalised error eD(t) of the residue as the next stage's load holds it, sampled every 0.25 ns to 130 ns, so the loop's slow tail and the next stage's sampling switches are in it. A residue V left alone would be V eD(t) short at time t after the start delay. The output starts from the ph1 reset and slews at the measured slew rate until it meets that response where the response's own slope has fallen to the slew rate, and follows it from there. The next stage's load starts each amplify phase from the previous residue Vp, and a second step, in series with the next stage's input, gives eL(t), with which the load lets go of it, so the residue is short by a further Vp eL(t). Input-referred noise is the sampling noise of both sides, 2kT Csum/Cs^2, where Csum is the whole summing node: the sampling units Cs, their extracted wiring, the trim units and the capacitance of the amplifier inputs and the top-plate switch in the frozen state, about 1.24 (ss_cold) to 1.27 (tt) times Cs. The amplify phase's output noise from .noise over the stage gain squared comes on top, and both are drawn per conversion from a fixed seed. An ideal 8-bit quantiser over R = +-Vref and the digital correction dout = 128 (D + 3) + B complete the converter. The model trims itself with the production procedure before it converts.
 
-Noise is estimated from .noise and kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The output noise is integrated from 1 kHz, the bin width of the 4096-point record, to 10 GHz with the amplify state frozen and the capacitor-only nodes floating in the noise analysis.
+Noise is estimated from .noise and kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The output noise is integrated from 1 kHz, the bin width of the 4096-point record, to 10 GHz with the amplify state frozen and the capacitor-only nodes floating in the noise analysis. Counting the whole summing node raises the sampling noise power by about a quarter, and the model's SNDR reads 59.17 dB at tt and 59.52 dB at ss_cold (model bench, signoff sim on commit 0e76f76) against the 59.23 and 59.64 dB of the CI run above.
 
-The model bench (python3 -m lonmdac.model model) simulates, at the bench's corner and mismatch seed: a testbench of the whole stage that converts a full-scale input (slew rate, start delay and pin Vref) and then freezes the amplify state for the loop gain at 100 Hz, the crossover and phase margin (Tian's method) and .noise; the sixteen sampling units as the stage draws them at that corner and seed, with their extracted wiring; and a comparator testbench of the ladder and six comparators on slow input ramps. It then converts a coherent -1 dBFS sine of 4096 points at bin 2039 (2.489 MHz) and prints model.sndr_db and model.sfdr_db. The agree bench compares the model's settling error with that of the extracted transistors, on the stimulus of the settle testbench, conversion by conversion.
+The model bench (python3 -m lonmdac.model model) simulates, at the bench's corner and mismatch seed: a testbench of the whole stage that converts a full-scale input (slew rate, start delay and pin Vref) and then freezes the amplify state for the loop gain at 100 Hz, the crossover and phase margin (Tian's method), .noise, the two small-step responses and the capacitance of the devices on the summing nodes; the sixteen sampling units as the stage draws them at that corner and seed, with their extracted wiring; and a comparator testbench of the ladder and six comparators on slow input ramps. It then converts a coherent -1 dBFS sine of 4096 points at bin 2039 (2.489 MHz) and prints model.sndr_db and model.sfdr_db. The agree bench compares the model's settling error with that of the extracted transistors, on the stimulus of the settle testbench, conversion by conversion, at the nominal 95 ns amplify phase (model_match, within 0.1 mV) and at 50 ns (model_match_short, within 0.1 mV or 10% of the transistors' worst conversion, whichever is larger, printed as the worst difference over that allowance).
 
-The frozen amplifier and the comparator testbench draw their own mismatch at a seed, not the stage's own six comparators; the sampling units are the stage's own. The model leaves out the amplifier's gain variation over the output swing, the sampling switch's distortion and its tracking bandwidth, comparator noise and the amplifier's offset, so its linearity and its SNDR against frequency show the capacitor ratios, loop gain, settling and noise alone.
+The frozen amplifier and the comparator testbench draw their own mismatch at a seed, not the stage's own six comparators; the sampling units are the stage's own. The model leaves out the amplifier's gain variation over the output swing, the sampling switch's distortion and its tracking bandwidth, comparator noise and the amplifier's offset, so its linearity and its SNDR against frequency show the capacitor ratios, loop gain, settling and noise alone. Its settling is linear. At a 50 ns amplify phase it holds the transistors at tt (0.095 against 0.184 mV, 0.89 of the allowance) and ff_cold (0.002 against 0.017 mV) but not at ss_hot (1.99 against 1.82 mV, 2.0 times) or ss_cold (5.03 against 7.06 mV, 2.9 times), because the next stage's sampling switches let go of a large previous residue at a rate that depends on its swing (agree bench, signoff sim on commit 0e76f76).
 
 Layout
 ------

@@ -96,3 +96,6 @@ A port named force
 Time step collapse after a resumed run
    For a while the conv testbench stopped ngspice after each record with stop and resume, so that each conversion could be printed as it was measured. With the schematic core at ss_cold that run stopped with a time step too small at 1001.25 ns, 4.25 ns after it resumed from the stop at 997 ns and 1.25 ns after ph1 rose; the same deck without the stops ran through all 18 points. The extracted core ran through in both CI runs with the stops, but a resumed run no longer follows the time steps that the testbed's grid was made for, so conv runs one transient again, and make sim converts the first test point alone (about 50 s) instead.
 
+
+Two-pole settling in the model
+   The first model settled the residue as a two-pole loop fitted to the frozen amplify state's crossover and phase margin. With the amplify phase cut to 40 ns it gave 0.011 mV where the extracted transistors gave 0.509 mV at tt, and 0.229 against 18.69 mV at ss_cold, and model_match passed only because both are near zero at 95 ns. Crossover and phase margin do not show the slow part of the residue's settling, which at ss_cold is the next stage's load following the output through its sampling switches: 30 ns into ph2 of a conversion from +0.456 V to -0.456 V (settle testbench with a 55 ns amplify phase) the output was within 3 mV of its final value while the load was still 190 mV away, and the load starts from the previous residue rather than from zero. The model now takes its settling from the transistors' own small-step responses in the frozen amplify state, one on a DAC unit's plates and one in series with the next stage's input, and keeps the slewing in front. The agree bench compares model and transistors at a 50 ns amplify phase too (model_match_short). That row holds at tt and ff_cold and still fails at ss_hot and ss_cold, where the switches let go of a large residue at a rate that depends on its swing: fitted to each conversion of the settle testbench at ss_cold, the load's decay at 50 ns ranged over a factor of two.

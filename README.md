@@ -99,7 +99,7 @@ The conv testbench converts 18 test points: plus and minus 0.98 Vref, 2 mV eithe
 
 The trim procedure (lonmdac/trim.py, bench trim) forces decision 0 through the test pins and measures the residue step between two DC inputs (plus and minus 0.1 Vref; with the decision fixed, the DAC term cancels) at codes 0, 16 and 31. It checks that code 16 lies on the line through the other two (a reversed bit order puts it next to code 1), predicts the code nearest to a gain of four at 27 C and 1.2 V, measures that code, walks towards the ideal gain one code at a time (at most four) until two measured codes bracket it, and keeps the better of the two. It then measures the gain with that code at 1.14 and 1.26 V and -40 and 125 C.
 
-The model bench (lonmdac/model.py with lonmdac/blocks.py) simulates, at its corner and seed, a full-scale conversion of the whole stage for the slew rate and the pin Vref, the frozen amplify state for the loop gain, crossover, phase margin and .noise, the sampling units as drawn, and the ladder with six comparators for their offsets. It trims the model with the production procedure and converts a coherent -1 dBFS sine of 4096 points near Nyquist through an ideal 8-bit back end. The agree bench runs the same amplifier testbench and the settle testbench, and compares the model's settling error with the extracted transistors' conversion by conversion. The logic bench runs the digital side under Icarus against vectors that the model wrote (tests/cases/logic_vectors.txt), after a reset test that counts unknown outputs, and the flow bench runs the stock OpenROAD flow on it (doc/flow.rst). doc/datasheet.rst describes the model, the timing, power-down and the trim procedure for a production tester.
+The model bench (lonmdac/model.py with lonmdac/blocks.py) simulates, at its corner and seed, a full-scale conversion of the whole stage for the slew rate and the pin Vref, the frozen amplify state for the loop gain, crossover, phase margin, .noise and two small-step responses (a DAC unit's plate, and the next stage's load starting from the previous residue), the sampling units as drawn with the whole summing node's capacitance, and the ladder with six comparators for their offsets. It trims the model with the production procedure and converts a coherent -1 dBFS sine of 4096 points near Nyquist through an ideal 8-bit back end. The agree bench runs the same amplifier testbench and the settle testbench, and compares the model's settling error with the extracted transistors' conversion by conversion, at the nominal 95 ns amplify phase (model_match) and at 50 ns (model_match_short), where the residues are still moving; the 50 ns run shares the settle testbench's 1 us reference. The logic bench runs the digital side under Icarus against vectors that the model wrote (tests/cases/logic_vectors.txt), after a reset test that counts unknown outputs, and the flow bench runs the stock OpenROAD flow on it (doc/flow.rst). doc/datasheet.rst describes the model, the timing, power-down and the trim procedure for a production tester.
 
 ## Results
 
@@ -179,8 +179,8 @@ The minutes are wall-clock minutes of each run while up to eight ran at once, re
 - ngspice retries a rejected time step from the failed Newton iterate, and the OSDI PSP devices start from it, so once one attempt diverges to NaN every retry fails and the run ends (doc/failures.rst). The testbed's time-step grid keeps the attempts across the latches' regeneration short; a regeneration outside the grid's windows could still end a run. The earlier numerical options stay beside the grid (1 Tohm and 0.1 fF from every node to ground, gmin of 1e-11 S, a 2 ns step limit), because removing each needs a whole CI run to show it harmless.
 - The aperture term of the redundancy budget is an estimate from a clock testbench that is not committed, the amplifier offset is the worst of five mismatch samples rather than a 3 sigma figure, and comparator noise is not measured (doc/redundancy.rst).
 - Copies made with m share one mismatch draw, which overstates the mismatch of current mirrors and binary trim units; the matched pairs are separate instances.
-- SNDR is held by noise: the amplify phase's output noise (about 0.17 mV rms input-referred at tt) and the sampling noise (0.09 mV) leave the model about 2 dB above the 57 dB limit. Flicker noise below 1 kHz, the bin width of the 4096-point record, is left out of the estimate.
-- The model's settling error is essentially zero at every corner, while the settle testbench reads up to 0.02 to 0.04 mV on the extracted core, proportional to the residue and of one sign. That part is a slow tail or a drift over the 1 us reference run that a two-pole loop does not hold; the agreement row allows 0.1 mV.
+- SNDR is held by noise: the amplify phase's output noise (about 0.17 mV rms input-referred at tt) and the sampling noise (0.10 mV, on a summing node of 1.27 times the sampling units with its wiring, trim units and devices) leave the model about 2 dB above the 57 dB limit. Flicker noise below 1 kHz, the bin width of the 4096-point record, is left out of the estimate.
+- The model's settling is linear, from small steps in the frozen amplify state, and misses the transistors at a 50 ns amplify phase at the slow corners: 1.99 against 1.82 mV at ss_hot and 5.03 against 7.06 mV at ss_cold (agreement 2.0 and 2.9 times the allowance), while tt (0.095 against 0.184 mV) and ff_cold hold (agree bench, signoff sim on commit 0e76f76). The next stage's sampling switches lag the output and start from the previous residue, and at ss_cold they let go of a large residue at a rate that depends on its swing, which a small step cannot hold; model_match_short is on the pending list. At 95 ns the model's load term reads up to 0.105 mV at ss_cold against the transistors' 0.043 mV, 0.091 mV apart against the 0.1 mV of model_match.
 - The model's static gain at trim code 16 is 0.18% below the transistors': it trims to code 15 at tt where the trim bench finds 19. Both remove the difference by trim, so it does not reach SNDR.
 - The model's frozen amplifier and its comparator testbench draw their own mismatch at each seed, not the stage's; the sampling units are the stage's own. The model leaves out the amplifier's gain variation over the swing, the sampling switch's distortion and bandwidth, comparator noise and the amplifier's offset.
 - CI takes 33.2 to 36.6 minutes on 8 cores and 233 to 256 CPU-minutes, over its 30-minute aim, and would pass its 120-minute limit on a 2-core machine.
