@@ -104,3 +104,7 @@ Outputs pulled from vcm between the release and init
 
 Time step collapse on clamped outputs
    With the wake testbench shortened to three residues a window, its run at ss_cold stopped with a time step too small 1.2 ns after a ph1 edge while the stage slept. Asleep, both outputs sit at vcm, so the next stage's comparators, which fire on every ph1 edge, start from equal inputs and regenerate later than the testbed's grid then covered (0.2 to 0.8 ns after the edge). The grid now also places source corners from 1.0 to 2.4 ns after each ph1 edge, and the same run went through.
+
+
+Two-pole settling in the model
+   The first model settled the residue as a two-pole loop fitted to the frozen amplify state's crossover and phase margin. With the amplify phase cut to 40 ns it gave 0.011 mV where the extracted transistors gave 0.509 mV at tt, and 0.229 against 18.69 mV at ss_cold, and model_match passed only because both are near zero at 95 ns. Crossover and phase margin do not show the slow part of the residue's settling, which at ss_cold is the next stage's load following the output through its sampling switches: 30 ns into ph2 of a conversion from +0.456 V to -0.456 V (settle testbench with a 55 ns amplify phase) the output was within 3 mV of its final value while the load was still 190 mV away, and the load starts from the previous residue rather than from zero. The model now takes its settling from the transistors' own small-step responses in the frozen amplify state, one on a DAC unit's plates and one in series with the next stage's input, and keeps the slewing in front. The agree bench compares model and transistors at a 50 ns amplify phase too (model_match_short). That row holds at tt and ff_cold and still fails at ss_hot and ss_cold, where the switches let go of a large residue at a rate that depends on its swing: fitted to each conversion of the settle testbench at ss_cold, the load's decay at 50 ns ranged over a factor of two.
