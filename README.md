@@ -99,7 +99,7 @@ The conv testbench converts 18 test points: plus and minus 0.98 Vref, 2 mV eithe
 
 The trim procedure (lonmdac/trim.py, bench trim) forces decision 0 through the test pins and measures the residue step between two DC inputs (plus and minus 0.1 Vref; with the decision fixed, the DAC term cancels) at codes 0, 16 and 31. It checks that code 16 lies on the line through the other two (a reversed bit order puts it next to code 1), predicts the code nearest to a gain of four at 27 C and 1.2 V, measures that code, walks towards the ideal gain one code at a time (at most four) until two measured codes bracket it, and keeps the better of the two. It then measures the gain with that code at 1.14 and 1.26 V and -40 and 125 C.
 
-The model bench (lonmdac/model.py with lonmdac/blocks.py) simulates, at its corner and seed, a full-scale conversion of the whole stage for the slew rate and the pin Vref, the frozen amplify state for the loop gain, crossover, phase margin, .noise and two small-step responses (a DAC unit's plate, and the next stage's load starting from the previous residue), the sampling units as drawn with the whole summing node's capacitance, and the ladder with six comparators for their offsets. It trims the model with the production procedure and converts a coherent -1 dBFS sine of 4096 points near Nyquist through an ideal 8-bit back end. The agree bench runs the same amplifier testbench and the settle testbench, and compares the model's settling error with the extracted transistors' conversion by conversion, at the nominal 95 ns amplify phase (model_match) and at 50 ns (model_match_short), where the residues are still moving; the 50 ns run shares the settle testbench's 1 us reference. The logic bench runs the digital side under Icarus against vectors that the model wrote (tests/cases/logic_vectors.txt), after a reset test that counts unknown outputs, and the flow bench runs the stock OpenROAD flow on it (doc/flow.rst). doc/datasheet.rst describes the model, the timing, power-down and the trim procedure for a production tester.
+The model bench (lonmdac/model.py with lonmdac/blocks.py) simulates, at its corner and seed, a full-scale conversion of the whole stage for the slew rate and the pin Vref, the frozen amplify state for the loop gain, crossover, phase margin, .noise and two small-step responses (a DAC unit's plate, and the next stage's load starting from the previous residue), the sampling units as drawn with the whole summing node's capacitance, and the ladder with six comparators for their offsets. It trims the model with the production procedure and converts a coherent -1 dBFS sine of 4096 points near Nyquist through an ideal 8-bit back end. The agree bench runs the same amplifier testbench and the settle testbench, and compares the model's settling error with the extracted transistors' conversion by conversion, at the nominal 95 ns amplify phase (model_match) and at 50 ns (model_match_short), where the residues are still moving; the 50 ns run shares the settle testbench's 400 ns reference. The logic bench runs the digital side under Icarus against vectors that the model wrote (tests/cases/logic_vectors.txt), after a reset test that counts unknown outputs, and the flow bench runs the stock OpenROAD flow on it (doc/flow.rst). doc/datasheet.rst describes the model, the timing, power-down and the trim procedure for a production tester.
 
 ## Results
 
