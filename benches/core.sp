@@ -19,8 +19,9 @@ vcm cm_source 0 0.6
 rrefp refp_source vrefp 25
 rrefn refn_source vrefn 25
 rcm cm_source vcm 25
-rinp sigp inp 50
-rinn sign inn 50
+* 200 ohm a side, the largest source impedance the datasheet names
+rinp sigp inp 200
+rinn sign inn 200
 
 * +-115 mV differential, sign alternating each conversion, with the decision forced to zero:
 * residues of +-460 mV that step by twice that

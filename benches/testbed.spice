@@ -19,9 +19,9 @@ rreplican replica_refn_source replica_refn 25
 xreplica bench vss replica_refp replica_refn vss bench replica3 replica5 replica7 replica9 replica11 replica13 ladder
 evref vrefsense vss replica_refp replica_refn 1
 
-* input through 50 ohm
-rinp sigp inp 50
-rinn sign inn 50
+* input through 200 ohm a side, the largest source impedance the datasheet names
+rinp sigp inp 200
+rinn sign inn 200
 
 * the bench's own cells run from their own supply, so that vdd carries the stage's current alone
 vbench bench vss {vdd}

@@ -41,8 +41,9 @@ vtest test 0 pwl(0 0 2399n 0 2400n {vdd})
 vforce force 0 {vdd}
 bsp insp 0 v=0.6+v(vin)/2
 bsn insn 0 v=0.6-v(vin)/2
-rip insp inp 50
-rin insn inn 50
+* 200 ohm a side, the largest source impedance the datasheet names
+rip insp inp 200
+rin insn inn 200
 
 * ladder in use and a second one held in power-down
 xlad vdd vss vrefp vrefn vss vdd t3 t5 t7 t9 t11 t13 ladder
