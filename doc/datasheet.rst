@@ -90,8 +90,11 @@ Operating conditions
    * - Full scale
      - +-Vref differential
      - 1.0 Vpp with the 0.5 V reference
-   * - Input and reference source impedance
-     - 50 and 25 ohm
+   * - Input source impedance
+     - at most 200 ohm per input
+     - every row holds at 200 ohm, which every testbench uses
+   * - Reference source impedance
+     - 25 ohm
      - as in every testbench
    * - Residue load
      - 0.5 pF per side and six comparators

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, each hunting one kind of fault across the whole design: ordinary operation, limits and mode changes, and the budgets. Every finding below was worked as a concrete case with numbers, and the plan was fixed before the circuits were drawn. A second reading of the plan and the specification added the cases R2-1 to R2-4, none of them simulated when found; each was then checked against the circuit as built. A review of the first release's netlists, testbenches and measurement code, confirmed by short single-corner runs, added R3-1 to R3-7.
+The plan was reviewed before any design work by reviewers who had no part in it, each hunting one kind of fault across the whole design: ordinary operation, limits and mode changes, and the budgets. Every finding below was worked as a concrete case with numbers, and the plan was fixed before the circuits were drawn. A second reading of the plan and the specification added the cases R2-1 to R2-4, none of them simulated when found; each was then checked against the circuit as built. A review of the first release's netlists, testbenches and measurement code, confirmed by short single-corner runs, added R3-1 to R3-7. A review of Releases 0.2 and 0.3, of the as-built netlists, testbenches, layout script, extracted core and model, confirmed by short runs of copies of the project's own testbenches, added R4-1 to R4-7; Release 0.4 repairs R4-1, R4-2, R4-4 and R4-7, and the core's redraw in Release 0.5 covers R4-3, R4-5 and R4-6, which stay on the pending list until then.
 
 The last column says which run covers each finding and whether that run has been made. A run that has not been made yet is listed as such, and its row stays on the pending list.
 
@@ -124,3 +124,38 @@ The last column says which run covers each finding and whether that run has been
      - minor
      - Long sweeps are make targets (make crossed, make sweeps) with recorded results. conv keeps 18 of its 30 test points (the points 66 mV from each threshold went, which the thresholds testbench covers), thresholds runs three bisection tests instead of four, wake 6.4 us instead of 7.8 us, settle's 1 us amplify run may step up to 10 ns, pd reads its current from 1.0 to 1.4 us, and trim measures one forced decision after one warm-up period; the README records each bench's time.
      - the clean-clone CI run on f6e3511 took 25.5 minutes and 182 CPU-minutes on 8 cores (30.1 and 219 on 706c29c, 53.5 and 350 on e7dbfbb). With the model, agree, logic and flow benches and four planted faults (Release 0.3, commit 38c72b2) it took 36.4 minutes and 237 CPU-minutes (36.6 and 256 on 0508d0e, 34.8 and 236 on afc21a7, 33.2 and 233 on 5e64c11), over the 30-minute aim; on 2 cores it would pass the 120-minute limit (README, Results).
+   * - R4-1
+     - The residue was read after the next stage had let go of it: 3.5 ns after ph2 fell both plates of each load capacitor float and jump, and the read-out gained +0.15% of gain. The trim procedure trimmed it away and kept code 19 at tt, where the stage's own output was -0.150% off.
+     - fatal
+     - Every testbench that reads a residue (conv, settle, offset, wake, core, the trim procedure and the agree bench's transistor run) reads the plate difference once the next stage's top plates have opened and before its input switches open, which is the charge the next stage holds.
+     - rows reading (conv) and reading_zero (offset) hold that reading within 10 uV of outp - outn as ph2 falls, at full scale of both signs and at zero input (4 uV over conv's 18 points and 0.17 uV at zero input at tt, signoff sim on b738236, extracted core). The trim log prints the output's gain beside each gain (at tt 3.99992 against 3.99987 at the code kept, 15). Every trim row is rerun in the CI run of this release, listed in the README.
+   * - R4-2
+     - The model's two-pole settling, fitted to crossover and phase margin, settled about twice as fast as the transistors: 0.011 against 0.509 mV at a 40 ns amplify phase at tt, 0.229 against 18.69 mV at ss_cold.
+     - serious
+     - The model's linear settling comes from the transistors' own small-step responses in the frozen amplify state at that corner (a DAC unit step, and the next stage's load letting go of the previous residue), with slewing in front; kT/C counts the whole summing node.
+     - agree at every corner prints the model against the extracted transistors at a 50 ns amplify phase (row model_match_short, within 0.1 mV or 10% of the transistors' figure). It holds at tt and ff_cold and misses at ss_hot and ss_cold (2.0 and 2.9 times the allowance, signoff sim on 0e76f76) after three recorded attempts (a DAC step alone, 5.9 times at ss_cold; DAC and load steps; a third step on Cf's charge, which did not reproduce the flip), and stays on the pending list with its figures.
+   * - R4-3
+     - The trim array is not monotonic on the extracted core: steps from -0.047% to +0.132% where 0.045% is assumed, because far plates, dividers and code complements run as adjacent spines.
+     - serious
+     - Release 0.5 redraws the core with the trim nets apart and shielded.
+     - not run yet; a project row on the largest and smallest trim step comes with the redrawn core, and R4-3 is on the pending list.
+   * - R4-4
+     - The output clamp let the outputs run to 1.045 to 1.077 V of common mode and 87 to 180 mV of differential before init, because the amplifier woke at the release with its sinks off.
+     - serious
+     - The clamp's latch (set by pd, cleared by init) also powers the amplifier and the CMFB replica down until init, so gp and gn stay at vdd and the output stage is off while the clamp holds the outputs at vcm.
+     - wake at every corner prints the output common mode against vcm and the differential at each falling edge of ph2, where the next stage samples, while asleep and from each release until init (rows wake_hold_common and wake_hold_differential, at most 20 mV). Before the fix 437.7 and 506.4 mV at ss_cold; after it at most 4.1 and 1.1 mV (signoff sim on e1208fb). The next stage's comparators kick the clamped outputs by up to about 0.2 V at each ph1 edge and recover within the phase; those peaks are printed and not judged.
+   * - R4-5
+     - The CMFB sense is lopsided in the layout (4.95 fF against 0.19 fF), a 23 mV common-mode swing that follows the residue's sign at ss_cold.
+     - moderate
+     - Release 0.5 routes the CMFB sense and control symmetrically.
+     - not run yet; a project row on the common-mode shift comes with the redrawn core, and R4-5 is on the pending list.
+   * - R4-6
+     - Each summing node carries 128 fF of wire, half of Cf, which costs about 10 degrees of phase margin and unbalances the differential pairs.
+     - serious
+     - Release 0.5 floorplans the core: mirrored halves, short shielded summing nodes, pairs drawn and loaded alike.
+     - not run yet; the extracted wiring and matching figures come with the redrawn core, and R4-6 is on the pending list.
+   * - R4-7
+     - The sub-ADC thresholds moved 36 to 44 mV outward with a 200 ohm source at ff_cold, from the decided comparators' kickback on the shared input.
+     - serious
+     - Each comparator decides on its own held inputs: inp, inn and both taps on 50 fF behind transmission gates that open as its clock rises, so no decision reaches the source. Every testbench drives the inputs through 200 ohm a side, the source impedance the datasheet names.
+     - thresholds at 200 ohm at every corner and on five mismatch samples (rows threshold_shift and threshold_shift_mismatch) in the CI run of this release; doc/redundancy.rst gives the figures.

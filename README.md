@@ -30,7 +30,7 @@ Release 0.3 completes the specification. It adds the error-and-noise model (lonm
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V |
-| inp, inn | in | input, 1.0 Vpp differential about 0.6 V |
+| inp, inn | in | input, 1.0 Vpp differential about 0.6 V, from at most 200 ohm each |
 | outp, outn | out | residue, valid at the falling edge of ph2; drives 0.5 pF per side and the next stage's comparators; held at vcm from power-down until the first ph1 after the release |
 | vrefp, vrefn, vcm | in | references of 0.85, 0.35 and 0.6 V from 25 ohm; Vref is vrefp - vrefn at the pins |
 | ph1, ph2 | in | two-phase non-overlapping clock, 5 MHz, 95 ns high, 2.5 ns apart |
@@ -49,7 +49,7 @@ The OTA is a PMOS-input folded cascode with a common-source PMOS second stage an
 
 The trim array adds or subtracts feedback capacitance in binary steps. Each output drives a 20 fF / 600 fF capacitive divider, and each trim unit's far plate sits on the same-side divider (adds feedback) or the opposite one (subtracts), selected statically by its code bit. Code 16 is nominal.
 
-The sub-ADC is an rppd ladder of sixteen 375 ohm units between the reference pins, with series switches that open in power-down, 1.5 pF on each tap and 2 pF on each reference pin, six StrongARM comparators with two input pairs each, and six latch-and-driver cells with the test multiplexer. The comparators fire on cmp, which rises with p1a at the sampling instant; the bottom-plate switches open on p1d only after every decision is made (1.4 to 2.7 ns later), and p2 waits for p1d, so the bottom plates' turn-off kick never reaches a decision (doc/redundancy.rst). The bootstrapped switch splits its gate discharge across a gate-drain-tied device and two devices with their gates at vdd, so no device sees more than the swing on its own pins. A beta-multiplier biases the OTA and the CMFB replica with 10 uA each. The clock generator makes the gated and delayed phases from ph1 and ph2, samples a power-down release on a ph2 rising edge and starts the clocks at the next ph1 rising edge.
+The sub-ADC is an rppd ladder of sixteen 375 ohm units between the reference pins, with series switches that open in power-down, 1.5 pF on each tap and 2 pF on each reference pin, six StrongARM comparators with two input pairs each, and six latch-and-driver cells with the test multiplexer. Each comparator decides on its own held inputs: inp, inn and both taps sit on 50 fF behind transmission gates that open as its clock rises, so that neither its input pair's charge nor its decision reaches the shared input through the source impedance. The comparators fire on cmp, which rises with p1a at the sampling instant; the bottom-plate switches open on p1d only after every decision is made (1.4 to 2.7 ns later), and p2 waits for p1d, so the bottom plates' turn-off kick never reaches a decision (doc/redundancy.rst). The bootstrapped switch splits its gate discharge across a gate-drain-tied device and two devices with their gates at vdd, so no device sees more than the swing on its own pins. A beta-multiplier biases the OTA and the CMFB replica with 10 uA each. The clock generator makes the gated and delayed phases from ph1 and ph2, samples a power-down release on a ph2 rising edge and starts the clocks at the next ph1 rising edge.
 
 | Cell | Contents | Devices |
 |---|---|---|
@@ -58,14 +58,14 @@ The sub-ADC is an rppd ladder of sixteen 375 ohm units between the reference pin
 | caparray | 16 unit capacitors, top-plate, Cf and output reset switches | 8 MOS, 16 cap_cmim |
 | trimarray | 5-bit trim per side, output dividers, code complements | 54 MOS, 14 cap_cmim |
 | bootsw | bootstrapped bottom-plate switch, seven outputs, protected discharge | 28 MOS, 5 cap_cmim |
-| strongarm | StrongARM comparator, two input pairs | 17 MOS |
+| strongarm | StrongARM comparator, two input pairs, each input held on its own capacitor | 27 MOS, 4 cap_cmim |
 | dacdrv | SR latch, test multiplexer, cross-coupled switch gates, four DAC switches | 54 MOS |
 | ladder | 16-unit rppd ladder, power-down switches, tap and pin decoupling | 2 MOS, 16 rppd, 8 cap_cmim |
 | bias | beta multiplier with start-up and power-down | 13 MOS, 1 rppd |
 | clkgen | clock gating, phase delays, comparator clock, init | 92 MOS |
 | clamp | output hold and amplifier power-down from power-down to the init phase, CMFB control pull-down | 13 MOS |
 
-The leaf cells are xschem schematics with symbols in cells/. The MDAC core is cells/core.sch, which joins ota, cmfb, caparray and trimarray with wires, and its layout is drawn by layout/core.tcl (Magic, the kit's device generators): the sixteen unit capacitors as a common-centroid checkerboard with a dummy ring, the input pair and the second-stage pair interdigitated with dummies, each summing node between ground shields, and guard rings on every device. The core is 189.7 um by 514.8 um (97,706 um2; doc/core_layout.png). The stage is hand-written SPICE in stage/lonmdac.spice with estimated wire loads on the nets between the cells that are not drawn. The stage has 723 MOS devices. The older leaf schematics place every device with net labels on a grid; core and clamp are drawn with wires.
+The leaf cells are xschem schematics with symbols in cells/. The MDAC core is cells/core.sch, which joins ota, cmfb, caparray and trimarray with wires, and its layout is drawn by layout/core.tcl (Magic, the kit's device generators): the sixteen unit capacitors as a common-centroid checkerboard with a dummy ring, the input pair and the second-stage pair interdigitated with dummies, each summing node between ground shields, and guard rings on every device. The core is 189.7 um by 514.8 um (97,706 um2; doc/core_layout.png). The stage is hand-written SPICE in stage/lonmdac.spice with estimated wire loads on the nets between the cells that are not drawn. The stage has 783 MOS devices. The older leaf schematics place every device with net labels on a grid; core and clamp are drawn with wires.
 
 ## Use
 
@@ -93,7 +93,7 @@ make check    # unit tests, then signoff run on every configuration in signoff/
 | tests/ | unit tests of the measurement code, the model, the trim procedure, the block parsers, the logic runner and the results table; tests/cases holds their inputs and tests/faults the planted faults |
 | doc/ | datasheet, results table and plots with their generators (results.py, plots.py), digital side, design review, design failures, redundancy budget, switch sweep, crossed corners |
 
-Every testbench drives the inputs through 50 ohm and the references through 25 ohm, buffers the clock pins through kit standard cells, and loads the residue with the next stage (one subcircuit, nextstage, in benches/testbed.spice): 0.5 pF of cap_cmim per side, bottom-plate sampled on ph2 with its top plates held at 0.35 V in ph1 as its own summing node would hold them, and six StrongARM comparators. The residue is read as the next stage holds it: the difference across its two load capacitors once its top plates have opened at the falling edge of ph2 and before its input switches open 0.3 ns later (after that both plates of each capacitor float and their difference is no longer the residue, doc/failures.rst). conv and offset print that reading against outp - outn as ph2 falls, and the project's reading rows hold the two within 10 uV. The testbenches start asleep and release pd at 90 ns, so the first conversion goes through the CMFB's init phase as in use. The testbed also places a source corner every 0.2 ns in the few nanoseconds after each clock edge where the latches regenerate, so that ngspice never takes one long time step across the start of a regeneration (doc/failures.rst, "Time step collapse, the cause"). Devices that must mismatch (unit capacitors, comparator input pairs, ladder units, the amplifier's input and output pairs) are separate instances; devices drawn with m > 1 (current mirrors, the binary trim units) share one mismatch draw, which overstates their mismatch.
+Every testbench drives the inputs through 200 ohm each, the largest source impedance that the datasheet names, and the references through 25 ohm, buffers the clock pins through kit standard cells, and loads the residue with the next stage (one subcircuit, nextstage, in benches/testbed.spice): 0.5 pF of cap_cmim per side, bottom-plate sampled on ph2 with its top plates held at 0.35 V in ph1 as its own summing node would hold them, and six StrongARM comparators. The residue is read as the next stage holds it: the difference across its two load capacitors once its top plates have opened at the falling edge of ph2 and before its input switches open 0.3 ns later (after that both plates of each capacitor float and their difference is no longer the residue, doc/failures.rst). conv and offset print that reading against outp - outn as ph2 falls, and the project's reading rows hold the two within 10 uV. The testbenches start asleep and release pd at 90 ns, so the first conversion goes through the CMFB's init phase as in use. The testbed also places a source corner every 0.2 ns in the few nanoseconds after each clock edge where the latches regenerate, so that ngspice never takes one long time step across the start of a regeneration (doc/failures.rst, "Time step collapse, the cause"). Devices that must mismatch (unit capacitors, comparator input pairs, ladder units, the amplifier's input and output pairs) are separate instances; devices drawn with m > 1 (current mirrors, the binary trim units) share one mismatch draw, which overstates their mismatch.
 
 The conv testbench converts 18 test points: plus and minus 0.98 Vref, 2 mV either side of each of the six thresholds (taken from the pin Vref), and four inputs within 40 mV of a threshold with the decision forced one level off through the test pins. The thresholds testbench finds each threshold in the stage with three bisection tests (steps of 20 and 10 mV) and reports the far end of the 10 mV bracket.
 
