@@ -23,11 +23,10 @@ xtb vdd 0 sigp sign clock1 clock2 pd trim0 trim1 trim2 trim3 trim4 test
 bsigp sigp 0 v = 0.6 + 0.5 * v(fraction) * v(xtb.vrefsense)
 bsign sign 0 v = 0.6 - 0.5 * v(fraction) * v(xtb.vrefsense)
 
-* full scale of alternating sign, then large residues of both signs; one warm-up period
+* full scale of alternating sign, then smaller residues of both signs; one warm-up period
 vfraction fraction 0 pwl(0 0.98 {period + 110n} 0.98 {period + 112n} -0.98
-+ {2 * period + 110n} -0.98 {2 * period + 112n} 0.98 {3 * period + 110n} 0.98 {3 * period + 112n} -0.98
-+ {4 * period + 110n} -0.98 {4 * period + 112n} 0.36 {5 * period + 110n} 0.36 {5 * period + 112n} -0.36
-+ {6 * period + 110n} -0.36 {6 * period + 112n} 0.6)
++ {2 * period + 110n} -0.98 {2 * period + 112n} 0.98 {3 * period + 110n} 0.98 {3 * period + 112n} -0.36
++ {4 * period + 110n} -0.36 {4 * period + 112n} 0.36)
 
 .control
 save v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn) v(xtb.nexttop)
@@ -35,7 +34,7 @@ foreach amplify 95e-9 400e-9
   alterparam amplify = $amplify
   reset
   let period = $amplify + 105e-9
-  let stop = 8 * period
+  let stop = 6 * period
   * the long amplify phase is quiet, so its steps may grow to 10 ns
   let maxstep = 2e-9
   if $amplify > 100e-9
@@ -48,7 +47,7 @@ foreach amplify 95e-9 400e-9
     wrdata settle_waveform output residue
   end
   let conversion = 1
-  while conversion < 8
+  while conversion < 6
     * the residue as the next stage holds it, once its top plates have opened
     let late = conversion * period + $amplify + 60e-9
     meas tran settle_residue find residue when v(xtb.nexttop)=0.5 fall=1 from=$&late

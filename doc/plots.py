@@ -31,11 +31,11 @@ COLOURS = pyplot.get_cmap("tab10").colors
 NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
 
 # settle testbench timing within each 200 ns period: ph2 rises and falls on the pin, and the next
-# stage's sampled residue is read after ph2 falls
+# stage's residue is read once its top plates have opened, before its input switches open
 SETTLE_PERIOD_NS = 200.0
 PH2_RISE_NS = 97.5
 PH2_FALL_NS = 192.5
-HOLD_NS = 196.0
+HOLD_NS = 192.9
 
 
 class PlotError(Exception):

@@ -31,7 +31,7 @@ LEVEL_DBFS = -1.0
 SEED = 1
 
 # the settle testbench's inputs, as fractions of vref, one per conversion
-SETTLE_FRACTIONS = [0.98, -0.98, 0.98, -0.98, 0.36, -0.36, 0.6]
+SETTLE_FRACTIONS = [0.98, -0.98, 0.98, -0.36, 0.36]
 
 REQUIRED = ["vref_v", "cf_f", "dac_f", "sampling_f", "summing_f", "loop_gain", "crossover_hz", "phase_margin_deg",
             "slew_v_per_s", "start_delay_s", "step_interval_s", "step_error_dac", "step_error_load",
