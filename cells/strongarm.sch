@@ -127,7 +127,7 @@ C {lab_pin.sym} 240 660 0 0 {name=l74 lab=clk}
 C {lab_pin.sym} 280 630 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 280 660 0 0 {name=l76 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {opens as clk rises: the pair's channel charge stays off the source} 560 590 0 0 0.2 0.2 {}
+T {held input, opens as clk rises} 560 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 630 0 0 {name=l77 lab=inp}
 C {lab_pin.sym} 500 660 0 0 {name=l78 lab=clkb}
 C {lab_pin.sym} 540 690 0 0 {name=l79 lab=heldinp}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 2320 660 0 0 {name=l106 lab=clk}
 C {lab_pin.sym} 2360 630 0 0 {name=l107 lab=refn}
 C {lab_pin.sym} 2360 660 0 0 {name=l108 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 0 880 0 0 {name=C1 model=cap_cmim w=5.77e-6 l=5.77e-6 m=1 spiceprefix=X}
-T {50 fF: gates drop under 0.1 V as the tail falls, 0.6 mV rms kT/C} 40 810 0 0 0.2 0.2 {}
+T {50 fF, the gates sag about 0.1 V while deciding} 40 810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 850 0 0 {name=l109 lab=heldinp}
 C {lab_pin.sym} 0 910 0 0 {name=l110 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 260 880 0 0 {name=C2 model=cap_cmim w=5.77e-6 l=5.77e-6 m=1 spiceprefix=X}
@@ -190,3 +190,7 @@ C {sg13g2_pr/cap_cmim.sym} 780 880 0 0 {name=C4 model=cap_cmim w=5.77e-6 l=5.77e
 T {matches C1} 820 810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 850 0 0 {name=l115 lab=heldrefn}
 C {lab_pin.sym} 780 910 0 0 {name=l116 lab=vss}
+T {each pair decides on its own held inputs. as the tail falls, the gate at the higher input
+draws more charge, which through a 200 ohm source moved the outer thresholds by over 30 mV
+before any decision. neutralisation cancels only the drain coupling, and a preamplifier
+would draw static current} 1100 810 0 0 0.2 0.2 {}
