@@ -61,8 +61,8 @@ rrefn refn_source vrefn 25
 rcm cm_source vcm 25
 vinp inp_source vss {0.6 + 0.025}
 vinn inn_source vss {0.6 - 0.025}
-rinp inp_source inp 50
-rinn inn_source inn 50
+rinp inp_source inp 200
+rinn inn_source inn 200
 vhigh high vss {vdd}
 xbias vdd vss vss high ibota ibcmfb bias
 xcore vdd vss sump sumn otap otan outp outn cmc yp yn vrefn vcm bcfp bcfn bp1 bp2 bp3 bp4 bp5 bp6 bn1 bn2 bn3 bn4 bn5 bn6

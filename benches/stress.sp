@@ -18,13 +18,13 @@ xbuffer3 pd sleep vdd 0 sg13g2_buf_2
 xclock vdd 0 ph1 ph2 pd pdb p1 p1b p1a p1ab p1d p1db p2 p2b p2d p2db cmp init initb clkgen
 cwp1d p1d 0 30f
 
-* inputs through 50 ohm: both ends of the range, and a full-scale sine
+* inputs through 200 ohm: both ends of the range, and a full-scale sine
 vlow sourcelow 0 0.35
 vhigh sourcehigh 0 0.85
 vmove sourcemove 0 sin(0.6 0.25 2.3meg)
-rlow sourcelow inlow 50
-rhigh sourcehigh inhigh 50
-rmove sourcemove inmove 50
+rlow sourcelow inlow 200
+rhigh sourcehigh inhigh 200
+rmove sourcemove inmove 200
 cwlow inlow 0 60f
 cwhigh inhigh 0 60f
 cwmove inmove 0 60f

@@ -108,3 +108,6 @@ Time step collapse on clamped outputs
 
 Two-pole settling in the model
    The first model settled the residue as a two-pole loop fitted to the frozen amplify state's crossover and phase margin. With the amplify phase cut to 40 ns it gave 0.011 mV where the extracted transistors gave 0.509 mV at tt, and 0.229 against 18.69 mV at ss_cold, and model_match passed only because both are near zero at 95 ns. Crossover and phase margin do not show the slow part of the residue's settling, which at ss_cold is the next stage's load following the output through its sampling switches: 30 ns into ph2 of a conversion from +0.456 V to -0.456 V (settle testbench with a 55 ns amplify phase) the output was within 3 mV of its final value while the load was still 190 mV away, and the load starts from the previous residue rather than from zero. The model now takes its settling from the transistors' own small-step responses in the frozen amplify state, one on a DAC unit's plates and one in series with the next stage's input, and keeps the slewing in front. The agree bench compares model and transistors at a 50 ns amplify phase too (model_match_short). That row holds at tt and ff_cold and still fails at ss_hot and ss_cold, where the switches let go of a large residue at a rate that depends on its swing: fitted to each conversion of the settle testbench at ss_cold, the load's decay at 50 ns ranged over a factor of two.
+
+Comparator kickback through a 200 ohm source
+   The testbenches drove the input through 50 ohm, stiffer than most drivers at the instant the comparators fire. With 200 ohm per input, the largest source impedance that the datasheet names, the thresholds testbench at ff_cold (commit ee01f56 with the testbed at 200 ohm) put the thresholds at +-Vref/8 10 to 20 mV outward, those at +-3Vref/8 20 to 30 mV, and those at +-5Vref/8 more than 30 mV, outside its bisection range. A block testbench with the ladder and six comparators on one 200 ohm source (subadc_kickback_tb) showed the cause. As the tail falls, every input device forms its channel, and a device whose gate sits at the higher input (0.756 V at +5Vref/8) draws far more gate charge than its partner at 0.444 V. The six comparators together pulled the two input pins 27 mV apart at ff_cold (20 mV at tt) within 0.5 ns of the clock edge, before any of them had decided, and in proportion to the input, hence the ratio 1:3:5 over the three pairs of thresholds. The ladder taps take the same charge into 1.5 pF. Each comparator now holds inp, inn and its two taps on its own 50 fF behind transmission gates that open as its clock rises, so that charge comes from the held capacitors, and at a threshold alike on all four gates. Neutralisation was not used because it cancels only the drain coupling, and a preamplifier would draw static current. In the block testbench the pins now move by 3.3 mV at ff_cold, and the outer threshold lies 1.8 mV inward instead of beyond the 32 mV search range outward, 1.1 mV of it from the ladder. The thresholds testbench at 200 ohm reads every threshold within its 10 mV bracket at every corner. The comparators now decide on the input 0.3 to 0.6 ns before the clock edge rather than 0.2 ns after it, because the held input lags the pin (doc/redundancy.rst).

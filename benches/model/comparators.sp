@@ -31,8 +31,8 @@ xbuffer cmp clock bench 0 sg13g2_buf_4
 .subckt trial vdd vss bench refp refn clock params: centre=0
 vinp inp_source vss pwl(0 {0.6 + (centre - span) / 2} {1n + clocks * period} {0.6 + (centre + span) / 2})
 vinn inn_source vss pwl(0 {0.6 - (centre - span) / 2} {1n + clocks * period} {0.6 - (centre + span) / 2})
-rinp inp_source inp 50
-rinn inn_source inn 50
+rinp inp_source inp 200
+rinn inn_source inn 200
 xloadp inp vss cap_cmim w=25.9u l=25.9u m=1
 xloadn inn vss cap_cmim w=25.9u l=25.9u m=1
 xcomp vdd vss inp inn refp refn clock outp outn strongarm
