@@ -128,7 +128,7 @@ The last column says which run covers each finding and whether that run has been
      - The residue was read after the next stage had let go of it: 3.5 ns after ph2 fell both plates of each load capacitor float and jump, and the read-out gained +0.15% of gain. The trim procedure trimmed it away and kept code 19 at tt, where the stage's own output was -0.150% off.
      - fatal
      - Every testbench that reads a residue (conv, settle, offset, wake, core, the trim procedure and the agree bench's transistor run) reads the plate difference once the next stage's top plates have opened and before its input switches open, which is the charge the next stage holds.
-     - rows reading (conv, at tt) and reading_zero (offset, at every corner) hold that reading within 10 uV of outp - outn as ph2 falls, at full scale of both signs and at zero input (4 uV over conv's 18 points and 0.17 uV at zero input at tt, signoff sim on b738236, extracted core). At ss_cold the next stage's small input switches still lag a moving output by up to 98 uV (conv, signoff sim on 2b3880f with the comparators' held inputs); that lag is what the next stage holds, and the residue rows include it. The trim log prints the output's gain beside each gain (at tt 3.99992 against 3.99987 at the code kept, 15). Every trim row is rerun in the CI run of this release, listed in the README.
+     - rows reading (conv, at tt) and reading_zero (offset, at every corner) hold that reading within 10 uV of outp - outn as ph2 falls, at full scale of both signs and at zero input (4 uV over conv's 18 points and 0.17 uV at zero input at tt, signoff sim on b738236, extracted core). At ss_cold the next stage's small input switches still lag a moving output by up to 98 uV (conv, signoff sim on b941fc9); that lag is what the next stage holds, and the residue rows include it. The trim log prints the output's gain beside each gain (at tt 3.99992 against 3.99987 at the code kept, 15). Every trim row is rerun in the CI run of this release, listed in the README.
    * - R4-2
      - The model's two-pole settling, fitted to crossover and phase margin, settled about twice as fast as the transistors: 0.011 against 0.509 mV at a 40 ns amplify phase at tt, 0.229 against 18.69 mV at ss_cold.
      - serious
