@@ -27,7 +27,7 @@ vphase phase_value 0 {phase}
 vpd pd 0 pwl(0 {vdd} {1000n + phase * 1n} {vdd} {1000.2n + phase * 1n} 0)
 
 .control
-save v(phase_value) v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn)
+save v(phase_value) v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn) v(xtb.nexttop)
 tran 2n 2.6u
 let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)
 let common = (v(xtb.outp) + v(xtb.outn)) / 2
@@ -38,7 +38,8 @@ while held <= 2596e-9
   let sampled = held - 8e-9
   * no residue can come sooner than one ph1 and one ph2 after the release
   if held > release + 290e-9
-    meas tran wake_residue find residue at=$&held
+    let late = held - 50e-9
+    meas tran wake_residue find residue when v(xtb.nexttop)=0.5 fall=1 from=$&late
     meas tran wake_common find common at=$&sampled
     echo residue 1 $&held $&wake_residue $&wake_common
   end
