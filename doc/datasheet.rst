@@ -333,7 +333,7 @@ Timing
      - Time within a 200 ns period
    * - ph1 rises: input sampled, outputs reset, CMFB refreshed
      - 0
-   * - ph1 falls: top plates open (sampling instant), comparators fire
+   * - ph1 falls: top plates open (sampling instant), comparators hold their inputs and fire
      - 95 ns
    * - bottom plates open, decisions latched
      - 96 ns; decisions by 99 ns
@@ -351,12 +351,12 @@ The digital side's clock must rise in ph2, while d[5:0] is valid. Its dout carri
 Power-down and wake-up
 ----------------------
 
-With pd high every analog current is off, the internal clocks are gated, the ladder is isolated from the reference pins, every DAC switch is open and the outputs are held at vcm by a small clamp. The clock may keep running. A release of pd is taken at the next ph2 rising edge and the clocks restart at the ph1 rising edge after it, so no runt phase reaches a switch. In that first ph1 the CMFB's sensing capacitors are initialised (outputs at vcm, control plates at the replica), and the first residue is valid at the end of the first ph2: at most 495 ns after the release, depending on the release's phase against ph2 (300.5 to 496.5 ns at tt, make sweeps). Every residue after a release, the first included, is within 0.49 mV input-referred of its steady value (row wake_residues).
+With pd high every analog current is off, the internal clocks are gated, the ladder is isolated from the reference pins, every DAC switch is open and the outputs are held at vcm by a small clamp. The clamp's latch keeps the amplifier and the CMFB replica powered down after a release until the init phase begins, so the output stage stays off and the clamp holds the outputs at vcm until then. The clock may keep running. A release of pd is taken at the next ph2 rising edge and the clocks restart at the ph1 rising edge after it, so no runt phase reaches a switch. In that first ph1 the CMFB's sensing capacitors are initialised (outputs at vcm, control plates at the replica), and the first residue is valid at the end of the first ph2: at most 495 ns after the release, depending on the release's phase against ph2 (300.5 to 496.5 ns at tt, make sweeps). Every residue after a release, the first included, is within 0.49 mV input-referred of its steady value (row wake_residues).
 
 Trim procedure
 --------------
 
-The interstage gain is trimmed once in production, at 27 C and 1.2 V, with the procedure in lonmdac/trim.py, which the trim bench runs on the transistors. The tester holds test high and forces decision 0 (force[5:0] = 000111), so that the DAC term is the same at both inputs and cancels in the step. For each trim code to be measured it applies two DC inputs of -0.1 Vref and +0.1 Vref, each for one conversion after one warm-up conversion, and reads the residue at the end of ph2 of each; the gain is the residue step over the input step.
+The interstage gain is trimmed once in production, at 27 C and 1.2 V, with the procedure in lonmdac/trim.py, which the trim bench runs on the transistors. The tester holds test high and forces decision 0 (force[5:0] = 000111), so that the DAC term is the same at both inputs and cancels in the step. For each trim code to be measured it applies two DC inputs of -0.1 Vref and +0.1 Vref, each for one conversion after one warm-up conversion, and reads the residue that the next stage holds at the falling edge of ph2 of each; the gain is the residue step over the input step. The trim bench's log prints, beside each gain, the gain of outp - outn as ph2 falls.
 
 #. Measure codes 0, 16 and 31. The gain must fall in a straight line through the three; code 16 more than two steps off the line through codes 0 and 31 means that the trim bits are out of order, and the part fails.
 #. Predict the code whose gain is closest to four from that line, and measure it.

@@ -2,7 +2,7 @@
 
 lonmdac is a hard macro for IHP SG13G2: the 2.5-bit first stage of a 10-bit, 5 MS/s pipelined ADC, built from sg13_lv devices for 1.14 to 1.26 V and -40 to 125 C. Each 200 ns conversion samples a 1.0 Vpp differential input on a bottom-plate-sampled flip-around MDAC in ph1, resolves one of seven levels with six StrongARM comparators at the end of ph1, and amplifies the residue by four in ph2, ready for the next stage at the falling edge of ph2. Redundancy of Vref/8 absorbs comparator offset, so only the MDAC needs 10-bit accuracy. A 5-bit capacitor array on the feedback capacitor trims the interstage gain in production. The stage sleeps between bursts, and its first conversion after wake-up is valid.
 
-Release 0.3 completes the specification. It adds the error-and-noise model (lonmdac/model.py), whose parameters the model bench simulates from the transistors at each corner and mismatch seed and which estimates SNDR with an ideal 8-bit back end, the agreement of its settling error with the extracted core, the finished production trim procedure with its test cases, the stage's digital side in SystemVerilog (rtl/) with an Icarus testbench and the stock OpenROAD flow, two more planted faults and the datasheet (doc/datasheet.rst). Release 0.2 closed the corners and fixed-seed mismatch and drew the MDAC core (ota, cmfb, caparray and trimarray) as one cell, clean in DRC and LVS, whose extracted netlist every stage testbench simulates.
+Release 0.4 makes every row true at the next stage's sampling instant. Every testbench reads the residue as the next stage holds it, once its top plates have opened (Release 0.3 read it after the next stage had let go of it, which added 0.15% of gain that the trim procedure then trimmed away), every testbench drives the inputs through 200 ohm, each comparator decides on its own held inputs so that its decisions no longer kick the shared input through that source, the clamp keeps the amplifier powered down until the init phase so that the outputs stay at vcm, and the model takes its settling from the transistors' own small-step responses, with a second agreement row at a 50 ns amplify phase. Release 0.3 completed the specification. It adds the error-and-noise model (lonmdac/model.py), whose parameters the model bench simulates from the transistors at each corner and mismatch seed and which estimates SNDR with an ideal 8-bit back end, the agreement of its settling error with the extracted core, the finished production trim procedure with its test cases, the stage's digital side in SystemVerilog (rtl/) with an Icarus testbench and the stock OpenROAD flow, two more planted faults and the datasheet (doc/datasheet.rst). Release 0.2 closed the corners and fixed-seed mismatch and drew the MDAC core (ota, cmfb, caparray and trimarray) as one cell, clean in DRC and LVS, whose extracted netlist every stage testbench simulates.
 
 ## Block diagram
 
