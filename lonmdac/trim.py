@@ -24,6 +24,10 @@ STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "l
                         "sg13g2_stdcell.spice")
 
 
+TRAN_STEP = "tran 2n "
+RETRY_STEP = "tran 1.9n "
+
+
 class TrimError(Exception):
     pass
 
@@ -150,7 +154,7 @@ def deck(header, netlist, root, codes, steps, vdd, temp):
     text += [".control",
              "save v(xtb.inp) v(xtb.inn) v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn)",
              "+ v(xtb.nexttop) v(xtb.ph2)",
-             "tran 2n %gn" % (periods * PERIOD_NS),
+             TRAN_STEP + "%gn" % (periods * PERIOD_NS),
              "let vin = v(xtb.inp) - v(xtb.inn)",
              "let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)",
              "let output = v(xtb.outp) - v(xtb.outn)"]
@@ -167,7 +171,7 @@ def deck(header, netlist, root, codes, steps, vdd, temp):
     return "\n".join(text) + "\n"
 
 
-def simulate(folder, name, text):
+def run_deck(folder, name, text):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -175,8 +179,20 @@ def simulate(folder, name, text):
     log = result.stdout + result.stderr
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(log)
-    if result.returncode != 0:
-        raise TrimError(f"ngspice failed on {name} (exit {result.returncode})")
+    return result.returncode, log
+
+
+def simulate(folder, name, text):
+    code, log = run_deck(folder, name, text)
+
+    # ngspice retries a rejected step from the failed newton iterate, so one diverged attempt ends
+    # the run (doc/failures.rst); the same deck with a 1.9 ns step limit takes other time steps
+    if code != 0 and "timestep too small" in log.lower() and text.count(TRAN_STEP) == 1:
+        print(f"trim: time step too small on {name}, run again with a {RETRY_STEP.strip()}s step limit")
+        code, log = run_deck(folder, name + "_retry", text.replace(TRAN_STEP, RETRY_STEP))
+        name += "_retry"
+    if code != 0:
+        raise TrimError(f"ngspice failed on {name} (exit {code})")
     for line in log.splitlines():
         if line.lower().startswith("error") or "failed" in line.lower() and "meas" in line.lower():
             raise TrimError(f"ngspice reported an error on {name}: {line.strip()}")
