@@ -188,7 +188,7 @@ def simulate(folder, name, text):
     # ngspice retries a rejected step from the failed newton iterate, so one diverged attempt ends
     # the run (doc/failures.rst); the same deck with a 1.9 ns step limit takes other time steps
     if code != 0 and "timestep too small" in log.lower() and text.count(TRAN_STEP) == 1:
-        print(f"trim: time step too small on {name}, run again with a {RETRY_STEP.strip()}s step limit")
+        print(f"trim: time step too small on {name}, run again with a 1.9 ns step limit")
         code, log = run_deck(folder, name + "_retry", text.replace(TRAN_STEP, RETRY_STEP))
         name += "_retry"
     if code != 0:
