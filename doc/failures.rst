@@ -113,4 +113,4 @@ Comparator kickback through a 200 ohm source
    The testbenches drove the input through 50 ohm, stiffer than most drivers at the instant the comparators fire. With 200 ohm per input, the largest source impedance that the datasheet names, the thresholds testbench at ff_cold (commit ee01f56 with the testbed at 200 ohm) put the thresholds at +-Vref/8 10 to 20 mV outward, those at +-3Vref/8 20 to 30 mV, and those at +-5Vref/8 more than 30 mV, outside its bisection range. A block testbench with the ladder and six comparators on one 200 ohm source (subadc_kickback_tb) showed the cause. As the tail falls, every input device forms its channel, and a device whose gate sits at the higher input (0.756 V at +5Vref/8) draws far more gate charge than its partner at 0.444 V. The six comparators together pulled the two input pins 27 mV apart at ff_cold (20 mV at tt) within 0.5 ns of the clock edge, before any of them had decided, and in proportion to the input, hence the ratio 1:3:5 over the three pairs of thresholds. The ladder taps take the same charge into 1.5 pF. Each comparator now holds inp, inn and its two taps on its own 50 fF behind transmission gates that open as its clock rises, so that charge comes from the held capacitors, and at a threshold alike on all four gates. Neutralisation was not used because it cancels only the drain coupling, and a preamplifier would draw static current. In the block testbench the pins now move by 3.3 mV at ff_cold, and the outer threshold lies 1.8 mV inward instead of beyond the 32 mV search range outward, 1.1 mV of it from the ladder. The thresholds testbench at 200 ohm reads every threshold within its 10 mV bracket at every corner. The comparators now decide on the input 0.3 to 0.6 ns before the clock edge rather than 0.2 ns after it, because the held input lags the pin (doc/redundancy.rst).
 
 Time step collapse at the start of a trim run
-   In the clean-clone CI run on commit d271700 the trim procedure's drift run at tt, 1.26 V and -40 C stopped with a time step too small 1.1 ns into the run, at the first ph1 edge while the stage slept, inside the testbed's grid window; the row gain_error at tt then had no value. The trim procedure runs its own decks, so it now runs a deck that stopped that way once more with a 1.9 ns step limit instead of 2 ns, which takes other time steps, and says so in its log; a second stop fails the procedure. The testbenches that signoff runs itself have no such retry.
+   In the clean-clone CI run on commit d271700 the trim procedure's drift run at tt, 1.26 V and -40 C stopped with a time step too small 1.1 ns into the run, at the first ph1 edge while the stage slept, inside the testbed's grid window; the row gain_error at tt then had no value. The same deck ran through without the grid's new window after ph1 (1.0 to 2.4 ns), with gmin of 1e-10 S or with reltol of 1e-4, and the three agreed within 3 uV on every residue; a 0.5 ns or 1.9 ns step limit stopped at the same instant. The trim procedure runs its own decks, so it now runs a deck that stopped that way once more with reltol of 1e-4, the kit's known cure for this stop, and says so in its log; a second stop fails the procedure. The testbenches that signoff runs itself have no such retry.

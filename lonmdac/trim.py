@@ -24,8 +24,7 @@ STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "l
                         "sg13g2_stdcell.spice")
 
 
-TRAN_STEP = "tran 2n "
-RETRY_STEP = "tran 1.9n "
+OPTIONS = ".options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11"
 
 
 class TrimError(Exception):
@@ -142,7 +141,7 @@ def deck(header, netlist, root, codes, steps, vdd, temp):
             ".include %s" % STDCELLS,
             ".temp %g" % temp,
             ".param vdd=%g" % vdd,
-            ".options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11",
+            OPTIONS,
             "vsupply vdd 0 {vdd}",
             "vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n 200n)",
             "vclock2 clock2 0 pulse(0 {vdd} 97.5n 0.2n 0.2n 94.8n 200n)",
@@ -154,7 +153,7 @@ def deck(header, netlist, root, codes, steps, vdd, temp):
     text += [".control",
              "save v(xtb.inp) v(xtb.inn) v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn)",
              "+ v(xtb.nexttop) v(xtb.ph2)",
-             TRAN_STEP + "%gn" % (periods * PERIOD_NS),
+             "tran 2n %gn" % (periods * PERIOD_NS),
              "let vin = v(xtb.inp) - v(xtb.inn)",
              "let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)",
              "let output = v(xtb.outp) - v(xtb.outn)"]
@@ -186,10 +185,10 @@ def simulate(folder, name, text):
     code, log = run_deck(folder, name, text)
 
     # ngspice retries a rejected step from the failed newton iterate, so one diverged attempt ends
-    # the run (doc/failures.rst); the same deck with a 1.9 ns step limit takes other time steps
-    if code != 0 and "timestep too small" in log.lower() and text.count(TRAN_STEP) == 1:
-        print(f"trim: time step too small on {name}, run again with a 1.9 ns step limit")
-        code, log = run_deck(folder, name + "_retry", text.replace(TRAN_STEP, RETRY_STEP))
+    # the run (doc/failures.rst); a tighter reltol takes other newton steps there
+    if code != 0 and "timestep too small" in log.lower() and text.count(OPTIONS) == 1:
+        print(f"trim: time step too small on {name}, run again with reltol = 1e-4")
+        code, log = run_deck(folder, name + "_retry", text.replace(OPTIONS, OPTIONS + " reltol=1e-4"))
         name += "_retry"
     if code != 0:
         raise TrimError(f"ngspice failed on {name} (exit {code})")

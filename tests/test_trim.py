@@ -123,9 +123,9 @@ def test_time_step_collapse_is_run_again_with_another_step(tmp_path, monkeypatch
     from lonmdac import trim
     fake = FakeRun([(1, COLLAPSE), (0, "step 16 3 0 -0.05 -0.2 -0.2\n")])
     monkeypatch.setattr(trim.subprocess, "run", fake)
-    log = trim.simulate(str(tmp_path), "gain", "title\ntran 2n 600n\n.end\n")
+    log = trim.simulate(str(tmp_path), "gain", "title\n" + trim.OPTIONS + "\ntran 2n 600n\n.end\n")
     assert log.startswith("step")
-    assert "tran 1.9n 600n" in fake.decks[1] and "tran 2n" not in fake.decks[1]
+    assert trim.OPTIONS + " reltol=1e-4\n" in fake.decks[1] and "reltol" not in fake.decks[0]
     assert (tmp_path / "gain_retry.log").exists()
 
 
@@ -133,7 +133,7 @@ def test_a_second_collapse_fails(tmp_path, monkeypatch):
     from lonmdac import trim
     monkeypatch.setattr(trim.subprocess, "run", FakeRun([(1, COLLAPSE), (1, COLLAPSE)]))
     with pytest.raises(TrimError):
-        trim.simulate(str(tmp_path), "gain", "title\ntran 2n 600n\n.end\n")
+        trim.simulate(str(tmp_path), "gain", "title\n" + trim.OPTIONS + "\ntran 2n 600n\n.end\n")
 
 
 def test_other_ngspice_failures_are_not_run_again(tmp_path, monkeypatch):
@@ -141,5 +141,5 @@ def test_other_ngspice_failures_are_not_run_again(tmp_path, monkeypatch):
     fake = FakeRun([(1, "Error: no such model\n")])
     monkeypatch.setattr(trim.subprocess, "run", fake)
     with pytest.raises(TrimError):
-        trim.simulate(str(tmp_path), "gain", "title\ntran 2n 600n\n.end\n")
+        trim.simulate(str(tmp_path), "gain", "title\n" + trim.OPTIONS + "\ntran 2n 600n\n.end\n")
     assert len(fake.decks) == 1
