@@ -105,12 +105,12 @@ The corners of every figure below are tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.14 V, 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of ``make check`` on commit afc21a7 (signoff run of signoff/lonmdac.toml, SIGNOFF PASS). The stage testbenches simulate the MDAC core as extracted from its layout and every other cell from its schematic; the sndr rows come from the model with parameters simulated at that corner, the logic rows from RTL simulation and the flow rows from the routed digital side. Each figure is the worst over the row's runs at that corner. The table is generated from the run by doc/results.py.
+Every figure below comes from the clean-clone CI run of ``make check`` on commit d271700 (signoff run of signoff/lonmdac.toml). That run did not sign off: the trim procedure's drift run at tt stopped with a time step too small, so gain_error and gain_drift have no value at tt in the table, and model_match_short misses at three corners and is on the pending list. The trim procedure now reruns such a deck with reltol of 1e-4, and the trim bench alone at tt on that change is given under Trim procedure. The stage testbenches simulate the MDAC core as extracted from its layout and every other cell from its schematic, with the inputs driven through 200 ohm each; the sndr rows come from the model with parameters simulated at that corner, the logic rows from RTL simulation and the flow rows from the routed digital side. Each figure is the worst over the row's runs at that corner. The table is generated from the run by doc/results.py.
 
 .. include:: results.rst
    :start-after: =======
 
-The rows that the extracted core carries, beside the same testbenches on the schematic core (``signoff sim --schematic`` of conv, settle, loop and wake on commit 3cf495c) and the model (agree bench of the CI run):
+The rows that the extracted core carries in the CI run on d271700, beside the same testbenches on the schematic core from Release 0.3 (``signoff sim --schematic`` of conv, settle, loop and wake on commit 3cf495c, with a 50 ohm source, the comparators without held inputs and the residue read after the next stage had let go of it; not rerun in this release) and the model (agree bench of the CI run):
 
 .. list-table::
    :header-rows: 1
@@ -123,81 +123,81 @@ The rows that the extracted core carries, beside the same testbenches on the sch
      - ss_cold
      - ff_cold
    * - conv.error_mv (mV)
-     - extracted
-     - 0.102
-     - 0.077
-     - 0.096
-     - 0.110
+     - extracted (d271700)
+     - 0.107
+     - 0.133
+     - 0.106
+     - 0.094
    * -
-     - schematic
+     - schematic (3cf495c)
      - 0.042
      - 0.039
      - 0.023
      - 0.047
    * - settle.error_mv (mV)
-     - extracted
-     - 0.004
-     - 0.020
-     - 0.043
-     - 0.014
+     - extracted (d271700)
+     - 0.003
+     - 0.018
+     - 0.054
+     - 0.001
    * -
-     - schematic
+     - schematic (3cf495c)
      - 0.002
      - 0.008
      - 0.061
      - 0.016
    * -
      - model
-     - 0.00000
-     - 0.00001
-     - 0.00001
-     - 0.00000
+     - 0.0005
+     - 0.004
+     - 0.099
+     - 0.0000
    * - loop.pm_deg (deg)
-     - extracted
-     - 71.4
-     - 72.1
-     - 70.8
-     - 70.4
+     - extracted (d271700)
+     - 68.4
+     - 69.3
+     - 68.1
+     - 67.2
    * -
-     - schematic
+     - schematic (3cf495c)
      - 81.3
      - 81.6
      - 81.1
      - 80.8
    * - loop.cm_pm_deg (deg)
-     - extracted
-     - 78.2
-     - 80.1
-     - 77.8
-     - 75.7
+     - extracted (d271700)
+     - 79.3
+     - 81.1
+     - 78.7
+     - 76.8
    * -
-     - schematic
+     - schematic (3cf495c)
      - 83.6
      - 84.9
      - 83.4
      - 81.3
    * - wake.error_mv (mV)
-     - extracted
-     - 0.010
-     - 0.011
-     - 0.026
-     - 0.011
+     - extracted (d271700)
+     - 0.003
+     - 0.003
+     - 0.042
+     - 0.005
    * -
-     - schematic
+     - schematic (3cf495c)
      - 0.002
      - 0.002
      - 0.013
      - 0.005
    * - wake.time_ns (ns)
-     - both
-     - 494
-     - 494
-     - 494
-     - 494
+     - extracted (d271700)
+     - 496
+     - 496
+     - 496
+     - 496
 
-The schematic run of conv at ss_cold stopped with a time step too small, because conv then paused after each record (doc/failures.rst, "Time step collapse after a resumed run"); its figure is that run's deck rerun by hand without the pauses. The extracted core's wiring (76 to 128 fF on the summing and compensation nodes) costs about 10 degrees of phase margin and raises the conversion error two- to fourfold, to at most a quarter of the 0.49 mV limit.
+The extracted core's wiring (76 to 128 fF on the summing and compensation nodes) and the next stage's held comparator inputs, which add about 0.3 pF per side to the amplifier's load, leave 67.2 to 69.3 degrees of phase margin. The conversion error stays below a third of the 0.49 mV limit.
 
-Active power is 0.652 mW at tt, against 2.4 mW. The power-down current peaks at ff and 125 C (4.76 uA); at -40 C it is below 0.04 uA at every corner. Every residue after a release, the first included, lies within 0.026 mV input-referred of its steady value (wake_residues). The stretch row for wake-up within 300 ns is missed: 494 ns at every corner for a release just after a ph2 rising edge, the worst phase.
+Active power is 0.652 mW at tt, against 2.4 mW. The power-down current peaks at ff and 125 C (4.81 uA); at -40 C it is below 0.04 uA at every corner. Every residue after a release, the first included, lies within 0.042 mV input-referred of its steady value (wake_residues, at ss_cold). From power-down until the init phase the outputs sit within 6.3 mV of vcm and 2.5 mV of each other where the next stage samples them (wake_hold_common and wake_hold_differential). The stretch row for wake-up within 300 ns is missed: 496 ns at every corner for a release in the gap before a ph2 rising edge, the worst phase.
 
 Model results
 -------------
@@ -219,29 +219,29 @@ The model bench's parameters at each corner, from the same CI run (spec/model/CO
      - 0.4962
      - 0.4954
    * - loop gain at 100 Hz
-     - 1905
-     - 1249
+     - 1906
+     - 1247
      - 2494
      - 2344
    * - crossover (MHz)
-     - 23.7
-     - 19.3
-     - 20.0
-     - 30.1
+     - 23.3
+     - 19.0
+     - 19.7
+     - 29.6
    * - phase margin (deg)
-     - 71.6
-     - 72.2
-     - 70.9
-     - 70.7
+     - 68.7
+     - 69.5
+     - 68.2
+     - 67.6
    * - slew rate, differential (V/us)
-     - 41.4
-     - 34.7
-     - 29.9
-     - 49.0
+     - 39.8
+     - 33.2
+     - 31.0
+     - 48.2
    * - start delay after ph2 (ns)
-     - 1.17
-     - 3.17
-     - 1.77
+     - 1.21
+     - 3.23
+     - 1.80
      - 0.19
    * - Cf, per side (fF)
      - 254.8
@@ -251,32 +251,37 @@ The model bench's parameters at each corner, from the same CI run (spec/model/CO
    * - DAC unit, per side (fF)
      - 127.4
      - 139.9
-     - 139.9
+     - 139.8
      - 114.8
+   * - summing node, per side (fF)
+     - 1290
+     - 1387
+     - 1386
+     - 1196
    * - amplify output noise (V2)
-     - 4.60e-7
-     - 6.00e-7
-     - 3.52e-7
-     - 3.84e-7
+     - 4.40e-07
+     - 5.68e-07
+     - 3.36e-07
+     - 3.69e-07
    * - comparator offsets, 1 to 6 (mV)
-     - +8 +7 +3 -3 -7 -8
-     - +7 +6 +2 -2 -6 -7
-     - +6 +6 +3 -3 -6 -7
-     - +9 +9 +3 -4 -9 -9
+     - +1.9 +0.9 -0.0 +0.0 -0.9 -1.9
+     - +1.1 +1.1 +0.0 -0.0 -1.1 -1.1
+     - +1.1 +1.1 +0.0 -0.0 -1.1 -1.1
+     - +1.6 +0.8 -0.1 +0.1 -0.8 -1.6
    * - trim code chosen on the model
      - 15
      - 14
      - 15
      - 15
    * - SNDR / SFDR (dB)
-     - 59.23 / 82.1
-     - 58.95 / 81.9
-     - 59.64 / 82.9
-     - 59.49 / 83.2
+     - 59.21 / 81.8
+     - 58.94 / 81.9
+     - 59.58 / 84.7
+     - 59.42 / 82.7
 
-The comparator offsets are positive below zero and negative above it, so every threshold lies 2 to 9 mV inside its ideal value, far within the 62.5 mV of redundancy. On the five fixed-seed mismatch samples at tt the SNDR is 58.80 to 59.20 dB, the loop gain 1797 to 1934, the phase margin 70.7 to 73.4 degrees and the comparator offsets up to 18 mV. The model's settling error is below 0.00001 mV at every corner; the extracted transistors read 0.004 (tt), 0.020 (ss_hot), 0.043 (ss_cold) and 0.014 mV (ff_cold) on the settle testbench's stimulus, so the model agrees within 0.043 mV against the 0.1 mV allowed. The transistors' part is proportional to the residue and of one sign, a slow tail that the two-pole loop of the model does not hold.
+The comparator offsets at the four corners are within 2 mV, because each comparator now decides on its own held inputs; every threshold lies inside its ideal value. On the five fixed-seed mismatch samples at tt the SNDR is 58.79 to 59.17 dB, the loop gain 1853 to 2023, the phase margin 67.1 to 69.7 degrees and the comparator offsets up to 21 mV. The model's settling error at the nominal 95 ns amplify phase is 0.0005 (tt), 0.004 (ss_hot), 0.099 (ss_cold) and below 0.0001 mV (ff_cold) in the agree bench, where the extracted transistors read 0.003, 0.018, 0.054 and 0.001 mV (model_match at most 0.095 mV, at ss_cold). At a 50 ns amplify phase the model reads 0.071, 1.69, 4.69 and 0.002 mV against the transistors' 0.172, 1.55, 6.48 and 0.018 mV, so model_match_short misses at tt, ss_hot and ss_cold (1.01, 2.84 and 2.76 times its allowance) and is on the pending list. All figures are from the CI run on commit d271700.
 
-The long runs of ``make model-sweeps`` on the tt parameters of that run, outside CI:
+The long runs of ``make model-sweeps`` on the tt parameters of that run (and of its mismatch samples and ss_hot), outside CI:
 
 .. list-table::
    :header-rows: 1
@@ -285,13 +290,13 @@ The long runs of ``make model-sweeps`` on the tt parameters of that run, outside
    * - Run
      - Result (model)
    * - DNL and INL, noiseless ramp of 64 points a code over all 1024 codes
-     - DNL 0.016 LSB and INL 0.015 LSB (the ramp's resolution), no missing code; on mismatch sample 3 DNL 0.23 LSB and INL 0.40 LSB, on sample 2 0.16 and 0.16 LSB
+     - DNL 0.016 LSB and INL 0.015 LSB (the ramp's resolution), no missing code; on mismatch sample 3 DNL 0.25 LSB and INL 0.40 LSB, on sample 2 0.16 and 0.16 LSB
    * - 65536-point spectrum, -1 dBFS at 2.487 MHz
-     - SNDR 59.29 dB, SFDR 89.1 dB
+     - SNDR 59.25 dB, SFDR 89.3 dB
    * - SNDR against input frequency, 4096 points
-     - 59.27, 59.31, 59.29, 59.19 and 59.23 dB at 0.08, 0.62, 1.25, 1.87 and 2.49 MHz (58.83 to 59.01 dB at ss_hot)
+     - 59.21, 59.30, 59.25, 59.16 and 59.21 dB at 0.08, 0.62, 1.25, 1.87 and 2.49 MHz (58.83 to 59.00 dB at ss_hot)
 
-The SNDR is flat with frequency because the model holds no input tracking bandwidth, aperture or switch distortion; these are left to the transistor benches, where conv reads at most 0.110 mV of input-referred error at DC.
+The SNDR is flat with frequency because the model holds no input tracking bandwidth, aperture or switch distortion; these are left to the transistor benches, where conv reads at most 0.133 mV of input-referred error at DC.
 
 Plots
 -----
@@ -363,7 +368,7 @@ The interstage gain is trimmed once in production, at 27 C and 1.2 V, with the p
 #. Walk one code at a time towards the ideal gain, at most four codes, until two measured neighbours bracket a gain of four, and keep the better of the two. No bracket within four codes fails the part.
 #. Write the code into the trim fuses or register.
 
-The pass criterion is a gain within 0.1% of four at the code kept. On the extracted core the procedure keeps code 19 at tt and ff_cold and 18 at ss_hot, with gain errors of 0.002 to 0.018%, and codes 17 to 22 on five mismatch samples (at most 0.019%); with the code kept, the gain stays within 0.118% over 1.14 to 1.26 V and -40 to 125 C (CI run on afc21a7). One step is about 0.045% of the gain and the span about 1.4%, from +0.82% at code 0 to -0.57% at code 31 at tt, so the transistors' gain at the nominal code 16 is 0.1% high. The procedure measures four to eight codes (codes 0, 16 and 31, the predicted code and at most four in the walk), two conversions each, so the stage itself needs at most 16 conversions of 200 ns after its first conversion from a wake-up; the tester's settling of its DC inputs, not the stage, sets the test time. A missing, garbled or unreadable residue record stops the procedure (tests/test_model.py and tests/test_trim.py hold cases of each in tests/cases/).
+The pass criterion is a gain within 0.1% of four at the code kept. On the extracted core the procedure keeps code 15 at tt, ss_hot and ff_cold, with gain errors of TTGAIN (tt), 0.003 (ss_hot) and 0.016% (ff_cold), and codes 13 to 18 on five mismatch samples (at most 0.015%); with the code kept, the gain stays within 0.097% over 1.14 to 1.26 V and -40 to 125 C (ff_cold; at most 0.057% on the mismatch samples). These are the CI run on d271700, with tt from the trim bench alone on FIXCOMMIT, because the CI run's drift run at tt stopped. At tt the gain of outp - outn as ph2 falls agrees with the held residue's within 0.00005 at every code measured (trim log). One step is about 0.045% of the gain and the span about 1.4%, from +0.67% at code 0 to -0.73% at code 31 at tt, so the transistors' gain at the nominal code 16 is 0.06% low. The procedure measures four to eight codes (codes 0, 16 and 31, the predicted code and at most four in the walk), two conversions each, so the stage itself needs at most 16 conversions of 200 ns after its first conversion from a wake-up; the tester's settling of its DC inputs, not the stage, sets the test time. A missing, garbled or unreadable residue record stops the procedure (tests/test_model.py and tests/test_trim.py hold cases of each in tests/cases/).
 
 Error-and-noise model
 ---------------------

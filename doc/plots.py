@@ -323,7 +323,9 @@ def wake(run):
         post = run.path("wake", entry, "post.log")
         log = run.path("wake", entry, "run.log")
         releases = {int(window): time * 1e9 for window, time in records(read_text(log), r"release (\d+) " + NUMBER, log)}
-        residues = records(read_text(post), r"window (\d+) residue at " + NUMBER + r" ns " + NUMBER + r" mV common "
+        # the post log also holds the held outputs before init, on lines of their own
+        residue_lines = "\n".join(line for line in read_text(post).splitlines() if " residue at " in line)
+        residues = records(residue_lines, r"window (\d+) residue at " + NUMBER + r" ns " + NUMBER + r" mV common "
                            + NUMBER + r" mV error " + NUMBER + " mV", post)
         colour = COLOURS[index % len(COLOURS)]
         for window in sorted(releases):
