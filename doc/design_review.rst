@@ -128,12 +128,12 @@ The last column says which run covers each finding and whether that run has been
      - The residue was read after the next stage had let go of it: 3.5 ns after ph2 fell both plates of each load capacitor float and jump, and the read-out gained +0.15% of gain. The trim procedure trimmed it away and kept code 19 at tt, where the stage's own output was -0.150% off.
      - fatal
      - Every testbench that reads a residue (conv, settle, offset, wake, core, the trim procedure and the agree bench's transistor run) reads the plate difference once the next stage's top plates have opened and before its input switches open, which is the charge the next stage holds.
-     - rows reading (conv, at tt) and reading_zero (offset, at every corner) hold that reading within 10 uV of outp - outn as ph2 falls, at full scale of both signs and at zero input (4 uV over conv's 18 points and 0.17 uV at zero input at tt, signoff sim on b738236, extracted core). At ss_cold the next stage's small input switches still lag a moving output by up to 98 uV (conv, signoff sim on b941fc9); that lag is what the next stage holds, and the residue rows include it. The trim log prints the output's gain beside each gain (at tt 3.99992 against 3.99987 at the code kept, 15). Every trim row is rerun in the CI run of this release, listed in the README.
+     - rows reading (conv, at tt) and reading_zero (offset, at every corner) hold that reading within 10 uV of outp - outn as ph2 falls, at full scale of both signs and at zero input (4 uV over conv's 18 points and 0.17 uV at zero input at tt, signoff sim on b738236, extracted core). At ss_cold the next stage's small input switches still lag a moving output by up to 98 uV (conv, signoff sim on b941fc9); that lag is what the next stage holds, and the residue rows include it. The trim log prints the output's gain beside each gain (at tt 3.99954 against 3.99954 at the code kept, 15). In the CI run on d271700 the trim procedure keeps code 15 at ss_hot and ff_cold and 13 to 18 on five mismatch samples, gain error at most 0.016% and drift at most 0.097%; its tt run stopped on a time step too small and was run again alone with the retry (README).
    * - R4-2
      - The model's two-pole settling, fitted to crossover and phase margin, settled about twice as fast as the transistors: 0.011 against 0.509 mV at a 40 ns amplify phase at tt, 0.229 against 18.69 mV at ss_cold.
      - serious
      - The model's linear settling comes from the transistors' own small-step responses in the frozen amplify state at that corner (a DAC unit step, and the next stage's load letting go of the previous residue), with slewing in front; kT/C counts the whole summing node.
-     - agree at every corner prints the model against the extracted transistors at a 50 ns amplify phase (row model_match_short, within 0.1 mV or 10% of the transistors' figure). It holds at tt and ff_cold and misses at ss_hot and ss_cold (2.0 and 2.9 times the allowance, signoff sim on 0e76f76) after three recorded attempts (a DAC step alone, 5.9 times at ss_cold; DAC and load steps; a third step on Cf's charge, which did not reproduce the flip), and stays on the pending list with its figures.
+     - agree at every corner prints the model against the extracted transistors at a 50 ns amplify phase (row model_match_short, within 0.1 mV or 10% of the transistors' figure). In the CI run on d271700 it holds at ff_cold (0.20) and misses at tt, ss_hot and ss_cold (1.01, 2.84 and 2.76 times the allowance) after three recorded attempts (a DAC step alone, 5.9 times at ss_cold; DAC and load steps; a third step on Cf's charge, which did not reproduce the flip), and stays on the pending list with its figures.
    * - R4-3
      - The trim array is not monotonic on the extracted core: steps from -0.047% to +0.132% where 0.045% is assumed, because far plates, dividers and code complements run as adjacent spines.
      - serious
@@ -143,7 +143,7 @@ The last column says which run covers each finding and whether that run has been
      - The output clamp let the outputs run to 1.045 to 1.077 V of common mode and 87 to 180 mV of differential before init, because the amplifier woke at the release with its sinks off.
      - serious
      - The clamp's latch (set by pd, cleared by init) also powers the amplifier and the CMFB replica down until init, so gp and gn stay at vdd and the output stage is off while the clamp holds the outputs at vcm.
-     - wake at every corner prints the output common mode against vcm and the differential at each falling edge of ph2, where the next stage samples, while asleep and from each release until init (rows wake_hold_common and wake_hold_differential, at most 20 mV). Before the fix 437.7 and 506.4 mV at ss_cold; after it at most 4.1 and 1.1 mV (signoff sim on e1208fb). The next stage's comparators kick the clamped outputs by up to about 0.2 V at each ph1 edge and recover within the phase; those peaks are printed and not judged.
+     - wake at every corner prints the output common mode against vcm and the differential at each falling edge of ph2, where the next stage samples, while asleep and from each release until init (rows wake_hold_common and wake_hold_differential, at most 20 mV). Before the fix 437.7 and 506.4 mV at ss_cold (signoff sim on e1208fb's bench with the earlier circuit); after it at most 6.3 and 2.5 mV at every corner (CI run on d271700). The next stage's comparators kick the clamped outputs by up to about 0.2 V at each ph1 edge and recover within the phase; those peaks are printed and not judged.
    * - R4-5
      - The CMFB sense is lopsided in the layout (4.95 fF against 0.19 fF), a 23 mV common-mode swing that follows the residue's sign at ss_cold.
      - moderate
@@ -158,4 +158,4 @@ The last column says which run covers each finding and whether that run has been
      - The sub-ADC thresholds moved 36 to 44 mV outward with a 200 ohm source at ff_cold, from the decided comparators' kickback on the shared input.
      - serious
      - Each comparator decides on its own held inputs: inp, inn and both taps on 50 fF behind transmission gates that open as its clock rises, so no decision reaches the source. Every testbench drives the inputs through 200 ohm a side, the source impedance the datasheet names.
-     - thresholds at 200 ohm at every corner and on five mismatch samples (rows threshold_shift and threshold_shift_mismatch) in the CI run of this release; doc/redundancy.rst gives the figures.
+     - thresholds at 200 ohm at every corner and on five mismatch samples (rows threshold_shift and threshold_shift_mismatch): before the fix comparator 1 decided high at every test point at ff_cold, beyond the 30 mV range; after it every threshold lies inside its 10 mV bracket (10.0 mV at every corner) and at most 20.0 mV on the mismatch samples (CI run on d271700); doc/redundancy.rst gives the budget.
