@@ -123,7 +123,7 @@ The last column says which run covers each finding and whether that run has been
      - A clean-clone CI run took 25 minutes and 183 CPU-minutes on 8 cores, and the extracted core, mismatch runs and faults add to it.
      - minor
      - Long sweeps are make targets (make crossed, make sweeps) with recorded results. conv keeps 18 of its 30 test points (the points 66 mV from each threshold went, which the thresholds testbench covers), thresholds runs three bisection tests instead of four, wake 6.4 us instead of 7.8 us, settle's 1 us amplify run may step up to 10 ns, pd reads its current from 1.0 to 1.4 us, and trim measures one forced decision after one warm-up period; the README records each bench's time.
-     - the clean-clone CI run on f6e3511 took 25.5 minutes and 182 CPU-minutes on 8 cores (30.1 and 219 on 706c29c, 53.5 and 350 on e7dbfbb). With the model, agree, logic and flow benches and four planted faults (Release 0.3, commit 38c72b2) it took 36.4 minutes and 237 CPU-minutes (36.6 and 256 on 0508d0e, 34.8 and 236 on afc21a7, 33.2 and 233 on 5e64c11), over the 30-minute aim; on 2 cores it would pass the 120-minute limit (README, Results).
+     - the clean-clone CI run on f6e3511 took 25.5 minutes and 182 CPU-minutes on 8 cores (30.1 and 219 on 706c29c, 53.5 and 350 on e7dbfbb). With the model, agree, logic and flow benches and four planted faults (Release 0.3, commit 38c72b2) it took 36.4 minutes and 237 CPU-minutes (36.6 and 256 on 0508d0e, 34.8 and 236 on afc21a7, 33.2 and 233 on 5e64c11), over the 30-minute aim; on 2 cores it would pass the 120-minute limit (README, Results). Release 0.4 (clean-clone CI run on d271700) took about 70 minutes and over 400 CPU-minutes: the comparators' held inputs and the grid's new window made every stage testbench about twice as slow per period, which the cuts of this release (wake 5 us, settle's reference phase 400 ns and five conversions) did not make up; R3-7 is open again, and the run time is recorded in the README.
    * - R4-1
      - The residue was read after the next stage had let go of it: 3.5 ns after ph2 fell both plates of each load capacitor float and jump, and the read-out gained +0.15% of gain. The trim procedure trimmed it away and kept code 19 at tt, where the stage's own output was -0.150% off.
      - fatal
