@@ -7,7 +7,7 @@ import resource
 import subprocess
 
 from lonmdac.measure import MeasureError, parse_records
-from lonmdac.trim import STDCELLS
+from lonmdac.trim import OPTIONS, STDCELLS
 
 BENCHES = os.path.join("benches", "model")
 
@@ -88,7 +88,20 @@ def log_errors(log):
 
 
 def simulate(folder, name, text):
-    """Run one deck in the folder and keep its deck and log; any failure raises."""
+    """Run one deck in the folder and keep its deck and log; any failure raises.
+
+    A deck that stops with a time step too small is run once more with reltol of 1e-4: ngspice retries a
+    rejected step from the failed newton iterate, so one diverged attempt ends the run (doc/failures.rst)."""
+    try:
+        return run_once(folder, name, text)
+    except BlockError as error:
+        if "timestep too small" not in str(error).lower() or text.count(OPTIONS) != 1:
+            raise
+    print(f"{name}: time step too small, run again with reltol = 1e-4")
+    return run_once(folder, name + "_retry", text.replace(OPTIONS, OPTIONS + " reltol=1e-4"))
+
+
+def run_once(folder, name, text):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -99,11 +112,12 @@ def simulate(folder, name, text):
     log = result.stdout + result.stderr
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(log)
-    if result.returncode != 0:
-        raise BlockError(f"ngspice failed on {name} (exit {result.returncode})")
     bad = log_errors(log)
+    collapse = [line for line in bad if "timestep too small" in line.lower()]
+    if result.returncode != 0:
+        raise BlockError(f"ngspice failed on {name} (exit {result.returncode})" + (": " + collapse[0] if collapse else ""))
     if bad:
-        raise BlockError(f"ngspice reported an error on {name}: {bad[0]}")
+        raise BlockError(f"ngspice reported an error on {name}: {(collapse or bad)[0]}")
     return log
 
 
