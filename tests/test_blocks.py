@@ -278,17 +278,6 @@ def test_deck_gets_models_on_top_and_absolute_includes(tmp_path):
         deck_text(str(template), "h", "n", "/project", inserts={"* other": ["echo"]})
 
 
-class FakeRun:
-    def __init__(self, outcomes):
-        self.outcomes = list(outcomes)
-        self.decks = []
-
-    def __call__(self, command, cwd, capture_output, text):
-        with open(command[-1]) as handle:
-            self.decks.append(handle.read())
-        code, log = self.outcomes.pop(0)
-        return type("Result", (), dict(returncode=code, stdout=log, stderr=""))()
-
 
 COLLAPSE = "doAnalyses: TRAN:  Timestep too small; time = 4.05421e-10\n"
 
@@ -298,25 +287,25 @@ def deck_with_options():
     return "title\n" + OPTIONS + "\ntran 0.25n 140n\n.end\n"
 
 
-def test_block_deck_that_collapses_runs_again_with_tighter_reltol(tmp_path, monkeypatch):
+def test_block_deck_that_collapses_runs_again_with_tighter_reltol(tmp_path, monkeypatch, fake_run):
     from lonmdac import blocks
-    fake = FakeRun([(1, COLLAPSE), (0, "unit 0 1.25e-13\n")])
+    fake = fake_run([(1, COLLAPSE), (0, "unit 0 1.25e-13\n")])
     monkeypatch.setattr(blocks.subprocess, "run", fake)
     assert blocks.simulate(str(tmp_path), "amplifier", deck_with_options()).startswith("unit")
     assert "reltol=1e-4" in fake.decks[1] and "reltol" not in fake.decks[0]
     assert (tmp_path / "amplifier_retry.log").exists()
 
 
-def test_block_deck_that_collapses_twice_fails(tmp_path, monkeypatch):
+def test_block_deck_that_collapses_twice_fails(tmp_path, monkeypatch, fake_run):
     from lonmdac import blocks
-    monkeypatch.setattr(blocks.subprocess, "run", FakeRun([(1, COLLAPSE), (1, COLLAPSE)]))
+    monkeypatch.setattr(blocks.subprocess, "run", fake_run([(1, COLLAPSE), (1, COLLAPSE)]))
     with pytest.raises(blocks.BlockError):
         blocks.simulate(str(tmp_path), "amplifier", deck_with_options())
 
 
-def test_block_deck_with_another_error_is_not_run_again(tmp_path, monkeypatch):
+def test_block_deck_with_another_error_is_not_run_again(tmp_path, monkeypatch, fake_run):
     from lonmdac import blocks
-    fake = FakeRun([(0, "Error: measure  dac_final  find(AT) : out of interval\n")])
+    fake = fake_run([(0, "Error: measure  dac_final  find(AT) : out of interval\n")])
     monkeypatch.setattr(blocks.subprocess, "run", fake)
     with pytest.raises(blocks.BlockError):
         blocks.simulate(str(tmp_path), "amplifier", deck_with_options())

@@ -104,24 +104,13 @@ def test_stimulus_changes_are_steps_not_ramps():
                 assert t1 - t0 <= 2.0, line
 
 
-class FakeRun:
-    def __init__(self, outcomes):
-        self.outcomes = list(outcomes)
-        self.decks = []
-
-    def __call__(self, command, cwd, capture_output, text):
-        with open(command[-1]) as handle:
-            self.decks.append(handle.read())
-        code, log = self.outcomes.pop(0)
-        return type("Result", (), dict(returncode=code, stdout=log, stderr=""))()
-
 
 COLLAPSE = "doAnalyses: TRAN:  Timestep too small; time = 1.09723e-09\n"
 
 
-def test_time_step_collapse_is_run_again_with_another_step(tmp_path, monkeypatch):
+def test_time_step_collapse_is_run_again_with_another_step(tmp_path, monkeypatch, fake_run):
     from lonmdac import trim
-    fake = FakeRun([(1, COLLAPSE), (0, "step 16 3 0 -0.05 -0.2 -0.2\n")])
+    fake = fake_run([(1, COLLAPSE), (0, "step 16 3 0 -0.05 -0.2 -0.2\n")])
     monkeypatch.setattr(trim.subprocess, "run", fake)
     log = trim.simulate(str(tmp_path), "gain", "title\n" + trim.OPTIONS + "\ntran 2n 600n\n.end\n")
     assert log.startswith("step")
@@ -129,16 +118,16 @@ def test_time_step_collapse_is_run_again_with_another_step(tmp_path, monkeypatch
     assert (tmp_path / "gain_retry.log").exists()
 
 
-def test_a_second_collapse_fails(tmp_path, monkeypatch):
+def test_a_second_collapse_fails(tmp_path, monkeypatch, fake_run):
     from lonmdac import trim
-    monkeypatch.setattr(trim.subprocess, "run", FakeRun([(1, COLLAPSE), (1, COLLAPSE)]))
+    monkeypatch.setattr(trim.subprocess, "run", fake_run([(1, COLLAPSE), (1, COLLAPSE)]))
     with pytest.raises(TrimError):
         trim.simulate(str(tmp_path), "gain", "title\n" + trim.OPTIONS + "\ntran 2n 600n\n.end\n")
 
 
-def test_other_ngspice_failures_are_not_run_again(tmp_path, monkeypatch):
+def test_other_ngspice_failures_are_not_run_again(tmp_path, monkeypatch, fake_run):
     from lonmdac import trim
-    fake = FakeRun([(1, "Error: no such model\n")])
+    fake = fake_run([(1, "Error: no such model\n")])
     monkeypatch.setattr(trim.subprocess, "run", fake)
     with pytest.raises(TrimError):
         trim.simulate(str(tmp_path), "gain", "title\n" + trim.OPTIONS + "\ntran 2n 600n\n.end\n")
