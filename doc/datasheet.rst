@@ -301,7 +301,7 @@ The SNDR is flat with frequency because the model holds no input tracking bandwi
 Plots
 -----
 
-The plots are drawn from the same run by doc/plots.py (make plots).
+The plots are drawn from the same run by doc/plots.py (make plots), except the trim plot, whose transistor points come from the trim bench alone at tt on commit 12c269a.
 
 .. image:: residue_transfer.png
 
@@ -368,7 +368,7 @@ The interstage gain is trimmed once in production, at 27 C and 1.2 V, with the p
 #. Walk one code at a time towards the ideal gain, at most four codes, until two measured neighbours bracket a gain of four, and keep the better of the two. No bracket within four codes fails the part.
 #. Write the code into the trim fuses or register.
 
-The pass criterion is a gain within 0.1% of four at the code kept. On the extracted core the procedure keeps code 15 at tt, ss_hot and ff_cold, with gain errors of TTGAIN (tt), 0.003 (ss_hot) and 0.016% (ff_cold), and codes 13 to 18 on five mismatch samples (at most 0.015%); with the code kept, the gain stays within 0.097% over 1.14 to 1.26 V and -40 to 125 C (ff_cold; at most 0.057% on the mismatch samples). These are the CI run on d271700, with tt from the trim bench alone on FIXCOMMIT, because the CI run's drift run at tt stopped. At tt the gain of outp - outn as ph2 falls agrees with the held residue's within 0.00005 at every code measured (trim log). One step is about 0.045% of the gain and the span about 1.4%, from +0.67% at code 0 to -0.73% at code 31 at tt, so the transistors' gain at the nominal code 16 is 0.06% low. The procedure measures four to eight codes (codes 0, 16 and 31, the predicted code and at most four in the walk), two conversions each, so the stage itself needs at most 16 conversions of 200 ns after its first conversion from a wake-up; the tester's settling of its DC inputs, not the stage, sets the test time. A missing, garbled or unreadable residue record stops the procedure (tests/test_model.py and tests/test_trim.py hold cases of each in tests/cases/).
+The pass criterion is a gain within 0.1% of four at the code kept. On the extracted core the procedure keeps code 15 at tt, ss_hot and ff_cold, with gain errors of 0.012 (tt), 0.003 (ss_hot) and 0.016% (ff_cold), and codes 13 to 18 on five mismatch samples (at most 0.015%); with the code kept, the gain stays within 0.097% over 1.14 to 1.26 V and -40 to 125 C (ff_cold; 0.054% at tt, at most 0.057% on the mismatch samples). These are the CI run on d271700, with tt from the trim bench alone on 12c269a, because the CI run's drift run at tt stopped. At tt the gain of outp - outn as ph2 falls agrees with the held residue's within 0.00005 at every code measured (trim log). One step is about 0.045% of the gain and the span about 1.4%, from +0.67% at code 0 to -0.73% at code 31 at tt, so the transistors' gain at the nominal code 16 is 0.06% low. The procedure measures four to eight codes (codes 0, 16 and 31, the predicted code and at most four in the walk), two conversions each, so the stage itself needs at most 16 conversions of 200 ns after its first conversion from a wake-up; the tester's settling of its DC inputs, not the stage, sets the test time. A missing, garbled or unreadable residue record stops the procedure (tests/test_model.py and tests/test_trim.py hold cases of each in tests/cases/).
 
 Error-and-noise model
 ---------------------

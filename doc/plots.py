@@ -290,14 +290,15 @@ def spectrum(run, parameters, label):
 def trim_gain(run, parameters, label):
     entry = run.needed("gain_error", TYPICAL)[0]
     path = run.path("trim", entry, "command.log")
-    gains = records(read_text(path), r"gain at code (\d+), " + NUMBER + " V, " + NUMBER + " C: " + NUMBER, path)
+    gains = records(read_text(path), r"gain at code (\d+), " + NUMBER + " V, " + NUMBER + " C: " + NUMBER
+                    + r" \(stage output " + NUMBER + r"\)", path)
     model_gains = model.trim_measure(parameters)(range(2 ** model.TRIM_BITS))
     codes = sorted(model_gains)
     figure, axes = pyplot.subplots(figsize=SIZE)
     axes.plot(codes, [gain_error_pct(model_gains[code]) for code in codes], linewidth=1, label=label)
     at = run.rows["gain_error"].at
-    nominal = [(code, gain) for code, vdd, temp, gain in gains if (vdd, temp) == (at["vdd"], at["temp"])]
-    others = [(code, vdd, temp, gain) for code, vdd, temp, gain in gains if (vdd, temp) != (at["vdd"], at["temp"])]
+    nominal = [(code, gain) for code, vdd, temp, gain, _ in gains if (vdd, temp) == (at["vdd"], at["temp"])]
+    others = [(code, vdd, temp, gain) for code, vdd, temp, gain, _ in gains if (vdd, temp) != (at["vdd"], at["temp"])]
     axes.plot([code for code, _ in nominal], [gain_error_pct(gain) for _, gain in nominal], "o", markersize=5,
               label=f"transistors, {at['vdd']:g} V, {at['temp']:g} C")
     if others:

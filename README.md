@@ -145,7 +145,7 @@ Figures of the signoff run in build/signoff/lonmdac of the clean-clone CI run on
 | output_offset_mismatch (project) | at most 6 mV |  |  |  |  | 2.352 (sample 2 of 5) | extracted core | met |
 | switch_stress (project) | at most 1 | 1 | 1 | 1 | 1 |  | schematic | met |
 
-That run did not pass. signoff/core.toml ended in SIGNOFF PASS (DRC, LVS, extraction, core_settle_error and the layout fault). In signoff/lonmdac.toml 30 of 33 specification items passed; model_match_short missed at tt, ss_hot and ss_cold and is on the pending list, and gain_error and gain_drift had no value at tt, because the trim procedure's drift run at 1.26 V and -40 C stopped with a time step too small 1.1 ns into the run (doc/failures.rst). The trim procedure now runs such a deck once more with reltol of 1e-4. That change, on commit FIXCOMMIT, was run on the trim bench alone at tt (signoff sim): TRIMFIGURES. Every other deck that the trim procedure writes is unchanged, and no other bench changed after d271700, so the other figures of the table stand for it; a whole clean-clone run of FIXCOMMIT was not made.
+That run did not pass. signoff/core.toml ended in SIGNOFF PASS (DRC, LVS, extraction, core_settle_error and the layout fault). In signoff/lonmdac.toml 30 of 33 specification items passed; model_match_short missed at tt, ss_hot and ss_cold and is on the pending list, and gain_error and gain_drift had no value at tt, because the trim procedure's drift run at 1.26 V and -40 C stopped with a time step too small 1.1 ns into the run (doc/failures.rst). The trim procedure now runs such a deck once more with reltol of 1e-4. That change, on commit 12c269a, was run on the trim bench alone at tt (signoff sim): the drift run at 1.26 V and -40 C stopped again and ran through on the retry, and the procedure keeps code 15 with a gain error of 0.0115% and a drift of 0.054%, both met. Every other deck that the trim procedure writes is unchanged, and no other bench changed after d271700, so the other figures of the table stand for it; a whole clean-clone run of the final commit was not made.
 
 The stretch row for wake-up within 300 ns is missed (496 ns at every corner for a release in the gap before a ph2 edge) and the stretch row for SFDR is met (81.8 to 84.7 dB); stretch rows gate nothing. The reading row checks the held residue against outp - outn as ph2 falls at tt, where it reads 10 uV over conv's 18 points, at its limit; at the other corners conv prints 5 (ff_cold), 68 (ss_hot) and 98 uV (ss_cold), because the next stage's small input switches still lag a moving output there, and that lag is part of what the next stage holds. The wake_hold rows read the outputs where the next stage samples them; between those instants the next stage's comparators kick the clamped outputs by up to about 0.2 V of common mode at every ph1 edge, which is printed and not judged.
 
