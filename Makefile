@@ -82,7 +82,7 @@ BLOCK_BENCHES := $(wildcard benches/cells/*_tb.sp)
 .PHONY: sim test check blocks clean
 
 # main job: conversions of the whole stage at the typical corner, the first test point alone unless
-# POINTS is given (18 is the whole conv testbench, about 4 minutes)
+# POINTS is given (18 is the whole conv testbench, about 8 minutes)
 POINTS ?= 1
 SIM_OUT := build/signoff/lonmdac.sim.conv
 sim: netlists layout

@@ -76,7 +76,7 @@ make sim      # netlists the cells, draws the core, then converts the first test
 make check    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim` runs the conv testbench at tt through `signoff sim` with its first test point alone (+0.98 Vref, about 50 s) and prints the sampled input, the code, the residue, the pin Vref and the input-referred error after signoff's summary; `make sim POINTS=18` converts all 18 test points (about 4 minutes). `make check` is what CI runs (.ci/run installs what it needs first): it netlists the cells, draws the core (`make layout`, about 5 s), runs the unit tests and then `signoff run` on signoff/lonmdac.toml (the stage with the core extracted, the model, the logic and its flow) and signoff/core.toml (the core's DRC, LVS, extraction, its own row and the layout fault). Outside CI, `make blocks` runs the block testbenches in benches/cells at tt, `make -k -j8 crossed` runs the stage testbenches at the crossed corners of benches/crossed/crossed.toml, `make -k -j8 sweeps` records the wake-up time against the release phase, the 100 us supply ramp, settling against phase margin and the next stage's sampling skew, `make model-sweeps` runs the model's linearity over every code, a 65536-point spectrum and SNDR against input frequency on the parameters of a finished run, `make plots tables` redraws the datasheet's plots and results table from a finished run (matplotlib needed), and `make picture` redraws doc/core_layout.png from the layout.
+`make sim` runs the conv testbench at tt through `signoff sim` with its first test point alone (+0.98 Vref, about 1.6 minutes) and prints the sampled input, the code, the residue, the pin Vref and the input-referred error after signoff's summary; `make sim POINTS=18` converts all 18 test points (8.2 minutes in the CI run, with other runs beside it). `make check` is what CI runs (.ci/run installs what it needs first): it netlists the cells, draws the core (`make layout`, about 5 s), runs the unit tests and then `signoff run` on signoff/lonmdac.toml (the stage with the core extracted, the model, the logic and its flow) and signoff/core.toml (the core's DRC, LVS, extraction, its own row and the layout fault). Outside CI, `make blocks` runs the block testbenches in benches/cells at tt, `make -k -j8 crossed` runs the stage testbenches at the crossed corners of benches/crossed/crossed.toml, `make -k -j8 sweeps` records the wake-up time against the release phase, the 100 us supply ramp, settling against phase margin and the next stage's sampling skew, `make model-sweeps` runs the model's linearity over every code, a 65536-point spectrum and SNDR against input frequency on the parameters of a finished run, `make plots tables` redraws the datasheet's plots and results table from a finished run (matplotlib needed), and `make picture` redraws doc/core_layout.png from the layout.
 
 | Path | Contents |
 |---|---|
