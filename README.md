@@ -149,7 +149,7 @@ That run did not pass. signoff/core.toml ended in SIGNOFF PASS (DRC, LVS, extrac
 
 The stretch row for wake-up within 300 ns is missed (496 ns at every corner for a release in the gap before a ph2 edge) and the stretch row for SFDR is met (81.8 to 84.7 dB); stretch rows gate nothing. The reading row checks the held residue against outp - outn as ph2 falls at tt, where it reads 10 uV over conv's 18 points, at its limit; at the other corners conv prints 5 (ff_cold), 68 (ss_hot) and 98 uV (ss_cold), because the next stage's small input switches still lag a moving output there, and that lag is part of what the next stage holds. The wake_hold rows read the outputs where the next stage samples them; between those instants the next stage's comparators kick the clamped outputs by up to about 0.2 V of common mode at every ph1 edge, which is printed and not judged.
 
-Three of the four planted faults of signoff/lonmdac.toml were caught in that run, and the layout fault of signoff/core.toml too. The start-up injector's gate on vss (tests/faults/bias_startup_gate.patch) fails bias_current (5.0e-6 uA) and bias_start (7.2e-7) at ss_cold, the encoder with a priority encoder in place of the ones count (tests/faults/bubble_correction.patch) fails 14 of the logic testbench's vectors, and the missing via under the capacitors' top plates (tests/faults/layout_cap_top_via.patch) fails LVS of the core. Dac unit 3 of the positive side drawn 8.13 um long instead of 9.13 um, in schematic and layout alike (tests/faults/dac_unit_size.patch), takes the model's SNDR to 46.5 dB at ss_hot, ss_cold and ff_cold, but at tt the model's amplifier deck stopped with a time step too small 0.4 ns into its step response, and a crash is no catch. The model's block simulations now run such a deck once more with reltol of 1e-4 as well; that change, on commit FIXCOMMIT, was run on the faulted copy at tt alone (signoff sim): FAULTFIGURE.
+Three of the four planted faults of signoff/lonmdac.toml were caught in that run, and the layout fault of signoff/core.toml too. The start-up injector's gate on vss (tests/faults/bias_startup_gate.patch) fails bias_current (5.0e-6 uA) and bias_start (7.2e-7) at ss_cold, the encoder with a priority encoder in place of the ones count (tests/faults/bubble_correction.patch) fails 14 of the logic testbench's vectors, and the missing via under the capacitors' top plates (tests/faults/layout_cap_top_via.patch) fails LVS of the core. Dac unit 3 of the positive side drawn 8.13 um long instead of 9.13 um, in schematic and layout alike (tests/faults/dac_unit_size.patch), takes the model's SNDR to 46.5 dB at ss_hot, ss_cold and ff_cold, but at tt the model's amplifier deck stopped with a time step too small 0.4 ns into its step response, and a crash is no catch. The model's block simulations now run such a deck once more with reltol of 1e-4 as well; that change, on commit d40dbf0, was run on a copy with the fault applied, at tt alone (signoff sim): the amplifier deck stopped again, ran through on the retry, and the model's SNDR reads 46.5 dB, so the fault is caught at every corner.
 
 The thresholds figures are the far ends of 10 mV bisection brackets, so they bound the shift rather than measure it; with 200 ohm per input every threshold lies inside its bracket, inward of ideal, at every corner (doc/redundancy.rst). With the residue read as the next stage holds it, the trim bench chooses code 15 at tt, ss_hot and ff_cold and 13 to 18 on the five mismatch samples; the step is about 0.045% and the span 1.4%. The model also trims to code 15 at tt. The flow places 146 cells (29 flip-flops) on 6439 um2 with no violation, 158.4 ns of setup slack at the slow corner and 0.107 ns of hold slack at the fast one (doc/flow.rst).
 
