@@ -114,3 +114,6 @@ Comparator kickback through a 200 ohm source
 
 Time step collapse at the start of a trim run
    In the clean-clone CI run on commit d271700 the trim procedure's drift run at tt, 1.26 V and -40 C stopped with a time step too small 1.1 ns into the run, at the first ph1 edge while the stage slept, inside the testbed's grid window; the row gain_error at tt then had no value. The same deck ran through without the grid's new window after ph1 (1.0 to 2.4 ns), with gmin of 1e-10 S or with reltol of 1e-4, and the three agreed within 3 uV on every residue; a 0.5 ns or 1.9 ns step limit stopped at the same instant. The trim procedure runs its own decks, so it now runs a deck that stopped that way once more with reltol of 1e-4, the kit's known cure for this stop, and says so in its log; a second stop fails the procedure. The testbenches that signoff runs itself have no such retry.
+
+Time step collapse in the model's amplifier deck
+   In the same CI run the model bench of the planted dac unit fault stopped with a time step too small 0.4 ns into the amplifier deck's step response at tt, so the fault gave no value there and was not caught. The model's and agree bench's block simulations now run a deck that stopped that way once more with reltol of 1e-4, as the trim procedure does; on a copy with the fault applied the retry ran through and read 46.5 dB of SNDR at tt. Decks that run through are unchanged.
