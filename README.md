@@ -155,7 +155,7 @@ The thresholds figures are the far ends of 10 mV bisection brackets, so they bou
 
 The CI run on d271700 took 74.0 minutes on 8 cores and 469 CPU-minutes from a clean clone (user and system time of .ci/run), with the core's configuration, the build and the unit tests in under three minutes and the four faults of the stage in 13.3 minutes (the wrong DAC unit reruns the model at four corners). That is far over the 30 minutes and 180 CPU-minutes that CI aims at, and on a 2-core machine it would take about four hours, past CI's limit of 120 minutes. Release 0.3 took 33 to 37 minutes and 233 to 256 CPU-minutes. Per period of simulated time the stage testbenches now run about twice as slowly: the comparators' held inputs add 120 devices to the stage and its next stage, and the grid's new window adds about 6% of time points; the rest is not yet explained. The trim procedure (87 CPU-minutes), the thresholds testbench (76), the model (55), agree (51) and wake (48) are the largest.
 
-| Bench | Runs | Minutes each (up to 8 runs in parallel on 8 cores) | Minutes in all |
+| Bench | Runs | Minutes each (with eight or more runs at once on 8 cores) | Minutes in all |
 |---|---|---|---|
 | conv | 4 corners | 8.2 to 8.7 | 33.7 |
 | settle | 4 corners | 4.9 to 5.7 | 20.7 |
