@@ -7,7 +7,7 @@ import resource
 import subprocess
 
 from lonmdac.measure import MeasureError, parse_records
-from lonmdac.trim import OPTIONS, STDCELLS
+from lonmdac.trim import STDCELLS, tighter_reltol
 
 BENCHES = os.path.join("benches", "model")
 
@@ -88,17 +88,16 @@ def log_errors(log):
 
 
 def simulate(folder, name, text):
-    """Run one deck in the folder and keep its deck and log; any failure raises.
-
-    A deck that stops with a time step too small is run once more with reltol of 1e-4: ngspice retries a
-    rejected step from the failed newton iterate, so one diverged attempt ends the run (doc/failures.rst)."""
+    """Run one deck in the folder and keep its deck and log; any failure raises, but a deck that stops
+    with a time step too small is run once more with a tighter reltol (trim.tighter_reltol)."""
+    retry = tighter_reltol(text)
     try:
         return run_once(folder, name, text)
     except BlockError as error:
-        if "timestep too small" not in str(error).lower() or text.count(OPTIONS) != 1:
+        if "timestep too small" not in str(error).lower() or not retry:
             raise
     print(f"{name}: time step too small, run again with reltol = 1e-4")
-    return run_once(folder, name + "_retry", text.replace(OPTIONS, OPTIONS + " reltol=1e-4"))
+    return run_once(folder, name + "_retry", retry)
 
 
 def run_once(folder, name, text):

@@ -27,6 +27,16 @@ STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "l
 OPTIONS = ".options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11"
 
 
+def tighter_reltol(text):
+    """The deck again with reltol of 1e-4, for a run that stopped with a time step too small, or None.
+
+    ngspice retries a rejected step from the failed newton iterate, so one diverged attempt ends the run
+    (doc/failures.rst); a tighter reltol takes other newton steps there."""
+    if text.count(OPTIONS) != 1:
+        return None
+    return text.replace(OPTIONS, OPTIONS + " reltol=1e-4")
+
+
 class TrimError(Exception):
     pass
 
@@ -183,12 +193,10 @@ def run_deck(folder, name, text):
 
 def simulate(folder, name, text):
     code, log = run_deck(folder, name, text)
-
-    # ngspice retries a rejected step from the failed newton iterate, so one diverged attempt ends
-    # the run (doc/failures.rst); a tighter reltol takes other newton steps there
-    if code != 0 and "timestep too small" in log.lower() and text.count(OPTIONS) == 1:
+    retry = tighter_reltol(text)
+    if code != 0 and "timestep too small" in log.lower() and retry:
         print(f"trim: time step too small on {name}, run again with reltol = 1e-4")
-        code, log = run_deck(folder, name + "_retry", text.replace(OPTIONS, OPTIONS + " reltol=1e-4"))
+        code, log = run_deck(folder, name + "_retry", retry)
         name += "_retry"
     if code != 0:
         raise TrimError(f"ngspice failed on {name} (exit {code})")
