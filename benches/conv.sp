@@ -3,8 +3,10 @@ lonmdac conversion at test points around every threshold
 .include benches/testbed.spice
 * 1 tohm and 0.1 ff from every node: the first lets the operating point converge with the nodes
 * that float in power-down, the second keeps newton's method converging while the comparators
-* fire or reset (doc/failures.rst); gmin of 1e-11 and the 2 ns step limit stay from earlier cures
-.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11
+* fire or reset (doc/failures.rst); gmin of 1e-11 and the 2 ns step limit stay from earlier cures.
+* klu changes no figure; trtol of 14 and a 5 ns step limit would move the reading row by 5 uV
+* (doc/run_time.rst)
+.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11 klu
 
 * the first points alone with points below 18 (make sim)
 .param points=18
@@ -81,7 +83,9 @@ while period < points + 2
   meas tran sample_d3 find v(xtb.d3) at=$&decided
   meas tran sample_d4 find v(xtb.d4) at=$&decided
   meas tran sample_d5 find v(xtb.d5) at=$&decided
-  echo sample $&period $&sample_vin $&sample_vref $&sample_residue $&sample_output $&sample_d0 $&sample_d1 $&sample_d2 $&sample_d3 $&sample_d4 $&sample_d5
+  * their difference in full precision, not from two six-digit echoes
+  let sample_difference = sample_residue - sample_output
+  echo sample $&period $&sample_vin $&sample_vref $&sample_residue $&sample_output $&sample_difference $&sample_d0 $&sample_d1 $&sample_d2 $&sample_d3 $&sample_d4 $&sample_d5
   let period = period + 1
 end
 .endc

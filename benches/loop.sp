@@ -3,8 +3,9 @@ lonmdac amplify-phase loop gain, differential and common mode, by tian's method
 .include benches/testbed.spice
 * 1 tohm and 0.1 ff from every node: the first lets the operating point converge with the nodes
 * that float in power-down, the second keeps newton's method converging while the comparators
-* fire or reset (doc/failures.rst); gmin of 1e-11 and the 2 ns step limit stay from earlier cures
-.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11
+* fire or reset (doc/failures.rst); gmin of 1e-11 stays from earlier cures. ac keeps its operating
+* point, so each code solves one
+.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11 keepopinfo
 
 .param transient=1 bit0=0 bit1=0 bit2=0 bit3=0 bit4=1
 .param hold_sump=0.35 hold_sumn=0.35 hold_yp=0.6 hold_yn=0.6 hold_cmc=0.45
@@ -100,8 +101,11 @@ xnext vdd vss outp outn high high vss vss topp topn loadp loadn nextstage
 .ends frozen
 
 .control
+* klu, trtol of 14 and a 5 ns step limit for the transient alone: the frozen operating point of
+* code 31 diverged under klu
+option klu trtol=14
 save v(xtb.outp) v(xtb.outn) v(xtb.xdut.sump) v(xtb.xdut.sumn) v(xtb.xdut.yp) v(xtb.xdut.yn) v(xtb.xdut.cmc)
-tran 2n 1u
+tran 2n 1u 0 5n
 let common = (v(xtb.outp) + v(xtb.outn)) / 2
 
 * one frozen state per trim code, at the end of ph2 of periods 2, 3 and 4
@@ -138,18 +142,21 @@ foreach code 0 16 31
   alterparam bit3=$low
   alterparam bit4=$top
   reset
+  option sparse
   delete all
   save v(xdv.outp) v(xdv.outn) v(xdi.outp) v(xdi.outn) v(xcv.outp) v(xcv.outn) v(xci.outp) v(xci.outn)
   + v.xdv.vprobep#branch v.xdv.vproben#branch v.xdi.vprobep#branch v.xdi.vproben#branch
   + v.xcv.vprobep#branch v.xcv.vproben#branch v.xci.vprobep#branch v.xci.vproben#branch
   + v(xfv.cmdin) v(xfi.cmdin) v.xfv.vprobefirst#branch v.xfi.vprobefirst#branch
 
-  op
+  ac dec 20 10k 10g
+  set loop = $curplot
+  setplot previous
   let dc_common = (v(xdv.outp) + v(xdv.outn)) / 2
   let common_gap_mv = (dc_common - $transient) * 1e3
   echo code $code: common mode $transient V in the transient, $&dc_common V at the frozen operating point
   echo "common_gap_mv = $&common_gap_mv"
-  ac dec 20 10k 10g
+  setplot $loop
   foreach weight -1 1 0
     let y1 = (v(xdv.outp) + $weight * v(xdv.outn)) / 2
     let p1 = (i(v.xdv.vprobep) + $weight * i(v.xdv.vproben)) / 2

@@ -3,8 +3,10 @@ lonmdac output offset and common mode at zero input
 .include benches/testbed.spice
 * 1 tohm and 0.1 ff from every node: the first lets the operating point converge with the nodes
 * that float in power-down, the second keeps newton's method converging while the comparators
-* fire or reset (doc/failures.rst); gmin of 1e-11 and the 2 ns step limit stay from earlier cures
-.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11
+* fire or reset (doc/failures.rst); gmin of 1e-11 stays from an earlier cure. klu, trtol of 14 and
+* a 5 ns step limit take about a quarter off the run time and move residues by a few microvolts
+* (doc/run_time.rst)
+.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11 klu trtol=14
 
 vsupply vdd 0 {vdd}
 vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n 200n)
@@ -27,7 +29,7 @@ vsign sign 0 0.6
 .control
 save v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn) v(xtb.vcm) v(xtb.nexttop) v(xtb.ph2)
 + v(xtb.d0) v(xtb.d1) v(xtb.d2) v(xtb.d3) v(xtb.d4) v(xtb.d5)
-tran 2n 800n
+tran 5n 800n
 let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)
 let output = v(xtb.outp) - v(xtb.outn)
 let common = (v(xtb.outp) + v(xtb.outn)) / 2 - v(xtb.vcm)

@@ -3,8 +3,10 @@ lonmdac power-down current with the clock running
 .include benches/testbed.spice
 * 1 tohm and 0.1 ff from every node: the first lets the operating point converge with the nodes
 * that float in power-down, the second keeps newton's method converging while the comparators
-* fire or reset (doc/failures.rst); gmin of 1e-11 and the 2 ns step limit stay from earlier cures
-.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11
+* fire or reset (doc/failures.rst); gmin of 1e-11 stays from an earlier cure. klu, trtol of 14 and
+* a 5 ns step limit take about a quarter off the run time and move residues by a few microvolts
+* (doc/run_time.rst)
+.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11 klu trtol=14
 
 vsupply vdd 0 {vdd}
 vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n 200n)
@@ -25,13 +27,15 @@ vsign sign 0 sin(0.6 -0.245 2.3meg)
 * the core is simulated as extracted, flat, so the amplifier's nets are xota_gp and xota_gn
 save vsupply#branch v.xtb.vrefp#branch v.xtb.vrefn#branch v.xtb.vcm#branch
 + v(xtb.xdut.xcore.xota_gp) v(xtb.xdut.xcore.xota_gn)
-tran 2n 1.4u
+tran 5n 600n
 
-* every pin by magnitude, so currents that leave through another pin cannot cancel
-meas tran supply_a avg i(vsupply) from=1u to=1.4u
-meas tran refp_a avg i(v.xtb.vrefp) from=1u to=1.4u
-meas tran refn_a avg i(v.xtb.vrefn) from=1u to=1.4u
-meas tran common_a avg i(v.xtb.vcm) from=1u to=1.4u
+* every pin by magnitude, so currents that leave through another pin cannot cancel. Asleep from the
+* operating point, the current settles within one period: at ff and 125 c the averages over 200 to
+* 400 ns and 1.0 to 1.2 us agree within 0.1% (doc/run_time.rst)
+meas tran supply_a avg i(vsupply) from=200n to=600n
+meas tran refp_a avg i(v.xtb.vrefp) from=200n to=600n
+meas tran refn_a avg i(v.xtb.vrefn) from=200n to=600n
+meas tran common_a avg i(v.xtb.vcm) from=200n to=600n
 let supply_ua = abs(supply_a) * 1e6
 let vrefp_ua = abs(refp_a) * 1e6
 let vrefn_ua = abs(refn_a) * 1e6
@@ -44,8 +48,8 @@ echo "vcm_ua = $&vcm_ua"
 echo "current_ua = $&current_ua"
 
 * second-stage gates must sit at vdd, so the output devices are off
-meas tran gate_p find v(xtb.xdut.xcore.xota_gp) at=1.4u
-meas tran gate_n find v(xtb.xdut.xcore.xota_gn) at=1.4u
+meas tran gate_p find v(xtb.xdut.xcore.xota_gp) at=600n
+meas tran gate_n find v(xtb.xdut.xcore.xota_gn) at=600n
 echo "second_stage_gate_v = $&gate_p"
 echo "second_stage_gate_v = $&gate_n"
 .endc

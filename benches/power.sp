@@ -3,8 +3,10 @@ lonmdac active power with a full-scale input near nyquist
 .include benches/testbed.spice
 * 1 tohm and 0.1 ff from every node: the first lets the operating point converge with the nodes
 * that float in power-down, the second keeps newton's method converging while the comparators
-* fire or reset (doc/failures.rst); gmin of 1e-11 and the 2 ns step limit stay from earlier cures
-.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11
+* fire or reset (doc/failures.rst); gmin of 1e-11 stays from an earlier cure. klu, trtol of 14 and
+* a 5 ns step limit take about a quarter off the run time and move residues by a few microvolts
+* (doc/run_time.rst)
+.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11 klu trtol=14
 
 vsupply vdd 0 {vdd}
 vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n 200n)
@@ -26,7 +28,7 @@ vsign sign 0 sin(0.6 -0.245 2.3meg)
 
 .control
 save v(vdd) vsupply#branch v(xtb.vrefp) v(xtb.vrefn) v(xtb.vcm) v.xtb.vrefp#branch v.xtb.vrefn#branch v.xtb.vcm#branch
-tran 2n 2.4u
+tran 5n 2.4u
 
 * power into each pin, reference pins by magnitude
 let supply = -v(vdd) * i(vsupply)

@@ -3,8 +3,10 @@ lonmdac wake-up: releases in the gap before a ph2 edge, in ph1 and before a ph1 
 .include benches/testbed.spice
 * 1 tohm and 0.1 ff from every node: the first lets the operating point converge with the nodes
 * that float in power-down, the second keeps newton's method converging while the comparators
-* fire or reset (doc/failures.rst); gmin of 1e-11 and the 2 ns step limit stay from earlier cures
-.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11
+* fire or reset (doc/failures.rst); gmin of 1e-11 stays from an earlier cure. klu, trtol of 14, a
+* 5 ns step limit and a charge tolerance of 0.1 pc take about 40% off the run time; they move
+* residues by about 15 uV and no decision (doc/run_time.rst)
+.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11 klu trtol=14 chgtol=1e-13
 
 vsupply vdd 0 {vdd}
 vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n 200n)
@@ -25,34 +27,32 @@ bsign sign 0 v = 0.6 - 0.45 * v(xtb.vrefsense)
 * asleep from the operating point; releases 1 ns before a ph2 edge (after ph1 has fallen, so it is
 * taken one period later), 5.5 ns before one (while ph1 is still high, so it is taken at that edge)
 * and 1 ns before a ph1 edge
-vpd pd 0 pwl(0 {vdd} 296.5n {vdd} 296.7n 0 1710n 0 1710.2n {vdd}
-+ 2892n {vdd} 2892.2n 0 4010n 0 4010.2n {vdd} 5199n {vdd} 5199.2n 0)
+vpd pd 0 pwl(0 {vdd} 296.5n {vdd} 296.7n 0 1310n 0 1310.2n {vdd}
++ 1892n {vdd} 1892.2n 0 2710n 0 2710.2n {vdd} 3399n {vdd} 3399.2n 0)
 
 .control
 save v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn) v(xtb.nexttop)
 save v(xtb.vcm) v(xtb.xdut.init)
-tran 2n 6.4u
+tran 5n 4.2u
 let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)
 let common = (v(xtb.outp) + v(xtb.outn)) / 2
 
 * every residue of each awake window, as the next stage holds it once its top plates have opened
 let window = 0
-foreach release 296.5e-9 2892e-9 5199e-9
+foreach release 296.5e-9 1892e-9 3399e-9
   let window = window + 1
   echo release $&window $release
   let held = 0
   if window = 1
     let held = 796e-9
-    let last = 1596e-9
   end
   if window = 2
-    let held = 3196e-9
-    let last = 3996e-9
+    let held = 2196e-9
   end
   if window = 3
-    let held = 5596e-9
-    let last = 6396e-9
+    let held = 3796e-9
   end
+  let last = held + 400e-9
   while held <= last + 1e-9
     let sampled = held - 8e-9
     let late = held - 50e-9
@@ -69,14 +69,14 @@ end
 let hold_common = (v(xtb.outp) + v(xtb.outn)) / 2 - v(xtb.vcm)
 let hold_differential = v(xtb.outp) - v(xtb.outn)
 let window = 0
-foreach release 296.5e-9 2892e-9 5199e-9
+foreach release 296.5e-9 1892e-9 3399e-9
   let window = window + 1
   let asleep = 0
   if window = 2
-    let asleep = 1910e-9
+    let asleep = 1510e-9
   end
   if window = 3
-    let asleep = 4210e-9
+    let asleep = 2910e-9
   end
   meas tran init_rise when v(xtb.xdut.init)=0.5 rise=1 from=$release
   echo init $&window $&init_rise

@@ -32,6 +32,7 @@ RESPONSE_MINIMUM_V = 5e-3
 RESPONSE_SETTLED = 1e-3
 RESPONSE_QUIET_S = 10e-9
 STEP_PATHS = ["dac", "load"]
+RESPONSE_FILE = "response.data"
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9, "p": 1e-12,
             "f": 1e-15, "a": 1e-18}
@@ -138,6 +139,7 @@ def single(log, tag, fields, name):
 
 UNITS_MARKER = "* drawn unit capacitors of the stage (lines added by lonmdac/blocks.py)"
 DEVICES_MARKER = "* device capacitance on the summing nodes (lines added by lonmdac/blocks.py)"
+SETTLING_MARKER = "* settling alone, without noise (a line added by lonmdac/blocks.py)"
 # operating-point capacitance of a mos terminal to all others, by its position on the card
 TERMINAL_CAPACITANCE = ["cdd", "cgg", "css"]
 SLEW_FIELDS = ["edge", "moved", "time_low", "time_high", "step", "slope"]
@@ -183,13 +185,30 @@ def noise_totals(log):
     return total, devices
 
 
-def step_response(log, name="amplifier"):
+def response_table(text, name="amplifier"):
+    """Rows of time and the residue's change on each path, from the wrdata file of the step responses."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines or lines[0] != ["moment"] + STEP_PATHS:
+        raise BlockError(f"{name}: the step response file does not start with its column names")
+    rows = []
+    for words in lines[1:]:
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BlockError(f"{name}: unreadable step response row: {' '.join(words)}")
+        if len(values) != len(STEP_PATHS) + 1 or not all(math.isfinite(value) for value in values):
+            raise BlockError(f"{name}: step response row is not {len(STEP_PATHS) + 1} finite numbers: {' '.join(words)}")
+        rows.append(dict(zip(["time"] + STEP_PATHS, values)))
+    return rows
+
+
+def step_response(log, table, name="amplifier"):
     """Normalised errors e(t) = (final - v(t)) / (final - v(0)) of the frozen loop's small steps on a dac
     unit's plate (dac) and on the next stage's load (load).
 
-    The deck prints the residue's change from its operating point at even times from the steps, and
-    the change at a later time as the final value."""
-    rows = records(log, "response", ["time"] + STEP_PATHS, name)
+    The deck writes the residue's change from its operating point at even times from the steps to a
+    table, and prints the change at a later time as the final value."""
+    rows = response_table(table, name)
     finals = single(log, "response_final", STEP_PATHS, name)
     if len(rows) < 3:
         raise BlockError(f"{name}: {len(rows)} step response records")
@@ -213,14 +232,15 @@ def step_response(log, name="amplifier"):
     return result
 
 
-def amplifier_results(log, name="amplifier"):
-    """Parameters of the amplifier from its deck's log, and lines that say how they were found."""
+def amplifier_results(log, table, name="amplifier", noise=True):
+    """Parameters of the amplifier from its deck's log and step response table, and lines that say how they
+    were found; without noise, a deck run for settling alone."""
     slew = single(log, "slew", SLEW_FIELDS, name)
     reference = single(log, "reference", ["vref", "residue"], name)
     frozen = single(log, "frozen", ["residue"], name)
     loop = single(log, "loop", ["gain", "crossover", "margin"], name)
-    total, devices = noise_totals(log)
-    if not any(device.endswith(".nr1") and power > 0 for device, power in devices.items()):
+    total, devices = noise_totals(log) if noise else (None, {})
+    if noise and not any(device.endswith(".nr1") and power > 0 for device, power in devices.items()):
         raise BlockError("no poly resistor makes noise in the .noise run")
     if slew["step"] <= 0 or slew["slope"] <= 0:
         raise BlockError("full-scale residue step is not positive (%g V)" % slew["step"])
@@ -232,12 +252,13 @@ def amplifier_results(log, name="amplifier"):
             frozen["residue"], reference["residue"]))
     if loop["gain"] <= 1 or loop["crossover"] <= 0:
         raise BlockError("loop gain %g at 100 Hz, crossover %g Hz" % (loop["gain"], loop["crossover"]))
-    response = step_response(log, name)
+    response = step_response(log, table, name)
     result = dict(vref_v=reference["vref"], loop_gain=loop["gain"], crossover_hz=loop["crossover"],
                   phase_margin_deg=loop["margin"], slew_v_per_s=slew["slope"],
-                  start_delay_s=slew["moved"] - slew["edge"], output_noise_v2=total,
-                  step_interval_s=response["step_interval_s"],
+                  start_delay_s=slew["moved"] - slew["edge"], step_interval_s=response["step_interval_s"],
                   **{"step_error_" + path: response["step_error_" + path] for path in STEP_PATHS})
+    if noise:
+        result["output_noise_v2"] = total
 
     intercept = slew["time_low"] - 0.3 * slew["step"] / slew["slope"]
     interval = response["step_interval_s"] * 1e9
@@ -276,16 +297,25 @@ def device_lines(devices):
     return lines
 
 
-def amplifier(folder, header, netlist, root, vdd, temp, units=None, devices=None):
+def amplifier(folder, header, netlist, root, vdd, temp, units=None, devices=None, noise=True):
     """Slew, start delay, pin vref, loop gain, crossover, phase margin, output noise and step response at this
-    corner.
+    corner; without noise, all but the output noise.
 
     With units (instance names of cap_cmim in the core) it also returns their drawn values in the stage, and
     with devices (from summing_devices) the capacitance that those devices add to each summing node."""
-    inserts = {UNITS_MARKER: unit_lines(units or []), DEVICES_MARKER: device_lines(devices or [])}
+    inserts = {UNITS_MARKER: unit_lines(units or []), DEVICES_MARKER: device_lines(devices or []),
+               SETTLING_MARKER: [] if noise else ["set settling"]}
     text = deck_text(os.path.join(root, BENCHES, "amplifier.sp"), header, netlist, root, vdd, temp, inserts)
+    path = os.path.join(folder, RESPONSE_FILE)
+    if os.path.exists(path):
+        os.remove(path)
     log = simulate(folder, "amplifier", text)
-    result, lines = amplifier_results(log)
+    try:
+        with open(path) as handle:
+            table = handle.read()
+    except OSError as error:
+        raise BlockError(f"amplifier: no step response table: {error}")
+    result, lines = amplifier_results(log, table, noise=noise)
     print("\n".join(lines))
     if units:
         drawn = records(log, "unit", ["index", "value"], "amplifier")
@@ -505,8 +535,9 @@ def settle_run(folder, header, netlist, root, phases=()):
 comparator_bench = comparators
 
 
-def characterise(folder, header, netlist, root, vdd, temp, comparators=True):
-    """Every block parameter of the model at this corner and seed.
+def characterise(folder, header, netlist, root, vdd, temp, comparators=True, noise=True):
+    """Every block parameter of the model at this corner and seed; without comparators and noise, those
+    that its settling takes.
 
     The sampling units are taken as drawn in the amplifier deck's stage, so they carry the corner and
     the mismatch sample; the wiring, summing-node and trim capacitance are the netlist's. The whole
@@ -518,7 +549,8 @@ def characterise(folder, header, netlist, root, vdd, temp, comparators=True):
     except OSError as error:
         raise BlockError(f"cannot read {netlist}: {error}")
     units = unit_names(text)
-    parameters = amplifier(folder, header, netlist, root, vdd, temp, units=units, devices=summing_devices(text))
+    parameters = amplifier(folder, header, netlist, root, vdd, temp, units=units, devices=summing_devices(text),
+                           noise=noise)
     drawn = parameters.pop("drawn")
     parameters.update(capacitors_from_text(text, drawn))
     parameters["summing_devices_f"] = (parameters["summing_devices_p_f"] + parameters["summing_devices_n_f"]) / 2

@@ -43,7 +43,7 @@ def conversion_error(vin, code, residue, vref):
     return abs(code * vref / 4 + clipped / 4 - vin)
 
 
-CONV_FIELDS = ["period", "vin", "vref", "residue", "output", "d0", "d1", "d2", "d3", "d4", "d5"]
+CONV_FIELDS = ["period", "vin", "vref", "residue", "output", "difference", "d0", "d1", "d2", "d3", "d4", "d5"]
 
 
 def conversions(text, vdd):
@@ -74,10 +74,10 @@ def report_conv(text, vdd):
             result["period"], result["vin"] * 1e3, result["code"], result["residue"] * 1e3,
             result["vref"] * 1e3, result["error"] * 1e3))
     bad = worst(results, key=lambda result: result["error"])
-    apart = worst(results, key=lambda result: abs(result["residue"] - result["output"]))
+    apart = worst(results, key=lambda result: abs(result["difference"]))
     lines.append("vref_mv = %.4f" % (results[-1]["vref"] * 1e3))
     lines.append("error_mv = %.5f" % (bad["error"] * 1e3))
-    lines.append("reading_uv = %.3f" % (abs(apart["residue"] - apart["output"]) * 1e6))
+    lines.append("reading_uv = %.3f" % (abs(apart["difference"]) * 1e6))
     return lines
 
 

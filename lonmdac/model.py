@@ -54,10 +54,12 @@ def ideal_parameters():
 
 
 def check(parameters):
-    missing = [name for name in REQUIRED if name not in parameters]
+    # a noiseless conversion takes no output noise, and the settling comparison simulates none
+    required = [name for name in REQUIRED if name != "output_noise_v2" or parameters.get("noisy", True)]
+    missing = [name for name in required if name not in parameters]
     if missing:
         raise ModelError("missing parameters: " + ", ".join(missing))
-    for name in REQUIRED:
+    for name in required:
         values = parameters[name] if isinstance(parameters[name], list) else [parameters[name]]
         if not values or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
             raise ModelError(f"parameter {name} is not a finite number: {parameters[name]!r}")
@@ -355,7 +357,7 @@ def agree_bench():
 
     place = environment()
     parameters = blocks.characterise(place["folder"], place["header"], place["netlist"], place["root"],
-                                     place["vdd"], place["temp"], comparators=False)
+                                     place["vdd"], place["temp"], comparators=False, noise=False)
     parameters.setdefault("comparator_offsets_v", [0.0] * 6)
     parameters["temp_c"] = place["temp"]
     print_parameters(parameters)

@@ -1,5 +1,6 @@
 """Production trim of the interstage gain."""
 
+import math
 import os
 import subprocess
 import sys
@@ -25,6 +26,10 @@ STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "l
 
 
 OPTIONS = ".options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11"
+# a gain is a residue step of 0.4 V, so the looser charge tolerance's 15 uV moves it by 40 ppm, and the
+# run takes 38% less time (doc/run_time.rst)
+TRIM_OPTIONS = OPTIONS + " klu trtol=14 chgtol=1e-13"
+MAX_STEP = "5n"
 
 
 def tighter_reltol(text):
@@ -32,9 +37,12 @@ def tighter_reltol(text):
 
     ngspice retries a rejected step from the failed newton iterate, so one diverged attempt ends the run
     (doc/failures.rst); a tighter reltol takes other newton steps there."""
-    if text.count(OPTIONS) != 1:
+    lines = text.split("\n")
+    found = [index for index, line in enumerate(lines) if line.startswith(OPTIONS)]
+    if len(found) != 1 or "reltol" in lines[found[0]]:
         return None
-    return text.replace(OPTIONS, OPTIONS + " reltol=1e-4")
+    lines[found[0]] += " reltol=1e-4"
+    return "\n".join(lines)
 
 
 class TrimError(Exception):
@@ -87,8 +95,12 @@ def choose_code(measure):
         raise TrimError("gain at code 16 is %.3f steps off the line through codes 0 and 31: trim bits out of order"
                         % ((g16 - predicted) / step))
 
-    code = start = max(0, min(CODES - 1, round(CENTRE + (IDEAL_GAIN - g16) / step)))
-    gains = measure([code])
+    # the two codes either side of the line's crossing share one run, which brackets the ideal gain
+    # unless a unit's mismatch moved a code off the line
+    crossing = CENTRE + (IDEAL_GAIN - g16) / step
+    low = max(0, min(CODES - 2, math.floor(crossing)))
+    gains = measure([low, low + 1])
+    code = start = min(gains, key=lambda each: abs(gains[each] - IDEAL_GAIN))
 
     # walk from the predicted code towards the ideal gain until two measured neighbours bracket it;
     # a unit's mismatch can move a code off the line by more than a step
@@ -151,7 +163,7 @@ def deck(header, netlist, root, codes, steps, vdd, temp):
             ".include %s" % STDCELLS,
             ".temp %g" % temp,
             ".param vdd=%g" % vdd,
-            OPTIONS,
+            TRIM_OPTIONS,
             "vsupply vdd 0 {vdd}",
             "vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n 200n)",
             "vclock2 clock2 0 pulse(0 {vdd} 97.5n 0.2n 0.2n 94.8n 200n)",
@@ -163,7 +175,7 @@ def deck(header, netlist, root, codes, steps, vdd, temp):
     text += [".control",
              "save v(xtb.inp) v(xtb.inn) v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn)",
              "+ v(xtb.nexttop) v(xtb.ph2)",
-             "tran 2n %gn" % (periods * PERIOD_NS),
+             "tran %s %gn" % (MAX_STEP, periods * PERIOD_NS),
              "let vin = v(xtb.inp) - v(xtb.inn)",
              "let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)",
              "let output = v(xtb.outp) - v(xtb.outn)"]

@@ -10,6 +10,7 @@ from lonmdac.blocks import (BlockError, amplifier_results, capacitors, capacitor
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 CORE = os.path.join(CASES, "blocks_core.spice")
 AMPLIFIER = os.path.join(CASES, "blocks_amplifier.log")
+RESPONSE = os.path.join(CASES, "blocks_response.data")
 FEMTO = 1e-15
 
 
@@ -98,7 +99,7 @@ def test_summing_node_without_amplifier_input_fails():
 # amplifier log
 
 def test_amplifier_figures():
-    result, lines = amplifier_results(read(AMPLIFIER))
+    result, lines = amplifier_results(read(AMPLIFIER), read(RESPONSE))
     assert result["vref_v"] == pytest.approx(0.495838)
     assert result["loop_gain"] == pytest.approx(249.035)
     assert result["crossover_hz"] == pytest.approx(2.3689e7)
@@ -113,7 +114,7 @@ def test_amplifier_figures():
 def test_step_response_of_the_case():
     # the case holds a second-order step of 30 MHz and damping 0.7 on the dac unit and a 5 ns pole on
     # the load, every 1 ns
-    result = step_response(read(AMPLIFIER))
+    result = step_response(read(AMPLIFIER), read(RESPONSE))
     natural = 2 * math.pi * 30e6
     assert result["step_interval_s"] == pytest.approx(1e-9)
     assert [result["step_%s_v" % path] for path in ("dac", "load")] == pytest.approx([-0.05, -0.1])
@@ -127,32 +128,42 @@ def test_step_response_of_the_case():
         assert result["step_error_dac"][index] == pytest.approx(expected, abs=2e-5)
 
 
-def response_lines(text):
-    return [line for line in text.splitlines() if line.startswith("response ")]
+def table_rows(table):
+    return table.splitlines()[1:]
+
+
+def replace_row(table, index, row):
+    lines = table.splitlines()
+    lines[index + 1] = row
+    return "\n".join(lines) + "\n"
 
 
 @pytest.mark.parametrize("garble", [
-    lambda text: without(text, "response "),
-    lambda text: without(text, "response_final"),
-    lambda text: text.replace(response_lines(text)[30], "response 3e-08 nan -0.1"),
-    lambda text: text.replace(response_lines(text)[30], "response 3e-08 -0.05"),
-    lambda text: text.replace(response_lines(text)[30], "response 3e-08 -0.0x5 -0.1"),
-    lambda text: text.replace(response_lines(text)[30], "response 3.5e-08 -0.05 -0.1"),
-    lambda text: text.replace(response_lines(text)[0], ""),
-    lambda text: "\n".join(line for line in text.splitlines() if line not in response_lines(text)[40:]),
-    lambda text: text.replace("response_final -0.05 -0.1", "response_final -0.0001 -0.1"),
-    lambda text: text.replace("response_final -0.05 -0.1", "response_final -0.05"),
-    lambda text: text.replace("response_final -0.05 -0.1", "response_final -0.05 -0.1\nresponse_final -0.05 -0.1"),
-    lambda text: text.replace(response_lines(text)[0], "response 0 0.01 0"),
-    lambda text: text.replace(response_lines(text)[-1], response_lines(text)[-1].rsplit(" ", 2)[0] + " -0.045 -0.1"),
-    lambda text: text.replace(response_lines(text)[-1], response_lines(text)[-1].rsplit(" ", 1)[0] + " -0.08"),
+    lambda log, table: (log, table.splitlines()[0] + "\n"),
+    lambda log, table: (log, ""),
+    lambda log, table: (log, "\n".join(table_rows(table))),
+    lambda log, table: (log, table.replace("moment", "time")),
+    lambda log, table: (without(log, "response_final"), table),
+    lambda log, table: (log, replace_row(table, 30, " 3e-08 nan -0.1")),
+    lambda log, table: (log, replace_row(table, 30, " 3e-08 -0.05")),
+    lambda log, table: (log, replace_row(table, 30, " 3e-08 -0.0x5 -0.1")),
+    lambda log, table: (log, replace_row(table, 30, " 3.5e-08 -0.05 -0.1")),
+    lambda log, table: (log, "\n".join(table.splitlines()[:1] + table_rows(table)[1:])),
+    lambda log, table: (log, "\n".join(table.splitlines()[:41])),
+    lambda log, table: (log.replace("response_final -0.05 -0.1", "response_final -0.0001 -0.1"), table),
+    lambda log, table: (log.replace("response_final -0.05 -0.1", "response_final -0.05"), table),
+    lambda log, table: (log.replace("response_final -0.05 -0.1", "response_final -0.05 -0.1\nresponse_final -0.05 -0.1"),
+                        table),
+    lambda log, table: (log, replace_row(table, 0, " 0 0.01 0")),
+    lambda log, table: (log, replace_row(table, len(table_rows(table)) - 1, " 1.2e-07 -0.045 -0.1")),
+    lambda log, table: (log, replace_row(table, len(table_rows(table)) - 1, " 1.2e-07 -0.05 -0.08")),
 ])
 def test_missing_or_garbled_step_response_fails(garble):
-    text = garble(read(AMPLIFIER))
+    log, table = garble(read(AMPLIFIER), read(RESPONSE))
     with pytest.raises(BlockError):
-        step_response(text)
+        step_response(log, table)
     with pytest.raises(BlockError):
-        amplifier_results(text)
+        amplifier_results(log, table)
 
 
 def test_noise_shares_come_from_the_generators():
@@ -166,7 +177,7 @@ def test_noise_shares_come_from_the_generators():
 @pytest.mark.parametrize("tag", ["slew ", "reference ", "frozen ", "loop ", "onoise_total ="])
 def test_missing_amplifier_value_fails(tag):
     with pytest.raises(BlockError):
-        amplifier_results(without(read(AMPLIFIER), tag))
+        amplifier_results(without(read(AMPLIFIER), tag), read(RESPONSE))
 
 
 @pytest.mark.parametrize("old, new", [
@@ -181,24 +192,33 @@ def test_garbled_amplifier_value_fails(old, new):
     text = read(AMPLIFIER)
     assert old in text
     with pytest.raises(BlockError):
-        amplifier_results(text.replace(old, new))
+        amplifier_results(text.replace(old, new), read(RESPONSE))
+
+
+def test_settling_alone_needs_no_noise():
+    text = without(read(AMPLIFIER), "onoise", "inoise")
+    result, lines = amplifier_results(text, read(RESPONSE), noise=False)
+    assert "output_noise_v2" not in result
+    assert result["loop_gain"] == pytest.approx(249.035)
+    with pytest.raises(BlockError):
+        amplifier_results(text, read(RESPONSE))
 
 
 def test_silent_poly_resistor_fails():
     text = read(AMPLIFIER).replace("nr1_body thermal noise = 3.0000000000e-04", "nr1_body thermal noise = 0.0")
     with pytest.raises(BlockError, match="poly resistor"):
-        amplifier_results(text)
+        amplifier_results(text, read(RESPONSE))
 
 
 def test_frozen_state_off_the_transient_fails():
     with pytest.raises(BlockError, match="frozen state"):
-        amplifier_results(read(AMPLIFIER).replace("frozen 0.198271", "frozen 0.203"))
+        amplifier_results(read(AMPLIFIER).replace("frozen 0.198271", "frozen 0.203"), read(RESPONSE))
 
 
 def test_step_out_of_order_fails():
     text = read(AMPLIFIER).replace("3.02926E-07 3.05172E-07", "3.05172E-07 3.02926E-07")
     with pytest.raises(BlockError, match="out of order"):
-        amplifier_results(text)
+        amplifier_results(text, read(RESPONSE))
 
 
 # comparator decisions

@@ -5,10 +5,11 @@ from lonmdac.measure import MeasureError, conversion_error, conversions, decisio
 VDD = 1.2
 
 
-def record(period, vin, vref, residue, ones, output=None):
+def record(period, vin, vref, residue, ones, output=None, difference=None):
     levels = " ".join("1.2" if bit < ones else "0.0" for bit in range(6))
     output = residue if output is None else output
-    return "sample %d %g %g %.9g %.9g %s" % (period, vin, vref, residue, output, levels)
+    difference = residue - output if difference is None else difference
+    return "sample %d %g %g %.9g %.9g %.9g %s" % (period, vin, vref, residue, output, difference, levels)
 
 
 def test_code_counts_thermometer_ones():
@@ -69,6 +70,13 @@ def test_reading_is_worst_distance_from_the_output_in_either_order():
         assert "reading_uv = 8.000" in report_conv(text, VDD)
 
 
+def test_reading_takes_the_printed_difference_not_the_rounded_values():
+    # six-digit residue and output 1 uV apart, whose full-precision difference is 1.7 uV
+    vref = 0.5
+    text = record(2, 0.1, vref, 0.456001, 4, output=0.456000, difference=-1.7e-6)
+    assert "reading_uv = 1.700" in report_conv(text, VDD)
+
+
 def test_missing_records_fail():
     with pytest.raises(MeasureError):
         conversions("nothing here\n", VDD)
@@ -76,7 +84,7 @@ def test_missing_records_fail():
 
 def test_garbled_record_fails():
     with pytest.raises(MeasureError):
-        conversions("sample 2 0.1 0.5 abc 0.1 1.2 1.2 1.2 1.2 0 0\n", VDD)
+        conversions("sample 2 0.1 0.5 abc 0.1 0 1.2 1.2 1.2 1.2 0 0\n", VDD)
 
 
 def test_short_record_fails():
@@ -86,7 +94,7 @@ def test_short_record_fails():
 
 def test_non_finite_record_fails():
     with pytest.raises(MeasureError):
-        conversions("sample 2 0.1 nan 0.1 0.1 1.2 1.2 1.2 1.2 0 0\n", VDD)
+        conversions("sample 2 0.1 nan 0.1 0.1 0 1.2 1.2 1.2 1.2 0 0\n", VDD)
 
 
 def settle_text(nominal, settled):

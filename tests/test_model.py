@@ -213,6 +213,14 @@ def test_missing_or_garbled_parameter_fails():
         model.check(dict(quiet(), slew_v_per_s="fast"))
 
 
+def test_only_a_noisy_conversion_needs_the_output_noise():
+    parameters = quiet()
+    del parameters["output_noise_v2"]
+    model.check(parameters)
+    with pytest.raises(model.ModelError):
+        model.check(dict(parameters, noisy=True))
+
+
 def planted(name):
     with open(os.path.join(CASES, name)) as handle:
         case = json.load(handle)

@@ -39,6 +39,19 @@ def test_code_off_its_prediction_is_walked_to_the_best():
     assert found["code"] != 20
 
 
+def test_codes_either_side_of_the_line_share_one_run():
+    # an error of 4.3 steps crosses the ideal gain between codes 20 and 21, so the second run holds
+    # both and no third is needed
+    calls = []
+    line = plant(4.3 * STEP)
+    def measure(codes):
+        calls.append(list(codes))
+        return line(codes)
+    found = choose_code(measure)
+    assert calls == [[0, CENTRE, 31], [20, 21]]
+    assert found["code"] == 20
+
+
 def test_trim_that_never_reaches_the_ideal_gain_stops():
     # codes 18 to 26 stick at the gain of code 17: no code within the walk brackets the ideal gain
     line = plant(0.0031)
@@ -116,6 +129,21 @@ def test_time_step_collapse_is_run_again_with_another_step(tmp_path, monkeypatch
     assert log.startswith("step")
     assert trim.OPTIONS + " reltol=1e-4\n" in fake.decks[1] and "reltol" not in fake.decks[0]
     assert (tmp_path / "gain_retry.log").exists()
+
+
+def test_retry_adds_reltol_to_the_trim_deck_options_line(tmp_path, monkeypatch, fake_run):
+    from lonmdac import trim
+    fake = fake_run([(1, COLLAPSE), (0, "step 16 3 0 -0.05 -0.2 -0.2\n")])
+    monkeypatch.setattr(trim.subprocess, "run", fake)
+    trim.simulate(str(tmp_path), "gain", "title\n" + trim.TRIM_OPTIONS + "\ntran 5n 600n\n.end\n")
+    assert trim.TRIM_OPTIONS + " reltol=1e-4\n" in fake.decks[1]
+
+
+def test_no_retry_without_one_options_line_or_with_reltol_set():
+    from lonmdac import trim
+    assert trim.tighter_reltol("title\ntran 5n 600n\n.end\n") is None
+    assert trim.tighter_reltol("title\n" + trim.OPTIONS + "\n" + trim.OPTIONS + "\n.end\n") is None
+    assert trim.tighter_reltol("title\n" + trim.OPTIONS + " reltol=1e-3\n.end\n") is None
 
 
 def test_a_second_collapse_fails(tmp_path, monkeypatch, fake_run):

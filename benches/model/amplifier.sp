@@ -3,7 +3,7 @@ lonmdac amplifier for the error model: full-scale slew, then loop gain, noise an
 .include benches/testbed.spice
 .options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11
 
-.param transient=1 response=0
+.param transient=1
 .param hold_sump=0.35 hold_sumn=0.35 hold_yp=0.6 hold_yn=0.6 hold_cmc=0.45 hold_residue=0.2
 .param start_outp=0.7 start_outn=0.5
 
@@ -30,22 +30,15 @@ vholdyp holdyp 0 {hold_yp}
 vholdyn holdyn 0 {hold_yn}
 vholdcmc holdcmc 0 {hold_cmc}
 
-.if (response == 1)
-* small steps on a dac unit's plate, and on the next stage's load, which holds the previous residue
-* when its switches close
-xdac vdd 0 holdsump holdsumn holdyp holdyn holdcmc frozen step=0.1
-xload vdd 0 holdsump holdsumn holdyp holdyn holdcmc frozen previous=0.1
-.nodeset v(xdac.outp)={start_outp} v(xdac.outn)={start_outn} v(xload.outp)={start_outp} v(xload.outn)={start_outn}
-
-.else
-* both injections of the differential loop
-xdv vdd 0 holdsump holdsumn holdyp holdyn holdcmc frozen voltagep=1 voltagen=-1
-xdi vdd 0 holdsump holdsumn holdyp holdyn holdcmc frozen currentp=1 currentn=-1
+* both injections of the differential loop, each copy with a small step that is zero at dc and
+* in ac and noise: on a dac unit's plate, and on the next stage's load, which holds the previous
+* residue when its switches close
+xdv vdd 0 holdsump holdsumn holdyp holdyn holdcmc frozen voltagep=1 voltagen=-1 step=0.1
+xdi vdd 0 holdsump holdsumn holdyp holdyn holdcmc frozen currentp=1 currentn=-1 previous=0.1
 
 * the outputs start from their transient values, because from the default start the operating
 * point of a mismatched copy can settle with its outputs on the rails
 .nodeset v(xdv.outp)={start_outp} v(xdv.outn)={start_outn} v(xdi.outp)={start_outp} v(xdi.outn)={start_outn}
-.endif
 .endif
 
 * frozen amplify state: ph2 and ph2d high, ph1 phases low, D = 0 forced, trim code 16
@@ -121,9 +114,13 @@ vpreviousn outn nextn pwl(0 0 50p {-previous / 2})
 .ends frozen
 
 .control
+* klu and a 5 ns step limit for the stage transient alone: klu breaks .noise, and in the loop
+* testbench the frozen operating point of one trim code diverged under it. trtol stays at 7,
+* because 14 moved the slew rate by 0.6%
+option klu
 save v(vdd) v(xtb.ph2) v(xtb.outp) v(xtb.outn) v(xtb.vrefp) v(xtb.vrefn)
 + v(xtb.xdut.sump) v(xtb.xdut.sumn) v(xtb.xdut.yp) v(xtb.xdut.yn) v(xtb.xdut.cmc)
-tran 2n 600n
+tran 2n 600n 0 5n
 let residue = v(xtb.outp) - v(xtb.outn)
 let half = v(vdd)[0] / 2
 
@@ -168,14 +165,10 @@ alterparam hold_residue=$&held_residue
 alterparam start_outp=$&held_outp
 alterparam start_outn=$&held_outn
 reset
+option sparse
 delete all
 save v(xdv.outp) v(xdv.outn) v(xdi.outp) v(xdi.outn)
 + v.xdv.vprobep#branch v.xdv.vproben#branch v.xdi.vprobep#branch v.xdi.vproben#branch
-op
-let frozen_residue = v(xdv.outp) - v(xdv.outn)
-echo frozen $&frozen_residue
-
-* device capacitance on the summing nodes (lines added by lonmdac/blocks.py)
 
 * tian's method on the differential loop
 ac dec 20 10 10g
@@ -193,38 +186,47 @@ meas ac low_gain find magnitude at = 100
 let margin = 180 + crossing_phase
 echo loop $&low_gain $&crossover $&margin
 
+* device capacitance on the summing nodes (lines added by lonmdac/blocks.py)
+
+* settling alone, without noise (a line added by lonmdac/blocks.py)
+
 * differential output noise of one closed copy; noise stops without a word while a save list
 * leaves its output out, and it needs an input source with an ac value (the loop probe here,
 * which sets inoise only)
-delete all
-noise v(xdv.outp, xdv.outn) v.xdv.vprobep dec 20 1k 10g 1
+if $?settling = 0
+  delete all
+  noise v(xdv.outp, xdv.outn) v.xdv.vprobep dec 20 1k 10g 1
 
-* integrated noise, total and per generator; noise leaves its integrated plot current, and plot
-* names follow the number of analyses run before
-print all
+  * integrated noise, total and per generator; noise leaves its integrated plot current, and plot
+  * names follow the number of analyses run before
+  print all
+end
 
-* small-step responses, as the residue's change from the operating point every 0.25 ns to 130 ns.
-* They need 0.25 ns steps: 1 ns steps moved the linearised error by 5e-4 of the step after 35 ns
-alterparam response=1
-reset
+* small-step responses from the frozen operating point, as the residue's change every 0.25 ns to
+* 130 ns, written to response.data. They need 0.25 ns steps: 1 ns steps moved the linearised error
+* by 5e-4 of the step after 35 ns
 delete all
-save v(xdac.loadp) v(xdac.topp) v(xdac.loadn) v(xdac.topn) v(xload.loadp) v(xload.topp) v(xload.loadn) v(xload.topn)
+save v(xdv.outp) v(xdv.outn)
++ v(xdv.loadp) v(xdv.topp) v(xdv.loadn) v(xdv.topn) v(xdi.loadp) v(xdi.topp) v(xdi.loadn) v(xdi.topn)
 tran 0.25n 140n 0 0.25n
-let residue_dac = v(xdac.loadp) - v(xdac.topp) - v(xdac.loadn) + v(xdac.topn)
-let residue_load = v(xload.loadp) - v(xload.topp) - v(xload.loadn) + v(xload.topn)
+let frozen_residue = v(xdv.outp)[0] - v(xdv.outn)[0]
+echo frozen $&frozen_residue
+let residue_dac = v(xdv.loadp) - v(xdv.topp) - v(xdv.loadn) + v(xdv.topn)
+let residue_load = v(xdi.loadp) - v(xdi.topp) - v(xdi.loadn) + v(xdi.topn)
 let change_dac = residue_dac - residue_dac[0]
 let change_load = residue_load - residue_load[0]
 meas tran dac_final find change_dac at = 140n
 meas tran load_final find change_load at = 140n
 echo response_final $&dac_final $&load_final
 linearize change_dac change_load
-let index = 0
-while index <= 520
-  let moment = time[index]
-  let dac = change_dac[index]
-  let load = change_load[index]
-  echo response $&moment $&dac $&load
-  let index = index + 1
-end
+set steps = $curplot
+setplot new
+let moment = {$steps}.time[0,520]
+let dac = {$steps}.change_dac[0,520]
+let load = {$steps}.change_load[0,520]
+setscale moment
+set wr_singlescale
+set wr_vecnames
+wrdata response.data dac load
 .endc
 .end
