@@ -126,49 +126,49 @@ C {lab_pin.sym} 280 690 0 0 {name=l73 lab=clkb}
 C {lab_pin.sym} 240 660 0 0 {name=l74 lab=clk}
 C {lab_pin.sym} 280 630 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 280 660 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {held input, opens as clk rises} 560 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=M20 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {held input, opens as clk rises; 0.3u for a lower threshold at mid-rail, 0.8 ns with 50 fF at ss_cold; wider loads the stage output (next stage) for little gain} 560 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 630 0 0 {name=l77 lab=inp}
 C {lab_pin.sym} 500 660 0 0 {name=l78 lab=clkb}
 C {lab_pin.sym} 540 690 0 0 {name=l79 lab=heldinp}
 C {lab_pin.sym} 540 660 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 660 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {transmission gate over 0.35 to 0.85 V} 820 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 660 0 0 {name=M21 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {transmission gate over 0.35 to 0.85 V; twice M20 for the hole mobility} 820 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 690 0 0 {name=l81 lab=heldinp}
 C {lab_pin.sym} 760 660 0 0 {name=l82 lab=clk}
 C {lab_pin.sym} 800 630 0 0 {name=l83 lab=inp}
 C {lab_pin.sym} 800 660 0 0 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=M22 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches M20} 1080 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 630 0 0 {name=l85 lab=inn}
 C {lab_pin.sym} 1020 660 0 0 {name=l86 lab=clkb}
 C {lab_pin.sym} 1060 690 0 0 {name=l87 lab=heldinn}
 C {lab_pin.sym} 1060 660 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 660 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 660 0 0 {name=M23 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matches M21} 1340 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 690 0 0 {name=l89 lab=heldinn}
 C {lab_pin.sym} 1280 660 0 0 {name=l90 lab=clk}
 C {lab_pin.sym} 1320 630 0 0 {name=l91 lab=inn}
 C {lab_pin.sym} 1320 660 0 0 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 660 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 660 0 0 {name=M24 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches M20} 1600 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 630 0 0 {name=l93 lab=refp}
 C {lab_pin.sym} 1540 660 0 0 {name=l94 lab=clkb}
 C {lab_pin.sym} 1580 690 0 0 {name=l95 lab=heldrefp}
 C {lab_pin.sym} 1580 660 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 660 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 660 0 0 {name=M25 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matches M21} 1860 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1840 690 0 0 {name=l97 lab=heldrefp}
 C {lab_pin.sym} 1800 660 0 0 {name=l98 lab=clk}
 C {lab_pin.sym} 1840 630 0 0 {name=l99 lab=refp}
 C {lab_pin.sym} 1840 660 0 0 {name=l100 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 660 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 660 0 0 {name=M26 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches M20} 2120 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2100 630 0 0 {name=l101 lab=refn}
 C {lab_pin.sym} 2060 660 0 0 {name=l102 lab=clkb}
 C {lab_pin.sym} 2100 690 0 0 {name=l103 lab=heldrefn}
 C {lab_pin.sym} 2100 660 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 660 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 660 0 0 {name=M27 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matches M21} 2380 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2360 690 0 0 {name=l105 lab=heldrefn}
 C {lab_pin.sym} 2320 660 0 0 {name=l106 lab=clk}
