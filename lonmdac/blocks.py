@@ -23,6 +23,11 @@ DAC_UNITS = 6
 EIGHTHS = [-5, -3, -1, 1, 3, 5]
 UNDECIDED_LIMIT = 2
 
+# the bisection deck's steps run from 32 mV to 0.25 mV, so nine clocks end on a bracket of 0.25 mV; the
+# limit on the bracket is the resolution of the ramp that the bisection replaced
+BISECTION_CLOCKS = 9
+BRACKET_LIMIT_V = 1e-3
+
 NOISE_TOP = 10
 FROZEN_TOLERANCE_V = 1e-3
 
@@ -473,7 +478,7 @@ def capacitors_from_text(text, drawn=None):
 # comparators
 
 def comparator_results(log, vdd, name="comparators"):
-    """Effective thresholds and their offsets from k/8 vref, from every decision of every comparator."""
+    """Effective thresholds and their offsets from k/8 vref, from every decision of each comparator's bisection."""
     rows = records(log, "decision", ["comparator", "clock", "vin", "vref", "level"], name)
     thresholds = []
     offsets = []
@@ -481,23 +486,34 @@ def comparator_results(log, vdd, name="comparators"):
         own = sorted((row for row in rows if int(row["comparator"]) == index), key=lambda row: row["clock"])
         if not own:
             raise BlockError(f"{name}: no decisions of comparator {index}")
+        if [row["clock"] for row in own] != list(range(len(own))) or len(own) < BISECTION_CLOCKS:
+            raise BlockError(f"{name}: comparator {index} has decisions at clocks "
+                             f"{[int(row['clock']) for row in own]}, expected 0 to {BISECTION_CLOCKS - 1} or more")
         undecided = [row for row in own if abs(row["level"]) < vdd / 2]
         if len(undecided) > UNDECIDED_LIMIT:
             raise BlockError(f"{name}: comparator {index} left {len(undecided)} decisions unresolved")
-        if any(later["vin"] <= earlier["vin"] for earlier, later in zip(own, own[1:])):
-            raise BlockError(f"{name}: the input of comparator {index} does not rise from clock to clock")
+
+        # an undecided decision moves the input by part of its step only, so it is not checked
+        for row, following in zip(own, own[1:]):
+            if abs(row["level"]) >= vdd / 2 and (following["vin"] - row["vin"]) * row["level"] >= 0:
+                raise BlockError(f"{name}: the input of comparator {index} does not move against its decision "
+                                 f"at clock {int(row['clock'])}")
+
         decided = [row for row in own if abs(row["level"]) >= vdd / 2]
-        lows = sum(1 for row in decided if row["level"] < 0)
-        if lows == 0 or lows == len(decided):
-            side = "high" if lows == 0 else "low"
-            raise BlockError(f"{name}: comparator {index} decided {side} over the whole ramp; "
-                             "its threshold is outside it")
-        if decided[0]["level"] > 0 or decided[-1]["level"] < 0:
-            raise BlockError(f"{name}: comparator {index} decides high below its threshold and low above it")
-        # a rising ramp puts every low decision before every high one; counting them splits the
-        # inputs at the threshold even if a decision next to it flips back
-        inputs = sorted(row["vin"] for row in decided)
-        threshold = (inputs[lows - 1] + inputs[lows]) / 2
+        lows = [row["vin"] for row in decided if row["level"] < 0]
+        highs = [row["vin"] for row in decided if row["level"] > 0]
+        if not lows or not highs:
+            side = "high" if not lows else "low"
+            raise BlockError(f"{name}: comparator {index} decided {side} throughout; its threshold is outside "
+                             "the bisection's reach")
+        below, above = max(lows), min(highs)
+        if below >= above:
+            raise BlockError(f"{name}: comparator {index} decided low at {below * 1e3:.3f} mV and high at "
+                             f"{above * 1e3:.3f} mV")
+        if above - below > BRACKET_LIMIT_V:
+            raise BlockError(f"{name}: comparator {index} ends with a bracket of {(above - below) * 1e3:.3f} mV, "
+                             f"wider than {BRACKET_LIMIT_V * 1e3:g} mV")
+        threshold = (below + above) / 2
         vref = sum(row["vref"] for row in own) / len(own)
         thresholds.append(threshold)
         offsets.append(threshold - eighths / 8 * vref)

@@ -11,6 +11,7 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 CORE = os.path.join(CASES, "blocks_core.spice")
 AMPLIFIER = os.path.join(CASES, "blocks_amplifier.log")
 RESPONSE = os.path.join(CASES, "blocks_response.data")
+COMPARATORS = os.path.join(CASES, "blocks_comparators.log")
 FEMTO = 1e-15
 
 
@@ -228,58 +229,157 @@ VREF = 0.496
 EIGHTHS = [-5, -3, -1, 1, 3, 5]
 
 
-def decisions(offsets, vdd=VDD, invert=(), undecided=()):
+def decisions(offsets, vdd=VDD, invert=(), undecided=(), unresolved=(5, 6, 7), clocks=9):
+    """Each comparator's bisection from its ideal threshold at nominal vref, 32 mV first and halving; an
+    unresolved decision moves the input by as little as the deck's held decision does."""
     lines = []
     for index, (eighths, offset) in enumerate(zip(EIGHTHS, offsets), 1):
         threshold = eighths / 8 * VREF + offset
-        for clock in range(120):
-            vin = eighths / 16 - 0.03 + 0.0005 * clock
-            level = vdd if (vin > threshold) != (index in invert) else -vdd
-            if index in undecided and abs(vin - threshold) < 0.0015:
-                level = 0.1
+        vin = eighths / 16
+        for clock in range(clocks):
+            high = (vin > threshold) != (index in invert)
+            level = vdd if high else -vdd
+            if index in undecided and clock in unresolved:
+                level = 0.002 if high else -0.002
             lines.append("decision %d %d %.6f %.6f %.5f" % (index, clock, vin, VREF, level))
+            vin -= 0.032 * 0.5 ** clock * math.tanh(level / 0.05)
     return "\n".join(lines) + "\n"
 
 
 def test_offsets_of_each_comparator():
     offsets = [-0.0123, 0.0041, 0.0, 0.0007, -0.0052, 0.0201]
     found = comparator_results(decisions(offsets), VDD)
-    assert found["comparator_offsets_v"] == pytest.approx(offsets, abs=0.00026)
-    assert found["thresholds_v"][5] == pytest.approx(5 / 8 * VREF + 0.0201, abs=0.00026)
+    assert found["comparator_offsets_v"] == pytest.approx(offsets, abs=0.00013)
+    assert found["thresholds_v"][5] == pytest.approx(5 / 8 * VREF + 0.0201, abs=0.00013)
+
+
+def test_bracket_of_a_known_bisection():
+    # comparator 1 with its threshold at -0.2942 V: low at -0.3125, high at -0.2805, low at -0.2965, high at
+    # -0.2885 and -0.2925, low at -0.2945, high at -0.2935 and -0.294, low at -0.29425
+    found = comparator_results(decisions([0.0158, 0, 0, 0, 0, 0]), VDD)
+    assert found["thresholds_v"][0] == pytest.approx(-0.294125, abs=1e-9)
+    assert found["comparator_offsets_v"][0] == pytest.approx(0.015875, abs=1e-9)
+
+
+def test_highest_low_and_lowest_high_wherever_they_fall():
+    # comparator 1, in mV from -0.3125 V: low at 5 (the highest low, first), high at 9, low at 2, high at 7,
+    # 6.5 and 5.8 (the lowest high, in the middle), low at 3, 4 and 4.5
+    steps = [(5, -1), (9, 1), (2, -1), (7, 1), (6.5, 1), (5.8, 1), (3, -1), (4, -1), (4.5, -1)]
+    rows = ["decision 1 %d %.6f %.6f %.5f" % (clock, -0.3125 + millivolts * 1e-3, VREF, sign * VDD)
+            for clock, (millivolts, sign) in enumerate(steps)]
+    text = "\n".join(rows + [line for line in decisions([0] * 6).splitlines() if not line.startswith("decision 1 ")])
+    found = comparator_results(text, VDD)
+    assert found["thresholds_v"][0] == pytest.approx(-0.3071, abs=1e-9)
+    assert found["comparator_offsets_v"][0] == pytest.approx(0.0029, abs=1e-9)
+    found = comparator_results("\n".join(reversed(text.splitlines())), VDD)
+    assert found["thresholds_v"][0] == pytest.approx(-0.3071, abs=1e-9)
+
+
+def test_bisection_of_the_deck_at_tt():
+    # comparator 1 ends between a low decision at -0.309294 V and a high one at -0.309044 V, comparator 6
+    # is its mirror image
+    found = comparator_results(read(COMPARATORS), VDD)
+    assert found["thresholds_v"][0] == pytest.approx(-0.309169, abs=1e-9)
+    assert found["thresholds_v"][5] == pytest.approx(0.309169, abs=1e-9)
+    assert found["comparator_offsets_v"][0] == pytest.approx(-0.309169 + 5 / 8 * 0.495838, abs=1e-9)
+    assert found["comparator_offsets_v"][5] == pytest.approx(0.309169 - 5 / 8 * 0.495838, abs=1e-9)
+    assert all(abs(offset) < 1e-3 for offset in found["comparator_offsets_v"])
+
+
+def test_deck_log_cut_short_fails():
+    text = read(COMPARATORS)
+    with pytest.raises(BlockError, match="comparator 1 has decisions at clocks"):
+        comparator_results(text[:text.index("decision 1 7 ")], VDD)
+
+
+def test_deck_log_with_a_lost_level_fails():
+    text = read(COMPARATORS)
+    assert "decision 3 4 -0.0585441 0.495838 1.19999\n" in text
+    text = text.replace("decision 3 4 -0.0585441 0.495838 1.19999\n", "decision 3 4 -0.0585441 0.495838\n")
+    with pytest.raises(BlockError, match="4 values for decision, expected 5"):
+        comparator_results(text, VDD)
 
 
 def test_records_in_any_order():
     offsets = [0.002, -0.003, 0.004, -0.005, 0.006, -0.007]
     text = decisions(offsets)
     found = comparator_results("\n".join(reversed(text.splitlines())), VDD)
-    assert found["comparator_offsets_v"] == pytest.approx(offsets, abs=0.00026)
+    assert found["comparator_offsets_v"] == pytest.approx(offsets, abs=0.00013)
 
 
-def test_threshold_outside_the_ramp_fails():
-    with pytest.raises(BlockError, match="comparator 2 decided low"):
-        comparator_results(decisions([0, 0.035, 0, 0, 0, 0]), VDD)
+def test_threshold_beyond_reach_fails():
+    with pytest.raises(BlockError, match="comparator 2 decided low throughout"):
+        comparator_results(decisions([0, 0.07, 0, 0, 0, 0]), VDD)
+    with pytest.raises(BlockError, match="comparator 5 decided high throughout"):
+        comparator_results(decisions([0, 0, 0, 0, -0.07, 0]), VDD)
 
 
 def test_inverted_comparator_fails():
-    with pytest.raises(BlockError, match="comparator 4 decides high below"):
+    with pytest.raises(BlockError, match="comparator 4 decided low throughout"):
         comparator_results(decisions([0] * 6, invert=(4,)), VDD)
 
 
+def flipped(text, comparator, clock, vin=None):
+    """The decision of one comparator at one clock turned over, optionally at another input."""
+    row = next(line for line in text.splitlines() if line.startswith("decision %d %d " % (comparator, clock)))
+    words = row.split()
+    if vin is not None:
+        words[3] = "%.6f" % vin
+    words[5] = "%.5f" % -float(words[5])
+    return text.replace(row, " ".join(words))
+
+
+def test_input_moving_with_the_decision_fails():
+    with pytest.raises(BlockError, match="comparator 3 does not move against its decision at clock 1"):
+        comparator_results(flipped(decisions([0.003] * 6), 3, 1), VDD)
+
+
+def test_decisions_that_cross_fail():
+    # the lowest high decision of comparator 2 is at -0.1825 V; its last decision is made low at -0.181 V
+    with pytest.raises(BlockError, match="comparator 2 decided low at -181.000 mV and high at -182.500 mV"):
+        comparator_results(flipped(decisions([0.003] * 6), 2, 8, vin=-0.181), VDD)
+
+
+def test_wide_bracket_fails():
+    # comparator 5 high at 0.1875 V only, unresolved twice from 0.1855 V, so the steps are spent and it ends
+    # low at 0.18581 V
+    with pytest.raises(BlockError, match="comparator 5 ends with a bracket of 1.690 mV"):
+        comparator_results(decisions([0.0005] * 6, undecided=(5,), unresolved=(5, 6)), VDD)
+
+
+def test_unresolved_decisions_within_the_limit():
+    found = comparator_results(decisions([0.0005] * 6, undecided=(5,), unresolved=(8, 9), clocks=10), VDD)
+    assert found["comparator_offsets_v"][4] == pytest.approx(0.0005, abs=0.00025)
+
+
+def test_short_bisection_fails():
+    with pytest.raises(BlockError, match="comparator 1 has decisions at clocks"):
+        comparator_results(decisions([0] * 6, clocks=6), VDD)
+    text = "\n".join(line for line in decisions([0] * 6).splitlines() if not line.startswith("decision 4 3 "))
+    with pytest.raises(BlockError, match="comparator 4 has decisions at clocks"):
+        comparator_results(text, VDD)
+
+
 def test_unresolved_decisions_fail():
-    with pytest.raises(BlockError, match="comparator 3 left"):
+    with pytest.raises(BlockError, match="comparator 3 left 3"):
         comparator_results(decisions([0] * 6, undecided=(3,)), VDD)
 
 
 def test_missing_comparator_fails():
     text = "\n".join(line for line in decisions([0] * 6).splitlines() if not line.startswith("decision 6 "))
-    with pytest.raises(BlockError, match="comparator 6"):
+    with pytest.raises(BlockError, match="no decisions of comparator 6"):
         comparator_results(text, VDD)
 
 
 def test_garbled_decision_fails():
     text = decisions([0] * 6).replace("decision 1 7 ", "decision 1 7 x", 1)
-    with pytest.raises(BlockError):
+    with pytest.raises(BlockError, match="unreadable decision"):
         comparator_results(text, VDD)
+
+
+def test_no_decisions_fail():
+    with pytest.raises(BlockError, match="no decision records"):
+        comparator_results("comparators: nothing printed\n", VDD)
 
 
 # decks
