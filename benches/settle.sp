@@ -3,10 +3,10 @@ lonmdac residue settling against a 400 ns amplify phase
 .include benches/testbed.spice
 * 1 tohm and 0.1 ff from every node: the first lets the operating point converge with the nodes
 * that float in power-down, the second keeps newton's method converging while the comparators
-* fire or reset (doc/failures.rst); gmin of 1e-11 stays from an earlier cure. klu, trtol of 14 and
-* a 5 ns step limit take about a quarter off the run time and move residues by a few microvolts
-* (doc/run_time.rst)
-.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11 klu trtol=14
+* fire or reset (doc/failures.rst); gmin of 1e-11 and the 2 ns step limit stay from earlier cures.
+* klu, trtol of 14 and a 5 ns limit, as in the other decks, moved the agree bench's model_match
+* at ss_cold from 0.096 to 0.119 mV, over its 0.1 mV limit (doc/run_time.rst)
+.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11
 .param amplify=95n period={amplify + 105n}
 
 vsupply vdd 0 {vdd}
@@ -38,7 +38,7 @@ foreach amplify 95e-9 400e-9
   let period = $amplify + 105e-9
   let stop = 6 * period
   * the long amplify phase is quiet, so its steps may grow to 10 ns
-  let maxstep = 5e-9
+  let maxstep = 2e-9
   if $amplify > 100e-9
     let maxstep = 10e-9
   end
