@@ -4,9 +4,8 @@ lonmdac conversion at test points around every threshold
 * 1 tohm and 0.1 ff from every node: the first lets the operating point converge with the nodes
 * that float in power-down, the second keeps newton's method converging while the comparators
 * fire or reset (doc/failures.rst); gmin of 1e-11 and the 2 ns step limit stay from earlier cures.
-* klu changes no figure; trtol of 14 and a 5 ns step limit would move the reading row by 5 uV
-* (doc/run_time.rst)
-.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11 klu
+* trtol of 14 and a 5 ns step limit would move the reading row by 5 uV (doc/run_time.rst)
+.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11
 
 * the first points alone with points below 18 (make sim)
 .param points=18

@@ -101,9 +101,9 @@ xnext vdd vss outp outn high high vss vss topp topn loadp loadn nextstage
 .ends frozen
 
 .control
-* klu, trtol of 14 and a 5 ns step limit for the transient alone: the frozen operating point of
-* code 31 diverged under klu
-option klu trtol=14
+* trtol of 14 and a 5 ns step limit for the transient; klu is left out, because the frozen
+* operating point of code 31 diverged under it
+option trtol=14
 save v(xtb.outp) v(xtb.outn) v(xtb.xdut.sump) v(xtb.xdut.sumn) v(xtb.xdut.yp) v(xtb.xdut.yn) v(xtb.xdut.cmc)
 tran 2n 1u 0 5n
 let common = (v(xtb.outp) + v(xtb.outn)) / 2
@@ -142,7 +142,6 @@ foreach code 0 16 31
   alterparam bit3=$low
   alterparam bit4=$top
   reset
-  option sparse
   delete all
   save v(xdv.outp) v(xdv.outn) v(xdi.outp) v(xdi.outn) v(xcv.outp) v(xcv.outn) v(xci.outp) v(xci.outn)
   + v.xdv.vprobep#branch v.xdv.vproben#branch v.xdi.vprobep#branch v.xdi.vproben#branch

@@ -4,8 +4,8 @@ lonmdac residue settling against a 400 ns amplify phase
 * 1 tohm and 0.1 ff from every node: the first lets the operating point converge with the nodes
 * that float in power-down, the second keeps newton's method converging while the comparators
 * fire or reset (doc/failures.rst); gmin of 1e-11 and the 2 ns step limit stay from earlier cures.
-* klu, trtol of 14 and a 5 ns limit, as in the other decks, moved the agree bench's model_match
-* at ss_cold from 0.096 to 0.119 mV, over its 0.1 mV limit (doc/run_time.rst)
+* klu, trtol of 14 and a 5 ns limit moved the agree bench's model_match at ss_cold from 0.096 to
+* 0.119 mV, over its 0.1 mV limit (doc/run_time.rst)
 .options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11
 .param amplify=95n period={amplify + 105n}
 

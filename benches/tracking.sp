@@ -3,10 +3,10 @@ lonmdac comparators' held inputs against the sampled input, with a -1 dBFS sine 
 .include benches/testbed.spice
 * 1 tohm and 0.1 ff from every node: the first lets the operating point converge with the nodes
 * that float in power-down, the second keeps newton's method converging while the comparators
-* fire or reset (doc/failures.rst); gmin of 1e-11 stays from an earlier cure. klu, trtol of 14 and
-* a 5 ns step limit take about a quarter off the run time and move residues by a few microvolts
-* (doc/run_time.rst)
-.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11 klu trtol=14
+* fire or reset (doc/failures.rst); gmin of 1e-11 stays from an earlier cure. trtol of 14 and a
+* 5 ns step limit take about a fifth off the run time and move residues by a few microvolts; klu
+* is left out, because it failed the operating point of mismatch samples (doc/run_time.rst)
+.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11 trtol=14
 
 vsupply vdd 0 {vdd}
 vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n 200n)

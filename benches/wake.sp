@@ -3,10 +3,10 @@ lonmdac wake-up: releases in the gap before a ph2 edge, in ph1 and before a ph1 
 .include benches/testbed.spice
 * 1 tohm and 0.1 ff from every node: the first lets the operating point converge with the nodes
 * that float in power-down, the second keeps newton's method converging while the comparators
-* fire or reset (doc/failures.rst); gmin of 1e-11 stays from an earlier cure. klu, trtol of 14, a
-* 5 ns step limit and a charge tolerance of 0.1 pc take about 40% off the run time; they move
-* residues by about 15 uV and no decision (doc/run_time.rst)
-.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11 klu trtol=14 chgtol=1e-13
+* fire or reset (doc/failures.rst); gmin of 1e-11 and the 2 ns step limit stay from earlier cures.
+* with a charge tolerance of 0.1 pc, trtol of 14 and a 5 ns limit two corners stopped with a time
+* step too small (doc/run_time.rst)
+.options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11
 
 vsupply vdd 0 {vdd}
 vclock1 clock1 0 pulse(0 {vdd} 0 0.2n 0.2n 94.8n 200n)
@@ -33,7 +33,7 @@ vpd pd 0 pwl(0 {vdd} 296.5n {vdd} 296.7n 0 1310n 0 1310.2n {vdd}
 .control
 save v(xtb.loadp) v(xtb.loadn) v(xtb.topp) v(xtb.topn) v(xtb.outp) v(xtb.outn) v(xtb.nexttop)
 save v(xtb.vcm) v(xtb.xdut.init)
-tran 5n 4.2u
+tran 2n 4.2u
 let residue = v(xtb.loadp) - v(xtb.topp) - v(xtb.loadn) + v(xtb.topn)
 let common = (v(xtb.outp) + v(xtb.outn)) / 2
 

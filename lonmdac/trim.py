@@ -28,7 +28,7 @@ STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "l
 OPTIONS = ".options method=gear rshunt=1e12 cshunt=1e-16 gmin=1e-11"
 # a gain is a residue step of 0.4 V, so the looser charge tolerance's 15 uV moves it by 40 ppm, and the
 # run takes 38% less time (doc/run_time.rst)
-TRIM_OPTIONS = OPTIONS + " klu trtol=14 chgtol=1e-13"
+TRIM_OPTIONS = OPTIONS + " trtol=14 chgtol=1e-13"
 MAX_STEP = "5n"
 
 

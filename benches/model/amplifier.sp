@@ -114,10 +114,8 @@ vpreviousn outn nextn pwl(0 0 50p {-previous / 2})
 .ends frozen
 
 .control
-* klu and a 5 ns step limit for the stage transient alone: klu breaks .noise, and in the loop
-* testbench the frozen operating point of one trim code diverged under it. trtol stays at 7,
-* because 14 moved the slew rate by 0.6%
-option klu
+* a 5 ns step limit for the stage transient; trtol stays at 7, because 14 moved the slew rate by
+* 0.6%, and klu failed this transient's operating point in a mismatch sample
 save v(vdd) v(xtb.ph2) v(xtb.outp) v(xtb.outn) v(xtb.vrefp) v(xtb.vrefn)
 + v(xtb.xdut.sump) v(xtb.xdut.sumn) v(xtb.xdut.yp) v(xtb.xdut.yn) v(xtb.xdut.cmc)
 tran 2n 600n 0 5n
@@ -165,7 +163,6 @@ alterparam hold_residue=$&held_residue
 alterparam start_outp=$&held_outp
 alterparam start_outn=$&held_outn
 reset
-option sparse
 delete all
 save v(xdv.outp) v(xdv.outn) v(xdi.outp) v(xdi.outn)
 + v.xdv.vprobep#branch v.xdv.vproben#branch v.xdi.vprobep#branch v.xdi.vproben#branch
