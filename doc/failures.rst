@@ -88,7 +88,7 @@ Frozen amplify state under mismatch
    Each frozen copy in the model's amplifier testbench draws its own mismatch, so the summing nodes held at the transient's values missed its offset by millivolts and drove its output to the rail in one mismatch sample (loop gain 132, 84 degrees). A servo that found the correction in a first operating point and was then cut left the open-loop second operating point 1.2 mV off the residue in another sample, because an amplifier without feedback turns the solver's microvolt tolerance into millivolts; alterparam also rounds a correction to six digits, which moved the output by 0.3 V at ff_cold. In a third sample the operating point failed altogether: the held CMFB control node put that copy's output common mode far off. The testbench now holds the summing nodes and the CMFB control node through two servos (differential output to the transient's residue, common mode to the transient's) that act at dc only, behind 1 Gohm and 1 F, and stay in place for the ac and noise runs. The five mismatch samples at tt then agree with the transient's residue within 0.1 mV, with loop gains of 1797 to 1934. The loop testbench has the same weakness and runs no mismatch samples.
 
 Comparator kickback in the offset testbench
-   The model's comparator testbench first clocked its six comparators every 3 ns on slow input ramps. Their kickback moves the ladder taps by up to 17 mV, which had not died away by the next decision, so the thresholds came out 1 to 3 mV outward instead of 7 to 8 mV inward. The clock is now high for 3 ns of every 40 ns, as the taps recover in the stage; periods of 20 to 60 ns moved a threshold by 0.5 mV at most. The testbench needs reltol of 1e-4: with the default, one run at tt lost the clock and decided low throughout, which its own checks caught.
+   The model's comparator testbench first clocked its six comparators every 3 ns on slow input ramps. Their kickback moves the ladder taps by up to 17 mV, which had not died away by the next decision, so the thresholds came out 1 to 3 mV outward instead of 7 to 8 mV inward. The clock is now high for 3 ns of every 40 ns, as the taps recover in the stage; periods of 20 to 60 ns moved a threshold by 0.5 mV at most. The slow ramps have since given way to a bisection in nine clocks (doc/run_time.rst). The testbench needs reltol of 1e-4: with the default, one run at tt lost the clock and decided low throughout, which its own checks caught.
 
 A port named force
    The digital side's thermometer output to the stage's force[5:0] pins cannot be named force, which is a keyword of Verilog and SystemVerilog. The port is forced.
@@ -117,3 +117,18 @@ Time step collapse at the start of a trim run
 
 Time step collapse in the model's amplifier deck
    In the same CI run the model bench of the planted dac unit fault stopped with a time step too small 0.4 ns into the amplifier deck's step response at tt, so the fault gave no value there and was not caught. The model's and agree bench's block simulations now run a deck that stopped that way once more with reltol of 1e-4, as the trim procedure does; on a copy with the fault applied the retry ran through and read 46.5 dB of SNDR at tt. Decks that run through are unchanged.
+
+Held-input gates too wide for the next stage
+   The first resize of the comparators' held-input gates for the slow cold corner (NMOS 2 um, PMOS 4 um, 0.3 um long) followed the pins within 2.6 mV in the block, but in the stage it read 8.4 mV (ss_hot) and 8.1 mV (ss_cold) against the MDAC's sample, close to the 10 mV row, and the reading row at tt rose from 10 to 22.9 uV. The MDAC samples 0.4 to 1 ns before p1a falls, so a faster gate gains nothing once it leads that instant, and the next stage's six comparators load the outputs through the same gates. Gates of 1 um and 2 um read 5.0 and 5.5 mV in the stage, and the reading row 18.7 uV (doc/redundancy.rst).
+
+Charge tolerance on the thresholds testbench
+   A charge tolerance of 0.1 pC took 43% off the thresholds testbench with the Release 0.4 comparator and unchanged brackets, but with 2 um / 4 um hold gates it put the thresholds at ss_cold 10 to 30 mV outward and one beyond its search, while the default tolerance held all within 10 mV. 0.1 pC is more than the charge on a 50 fF holding capacitor, so the integration error on the held inputs went unchecked. The thresholds and tracking testbenches keep the default; only the trim procedure, which reads 0.5 pF loads and reruns a deck that stops, uses it.
+
+Transient options in the settle testbench
+   klu, trtol of 14 and a 5 ns step limit moved the agree bench's model_match at ss_cold from 0.0962 to 0.1192 mV, over its 0.1 mV limit: the transistors' residues at the nominal amplify phase moved by 15 to 28 uV input-referred, while the model moved by 3 uV. The settle testbench, which the agree bench runs, keeps the options of Release 0.4.
+
+klu and the operating point
+   With klu the clean-clone CI run on 5265a36 lost eight runs at their operating point: two offset samples, one thresholds sample, three trim samples, ff_cold's trim drift run at 1.26 V and -40 C and the model's sample 5 stopped with a singular matrix on an internal node of a poly resistor, and "Transient op failed". klu does not pivot as the default solver does. The same decks converge without it (dynamic gmin stepping), so no deck uses klu, which had saved about 5% of a run.
+
+Time step collapse in the wake testbench under looser options
+   In the same run the wake testbench, with a 0.1 pC charge tolerance, trtol of 14 and a 5 ns step limit, stopped with a time step too small at ss_hot (2.700 us) and ff_cold (2.696 us), at the edges 96 to 100 ns into a period where the latches regenerate. Larger steps across those edges are what the testbed's grid guards against (Time step collapse, the cause). The wake testbench keeps the options of Release 0.4.

@@ -16,15 +16,15 @@ class CpuError(Exception):
 
 
 def parse_stat(text):
-    """Start time and user plus system ticks of a process from its /proc stat line."""
-    close = text.rfind(")")
-    if close < 0:
+    """Name, start time and user plus system ticks of a process from its /proc stat line."""
+    opened, close = text.find("("), text.rfind(")")
+    if opened < 0 or close < opened:
         raise CpuError("stat line without a command name: %r" % text[:80])
     fields = text[close + 2:].split()
     if len(fields) < 20:
         raise CpuError("stat line with %d fields after the name" % len(fields))
     try:
-        return int(fields[19]), int(fields[11]) + int(fields[12])
+        return text[opened + 1:close], int(fields[19]), int(fields[11]) + int(fields[12])
     except ValueError:
         raise CpuError("unreadable stat line: %r" % text[:80])
 
@@ -47,15 +47,17 @@ def sample(processes, root="/proc"):
             continue
         try:
             with open(os.path.join(root, name, "stat")) as handle:
-                start, ticks = parse_stat(handle.read())
+                comm, start, ticks = parse_stat(handle.read())
             with open(os.path.join(root, name, "cmdline"), "rb") as handle:
                 command = handle.read().replace(b"\0", b" ").decode(errors="replace").strip()
         except (OSError, CpuError):
             continue
+        # kernel threads and exited processes have no command line, only their name
+        command = command or "[%s]" % comm
         key = (int(name), start)
         known = processes.get(key)
         if known is None or ticks > known[1]:
-            processes[key] = (command or known and known[0] or "", ticks)
+            processes[key] = (command, ticks)
 
 
 def watch(path, interval=1.0):

@@ -11,11 +11,11 @@ def stat_line(name, utime, stime, start):
 
 
 def test_stat_gives_start_and_user_plus_system_ticks():
-    assert parse_stat(stat_line("ngspice", 700, 30, 9000)) == (9000, 730)
+    assert parse_stat(stat_line("ngspice", 700, 30, 9000)) == ("ngspice", 9000, 730)
 
 
 def test_stat_with_spaces_and_brackets_in_the_name():
-    assert parse_stat(stat_line("a (b) c", 5, 2, 11)) == (11, 7)
+    assert parse_stat(stat_line("a (b) c", 5, 2, 11)) == ("a (b) c", 11, 7)
 
 
 def test_garbled_stat_fails():
@@ -63,3 +63,13 @@ def test_sample_keeps_the_largest_reading_of_each_process(tmp_path):
     (process / "stat").write_text(stat_line("ngspice", 500, 20, 55))
     sample(processes, str(tmp_path))
     assert processes == {(321, 55): ("ngspice -b /b/spec/wake/tt/run.sp", 520)}
+
+
+def test_process_without_command_line_is_named_by_its_stat_name(tmp_path):
+    process = tmp_path / "44"
+    process.mkdir()
+    (process / "cmdline").write_bytes(b"")
+    (process / "stat").write_text(stat_line("kworker/0:1", 7, 0, 3))
+    processes = {}
+    sample(processes, str(tmp_path))
+    assert processes == {(44, 3): ("[kworker/0:1]", 7)}
