@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, each hunting one kind of fault across the whole design: ordinary operation, limits and mode changes, and the budgets. Every finding below was worked as a concrete case with numbers, and the plan was fixed before the circuits were drawn. A second reading of the plan and the specification added the cases R2-1 to R2-4, none of them simulated when found; each was then checked against the circuit as built. A review of the first release's netlists, testbenches and measurement code, confirmed by short single-corner runs, added R3-1 to R3-7. A review of Releases 0.2 and 0.3, of the as-built netlists, testbenches, layout script, extracted core and model, confirmed by short runs of copies of the project's own testbenches, added R4-1 to R4-7; Release 0.4 repairs R4-1, R4-2, R4-4 and R4-7, and the core's redraw in Release 0.5 covers R4-3, R4-5 and R4-6, which stay on the pending list until then.
+The plan was reviewed before any design work by reviewers who had no part in it, each hunting one kind of fault across the whole design: ordinary operation, limits and mode changes, and the budgets. Every finding below was worked as a concrete case with numbers, and the plan was fixed before the circuits were drawn. A second reading of the plan and the specification added the cases R2-1 to R2-4, none of them simulated when found; each was then checked against the circuit as built. A review of the first release's netlists, testbenches and measurement code, confirmed by short single-corner runs, added R3-1 to R3-7. A review of Releases 0.2 and 0.3, of the as-built netlists, testbenches, layout script, extracted core and model, confirmed by short runs of copies of the project's own testbenches, added R4-1 to R4-7; Release 0.4 repairs R4-1, R4-2, R4-4 and R4-7, and the core's redraw in Release 0.5 covers R4-3, R4-5 and R4-6, which stay on the pending list until then. A review of Release 0.4, confirmed by short single-corner runs of copies of the project's testbenches and by ngspice's own counts of the run time, added R5-1 to R5-5, which Release 0.4.1 repairs.
 
 The last column says which run covers each finding and whether that run has been made. A run that has not been made yet is listed as such, and its row stays on the pending list.
 
@@ -123,7 +123,7 @@ The last column says which run covers each finding and whether that run has been
      - A clean-clone CI run took 25 minutes and 183 CPU-minutes on 8 cores, and the extracted core, mismatch runs and faults add to it.
      - minor
      - Long sweeps are make targets (make crossed, make sweeps) with recorded results. conv keeps 18 of its 30 test points (the points 66 mV from each threshold went, which the thresholds testbench covers), thresholds runs three bisection tests instead of four, wake 6.4 us instead of 7.8 us, settle's 1 us amplify run may step up to 10 ns, pd reads its current from 1.0 to 1.4 us, and trim measures one forced decision after one warm-up period; the README records each bench's time.
-     - the clean-clone CI run on f6e3511 took 25.5 minutes and 182 CPU-minutes on 8 cores (30.1 and 219 on 706c29c, 53.5 and 350 on e7dbfbb). With the model, agree, logic and flow benches and four planted faults (Release 0.3, commit 38c72b2) it took 36.4 minutes and 237 CPU-minutes (36.6 and 256 on 0508d0e, 34.8 and 236 on afc21a7, 33.2 and 233 on 5e64c11), over the 30-minute aim; on 2 cores it would pass the 120-minute limit (README, Results). Release 0.4 (clean-clone CI run on d271700) took about 70 minutes and over 400 CPU-minutes: the comparators' held inputs and the grid's new window made every stage testbench about twice as slow per period, which the cuts of this release (wake 5 us, settle's reference phase 400 ns and five conversions) did not make up; R3-7 is open again, and the run time is recorded in the README.
+     - the clean-clone CI run on f6e3511 took 25.5 minutes and 182 CPU-minutes on 8 cores (30.1 and 219 on 706c29c, 53.5 and 350 on e7dbfbb). With the model, agree, logic and flow benches and four planted faults (Release 0.3, commit 38c72b2) it took 36.4 minutes and 237 CPU-minutes (36.6 and 256 on 0508d0e, 34.8 and 236 on afc21a7, 33.2 and 233 on 5e64c11), over the 30-minute aim; on 2 cores it would pass the 120-minute limit (README, Results). Release 0.4 (clean-clone CI run on d271700) took about 70 minutes and over 400 CPU-minutes: the comparators' held inputs and the grid's new window made every stage testbench about twice as slow per period, which the cuts of that release (settle's reference phase 400 ns and five conversions) did not make up. Release 0.4.1 works on it as R5-4.
    * - R4-1
      - The residue was read after the next stage had let go of it: 3.5 ns after ph2 fell both plates of each load capacitor float and jump, and the read-out gained +0.15% of gain. The trim procedure trimmed it away and kept code 19 at tt, where the stage's own output was -0.150% off.
      - fatal
@@ -159,3 +159,29 @@ The last column says which run covers each finding and whether that run has been
      - serious
      - Each comparator decides on its own held inputs: inp, inn and both taps on 50 fF behind transmission gates that open as its clock rises, so no decision reaches the source. Every testbench drives the inputs through 200 ohm a side, the source impedance the datasheet names.
      - thresholds at 200 ohm at every corner and on five mismatch samples (rows threshold_shift and threshold_shift_mismatch): before the fix comparator 1 decided high at every test point at ff_cold, beyond the 30 mV range; after it every threshold lies inside its 10 mV bracket (10.0 mV at every corner) and at most 20.0 mV on the mismatch samples (CI run on d271700); doc/redundancy.rst gives the budget.
+   * - R5-1
+     - The comparators' held-input gates were minimum length (NMOS 0.5 / 0.13 um, PMOS 1 / 0.13 um) and near threshold at mid-rail at ss_cold, a time constant of about 5 ns with 50 fF: a -1 dBFS sine at 2.489 MHz was held 37 mV behind the pins there, and the effective threshold moved about 25 mV outward on a moving input, a term the redundancy budget left out.
+     - serious
+     - The gates are 0.3 um long (NMOS 1 um, PMOS 2 um), whose lower threshold gives about 0.8 ns at ss_cold. Wider gates (2 um / 4 um, 0.4 ns) loaded the stage's outputs through the next stage's comparators and read worse in the stage (8.4 mV at ss_hot against 5.0 mV), because the MDAC itself samples 0.4 to 1 ns before p1a falls.
+     - strongarm_tracking_tb (block, schematic): worst lag 1.8 (tt), 3.3 (ss_hot), 5.4 (ss_cold) and 0.8 mV (ff_cold) against 4.6, 7.4, 37.3 and 2.3 mV before. The tracking testbench on the stage (row input_tracking, at most 10 mV): 3.7 (tt), 5.0 (ss_hot), 5.5 (ss_cold) and 3.0 mV (ff_cold) in the clean-clone CI run on c6cde76, against 22.0 mV at ss_cold with the minimum-length gates (signoff sim). strongarm_aperture_tb: the comparator now samples 0.20 to 0.49 ns before cmp, against 0.28 to 0.62 ns; strongarm_offset_tb at tt (seed 1): outer sigma 8.5 mV, inner 4.3 mV, against 8.8 and 4.5 mV. The thresholds at 200 ohm: every threshold within its 10 mV bracket at every corner (10.001 to 10.005 mV) and at most 20.0 mV on the five mismatch samples (CI run on c6cde76). The faster gates steepen the outputs' settling tail as ph2 falls, so the reading row at tt is missed (see R5-3).
+   * - R5-2
+     - The thresholds rows saw only still inputs, as the far end of a 10 mV bracket, so the moving-input shift of R5-1 was invisible to them.
+     - serious
+     - The tracking testbench adds the moving input beside the still one: one conversion per threshold, each crossed by the -1 dBFS sine at its sampling instant, the held input read as the comparator's gates open and referred through its held taps, against the MDAC's sample read from its residue as (R + D Vref) / 4. doc/redundancy.rst gives the budget at each corner with the measured terms.
+     - row input_tracking at every corner (CI run, see R5-1); doc/redundancy.rst.
+   * - R5-3
+     - conv echoed the held residue and the output to six digits, so the reading row moved in 1 uV steps at its limit.
+     - moderate
+     - conv computes the difference inside ngspice and prints it at full precision beside the two readings.
+     - conv at tt: with the held-input gates of Release 0.4 the full-precision figure could not be rerun, since the gates changed with R5-1; with the new gates it reads 18.7 uV against the 10 uV limit (signoff sim), and 16.7 and 22.9 uV with the two other gates tried. The lag is the next stage's own sampling switches behind a steeper settling tail, which the residue rows include; the row is on the pending list after these three recorded attempts. The CI run on c6cde76 reads 18.7 uV at tt.
+   * - R5-4
+     - A clean-clone CI run took about 74 minutes on 8 cores, and the README counted wall-clock minutes of runs that shared the cores; a machine of 2 cores would not finish within 120 minutes.
+     - serious
+     - Transient options by what each deck reads, shorter wake, pd and trim runs, a cheaper amplifier, loop and comparator deck for the model, and the DAC-unit fault on a typical-only row (doc/run_time.rst). .ci/run samples every process's CPU time from /proc and prints it by bench.
+     - the clean-clone CI run on c6cde76 took 60.8 minutes and 406.5 CPU-minutes (user and system time from .ci/run's own report), against 74 minutes and 469 CPU-minutes on d271700: over 180 CPU-minutes after three recorded rounds of cuts, so R3-7 stays on the pending list with that figure (README, Results; doc/run_time.rst).
+   * - R5-5
+     - The wake testbench ran 6.4 us while the README and this table said 5 us.
+     - minor
+     - The testbench was shortened (three residues a window, three periods asleep between windows, R5-4), and its length is given in one place, the README's description of the testbench, as the deck has it.
+     - benches/wake.sp and the README's Use section.
+

@@ -119,7 +119,7 @@ Time step collapse in the model's amplifier deck
    In the same CI run the model bench of the planted dac unit fault stopped with a time step too small 0.4 ns into the amplifier deck's step response at tt, so the fault gave no value there and was not caught. The model's and agree bench's block simulations now run a deck that stopped that way once more with reltol of 1e-4, as the trim procedure does; on a copy with the fault applied the retry ran through and read 46.5 dB of SNDR at tt. Decks that run through are unchanged.
 
 Held-input gates too wide for the next stage
-   The first resize of the comparators' held-input gates for the slow cold corner (NMOS 2 um, PMOS 4 um, 0.3 um long) followed the pins within 2.6 mV in the block, but in the stage it read 8.4 mV (ss_hot) and 8.1 mV (ss_cold) against the MDAC's sample, close to the 10 mV row, and the reading row at tt rose from 10 to 22.9 uV. The MDAC samples 0.4 to 1 ns before p1a falls, so a faster gate gains nothing once it leads that instant, and the next stage's six comparators load the outputs through the same gates. Gates of 1 um and 2 um read 5.0 and 5.5 mV in the stage, and the reading row 18.7 uV (doc/redundancy.rst).
+   The first resize of the comparators' held-input gates for the slow cold corner (NMOS 2 um, PMOS 4 um, 0.3 um long) followed the pins within 2.6 mV in the block, but in the stage it read 8.4 mV (ss_hot) and 8.1 mV (ss_cold) against the MDAC's sample, close to the 10 mV row, and the reading row at tt rose from 10 to 22.9 uV. The MDAC samples 0.4 to 1 ns before p1a falls, so a faster gate gains nothing once it leads that instant, and the next stage's six comparators load the outputs through the same gates. Gates of 1 um and 2 um read 5.0 and 5.5 mV in the stage, and the reading row 18.7 uV (doc/redundancy.rst). With 35 fF holding capacitors in place of 50 fF the reading row still read 16.7 uV, so the row stays on the pending list after these three attempts: the lag is the next stage's own sampling switches behind the output as ph2 falls, which is what the next stage holds.
 
 Charge tolerance on the thresholds testbench
    A charge tolerance of 0.1 pC took 43% off the thresholds testbench with the Release 0.4 comparator and unchanged brackets, but with 2 um / 4 um hold gates it put the thresholds at ss_cold 10 to 30 mV outward and one beyond its search, while the default tolerance held all within 10 mV. 0.1 pC is more than the charge on a 50 fF holding capacitor, so the integration error on the held inputs went unchecked. The thresholds and tracking testbenches keep the default; only the trim procedure, which reads 0.5 pF loads and reruns a deck that stops, uses it.

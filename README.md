@@ -2,8 +2,6 @@
 
 lonmdac is a hard macro for IHP SG13G2: the 2.5-bit first stage of a 10-bit, 5 MS/s pipelined ADC, built from sg13_lv devices for 1.14 to 1.26 V and -40 to 125 C. Each 200 ns conversion samples a 1.0 Vpp differential input on a bottom-plate-sampled flip-around MDAC in ph1, resolves one of seven levels with six StrongARM comparators at the end of ph1, and amplifies the residue by four in ph2, ready for the next stage at the falling edge of ph2. Redundancy of Vref/8 absorbs comparator offset, so only the MDAC needs 10-bit accuracy. A 5-bit capacitor array on the feedback capacitor trims the interstage gain in production. The stage sleeps between bursts, and its first conversion after wake-up is valid.
 
-Release 0.4 makes every row true at the next stage's sampling instant. Every testbench reads the residue as the next stage holds it, once its top plates have opened (Release 0.3 read it after the next stage had let go of it, which added 0.15% of gain that the trim procedure then trimmed away), every testbench drives the inputs through 200 ohm, each comparator decides on its own held inputs so that its decisions no longer kick the shared input through that source, the clamp keeps the amplifier powered down until the init phase so that the outputs stay at vcm, and the model takes its settling from the transistors' own small-step responses, with a second agreement row at a 50 ns amplify phase. Release 0.3 completed the specification. It adds the error-and-noise model (lonmdac/model.py), whose parameters the model bench simulates from the transistors at each corner and mismatch seed and which estimates SNDR with an ideal 8-bit back end, the agreement of its settling error with the extracted core, the finished production trim procedure with its test cases, the stage's digital side in SystemVerilog (rtl/) with an Icarus testbench and the stock OpenROAD flow, two more planted faults and the datasheet (doc/datasheet.rst). Release 0.2 closed the corners and fixed-seed mismatch and drew the MDAC core (ota, cmfb, caparray and trimarray) as one cell, clean in DRC and LVS, whose extracted netlist every stage testbench simulates.
-
 ## Block diagram
 
 ```
@@ -49,7 +47,7 @@ The OTA is a PMOS-input folded cascode with a common-source PMOS second stage an
 
 The trim array adds or subtracts feedback capacitance in binary steps. Each output drives a 20 fF / 600 fF capacitive divider, and each trim unit's far plate sits on the same-side divider (adds feedback) or the opposite one (subtracts), selected statically by its code bit. Code 16 is nominal.
 
-The sub-ADC is an rppd ladder of sixteen 375 ohm units between the reference pins, with series switches that open in power-down, 1.5 pF on each tap and 2 pF on each reference pin, six StrongARM comparators with two input pairs each, and six latch-and-driver cells with the test multiplexer. Each comparator decides on its own held inputs: inp, inn and both taps sit on 50 fF behind transmission gates that open as its clock rises, so that neither its input pair's charge nor its decision reaches the shared input through the source impedance. The comparators fire on cmp, which rises with p1a at the sampling instant; the bottom-plate switches open on p1d only after every decision is made (1.4 to 2.7 ns later), and p2 waits for p1d, so the bottom plates' turn-off kick never reaches a decision (doc/redundancy.rst). The bootstrapped switch splits its gate discharge across a gate-drain-tied device and two devices with their gates at vdd, so no device sees more than the swing on its own pins. A beta-multiplier biases the OTA and the CMFB replica with 10 uA each. The clock generator makes the gated and delayed phases from ph1 and ph2, samples a power-down release on a ph2 rising edge and starts the clocks at the next ph1 rising edge.
+The sub-ADC is an rppd ladder of sixteen 375 ohm units between the reference pins, with series switches that open in power-down, 1.5 pF on each tap and 2 pF on each reference pin, six StrongARM comparators with two input pairs each, and six latch-and-driver cells with the test multiplexer. Each comparator decides on its own held inputs: inp, inn and both taps sit on 50 fF behind transmission gates that open as its clock rises, so that neither its input pair's charge nor its decision reaches the shared input through the source impedance. The gates are 0.3 um long (1 um NMOS, 2 um PMOS), whose lower threshold lets them follow a moving input at mid-rail at ss_cold with a time constant of about 0.8 ns. The comparators fire on cmp, which rises with p1a at the sampling instant; the bottom-plate switches open on p1d only after every decision is made (1.4 to 2.7 ns later), and p2 waits for p1d, so the bottom plates' turn-off kick never reaches a decision (doc/redundancy.rst). The bootstrapped switch splits its gate discharge across a gate-drain-tied device and two devices with their gates at vdd, so no device sees more than the swing on its own pins. A beta-multiplier biases the OTA and the CMFB replica with 10 uA each. The clock generator makes the gated and delayed phases from ph1 and ph2, samples a power-down release on a ph2 rising edge and starts the clocks at the next ph1 rising edge.
 
 | Cell | Contents | Devices |
 |---|---|---|
@@ -76,7 +74,7 @@ make sim      # netlists the cells, draws the core, then converts the first test
 make check    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim` runs the conv testbench at tt through `signoff sim` with its first test point alone (+0.98 Vref, about 1.6 minutes) and prints the sampled input, the code, the residue, the pin Vref and the input-referred error after signoff's summary; `make sim POINTS=18` converts all 18 test points (8.2 minutes in the CI run, with other runs beside it). `make check` is what CI runs (.ci/run installs what it needs first): it netlists the cells, draws the core (`make layout`, about 5 s), runs the unit tests and then `signoff run` on signoff/lonmdac.toml (the stage with the core extracted, the model, the logic and its flow) and signoff/core.toml (the core's DRC, LVS, extraction, its own row and the layout fault). Outside CI, `make blocks` runs the block testbenches in benches/cells at tt, `make -k -j8 crossed` runs the stage testbenches at the crossed corners of benches/crossed/crossed.toml, `make -k -j8 sweeps` records the wake-up time against the release phase, the 100 us supply ramp, settling against phase margin and the next stage's sampling skew, `make model-sweeps` runs the model's linearity over every code, a 65536-point spectrum and SNDR against input frequency on the parameters of a finished run, `make plots tables` redraws the datasheet's plots and results table from a finished run (matplotlib needed), and `make picture` redraws doc/core_layout.png from the layout.
+`make sim` runs the conv testbench at tt through `signoff sim` with its first test point alone (+0.98 Vref, about 1.6 minutes) and prints the sampled input, the code, the residue, the pin Vref and the input-referred error after signoff's summary; `make sim POINTS=18` converts all 18 test points (about 6 CPU-minutes). `make check` is what CI runs (.ci/run installs what it needs first): it netlists the cells, draws the core (`make layout`, about 5 s), runs the unit tests and then `signoff run` on signoff/lonmdac.toml (the stage with the core extracted, the model, the logic and its flow) and signoff/core.toml (the core's DRC, LVS, extraction, its own row and the layout fault). Outside CI, `make blocks` runs the block testbenches in benches/cells at tt, `make -k -j8 crossed` runs the stage testbenches at the crossed corners of benches/crossed/crossed.toml, `make -k -j8 sweeps` records the wake-up time against the release phase, the 100 us supply ramp, settling against phase margin and the next stage's sampling skew, `make model-sweeps` runs the model's linearity over every code, a 65536-point spectrum and SNDR against input frequency on the parameters of a finished run, `make plots tables` redraws the datasheet's plots and results table from a finished run (matplotlib needed), and `make picture` redraws doc/core_layout.png from the layout.
 
 | Path | Contents |
 |---|---|
@@ -95,99 +93,99 @@ make check    # unit tests, then signoff run on every configuration in signoff/
 
 Every testbench drives the inputs through 200 ohm each, the largest source impedance that the datasheet names, and the references through 25 ohm, buffers the clock pins through kit standard cells, and loads the residue with the next stage (one subcircuit, nextstage, in benches/testbed.spice): 0.5 pF of cap_cmim per side, bottom-plate sampled on ph2 with its top plates held at 0.35 V in ph1 as its own summing node would hold them, and six StrongARM comparators. The residue is read as the next stage holds it: the difference across its two load capacitors once its top plates have opened at the falling edge of ph2 and before its input switches open 0.3 ns later (after that both plates of each capacitor float and their difference is no longer the residue, doc/failures.rst). conv and offset print that reading against outp - outn as ph2 falls, and the project's reading rows hold the two within 10 uV. The testbenches start asleep and release pd at 90 ns, so the first conversion goes through the CMFB's init phase as in use. The testbed also places a source corner every 0.2 ns in the few nanoseconds after each clock edge where the latches regenerate, so that ngspice never takes one long time step across the start of a regeneration (doc/failures.rst, "Time step collapse, the cause"). Devices that must mismatch (unit capacitors, comparator input pairs, ladder units, the amplifier's input and output pairs) are separate instances; devices drawn with m > 1 (current mirrors, the binary trim units) share one mismatch draw, which overstates their mismatch.
 
-The conv testbench converts 18 test points: plus and minus 0.98 Vref, 2 mV either side of each of the six thresholds (taken from the pin Vref), and four inputs within 40 mV of a threshold with the decision forced one level off through the test pins. The thresholds testbench finds each threshold in the stage with three bisection tests (steps of 20 and 10 mV) and reports the far end of the 10 mV bracket.
+The conv testbench converts 18 test points: plus and minus 0.98 Vref, 2 mV either side of each of the six thresholds (taken from the pin Vref), and four inputs within 40 mV of a threshold with the decision forced one level off through the test pins. The wake testbench runs 4.2 us. It starts asleep from the operating point and releases pd three times, 1 ns before a ph2 edge (taken one period later, the slowest wake-up), 5.5 ns before one and 1 ns before a ph1 edge, reads the three residues after each release against the window's last, and sleeps three periods between windows, where it reads the held outputs as ph2 falls. The thresholds testbench finds each threshold in the stage with three bisection tests (steps of 20 and 10 mV) and reports the far end of the 10 mV bracket. The tracking testbench drives a -1 dBFS sine at 2.489 MHz that crosses each threshold at its sampling instant, one conversion per threshold, and prints each comparator's held input, read as its gates open and referred through its held taps, against the MDAC's own sample, read from the residue as (R + D Vref) / 4 (the top plates open about 1 ns before p1a falls at the slow corners, so the bottom plates as p1a falls miss the sample by up to 7 mV; doc/redundancy.rst).
 
-The trim procedure (lonmdac/trim.py, bench trim) forces decision 0 through the test pins and measures the residue step between two DC inputs (plus and minus 0.1 Vref; with the decision fixed, the DAC term cancels) at codes 0, 16 and 31. It checks that code 16 lies on the line through the other two (a reversed bit order puts it next to code 1), predicts the code nearest to a gain of four at 27 C and 1.2 V, measures that code, walks towards the ideal gain one code at a time (at most four) until two measured codes bracket it, and keeps the better of the two. It then measures the gain with that code at 1.14 and 1.26 V and -40 and 125 C.
+The trim procedure (lonmdac/trim.py, bench trim) forces decision 0 through the test pins and measures the residue step between two DC inputs (plus and minus 0.1 Vref; with the decision fixed, the DAC term cancels) at codes 0, 16 and 31. It checks that code 16 lies on the line through the other two (a reversed bit order puts it next to code 1), measures in one run the two codes either side of the line's crossing of a gain of four at 27 C and 1.2 V, walks on towards the ideal gain one code at a time (at most four) if a unit's mismatch has moved them off the line until two measured codes bracket it, and keeps the better of the two. It then measures the gain with that code at 1.14 and 1.26 V and -40 and 125 C.
 
-The model bench (lonmdac/model.py with lonmdac/blocks.py) simulates, at its corner and seed, a full-scale conversion of the whole stage for the slew rate and the pin Vref, the frozen amplify state for the loop gain, crossover, phase margin, .noise and two small-step responses (a DAC unit's plate, and the next stage's load starting from the previous residue), the sampling units as drawn with the whole summing node's capacitance, and the ladder with six comparators for their offsets. It trims the model with the production procedure and converts a coherent -1 dBFS sine of 4096 points near Nyquist through an ideal 8-bit back end. The agree bench runs the same amplifier testbench and the settle testbench, and compares the model's settling error with the extracted transistors' conversion by conversion, at the nominal 95 ns amplify phase (model_match) and at 50 ns (model_match_short), where the residues are still moving; the 50 ns run shares the settle testbench's 400 ns reference. The logic bench runs the digital side under Icarus against vectors that the model wrote (tests/cases/logic_vectors.txt), after a reset test that counts unknown outputs, and the flow bench runs the stock OpenROAD flow on it (doc/flow.rst). doc/datasheet.rst describes the model, the timing, power-down and the trim procedure for a production tester.
+The model bench (lonmdac/model.py with lonmdac/blocks.py) simulates, at its corner and seed, a full-scale conversion of the whole stage for the slew rate and the pin Vref, the frozen amplify state for the loop gain, crossover, phase margin, .noise and two small-step responses (a DAC unit's plate, and the next stage's load starting from the previous residue), the sampling units as drawn with the whole summing node's capacitance, and the ladder with six comparators, each finding its threshold by bisection, for their offsets. It trims the model with the production procedure and converts a coherent -1 dBFS sine of 4096 points near Nyquist through an ideal 8-bit back end. The agree bench runs the same amplifier testbench and the settle testbench, and compares the model's settling error with the extracted transistors' conversion by conversion, at the nominal 95 ns amplify phase (model_match) and at 50 ns (model_match_short), where the residues are still moving; the 50 ns run shares the settle testbench's 400 ns reference. The logic bench runs the digital side under Icarus against vectors that the model wrote (tests/cases/logic_vectors.txt), after a reset test that counts unknown outputs, and the flow bench runs the stock OpenROAD flow on it (doc/flow.rst). doc/datasheet.rst describes the model, the timing, power-down and the trim procedure for a production tester.
 
 ## Results
 
-The table is the clean-clone CI run of `make check` on commit d271700, with every stage testbench simulating the core as extracted from its layout and every other cell from its schematic, at tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C), ss_cold (ss, 1.14 V, -40 C) and ff_cold (ff, 1.26 V, -40 C), resistors and capacitors at their matching corners, with the inputs driven through 200 ohm each. The sndr rows come from the error model with parameters simulated at that corner and seed, the model_match rows from the model against the extracted core, the logic rows from Icarus and the flow rows from the routed digital side. Figures are worst over the row's runs at each corner; the pd_current figure is its 125 C run. The table is generated by doc/results.py, and doc/datasheet.rst has the same figures with the model's parameters at each corner.
-
-Figures of the signoff run in build/signoff/lonmdac of the clean-clone CI run on commit d271700, worst at each corner, with the mismatch samples apart; generated by doc/results.py.
+The table is the clean-clone CI run on commit c6cde76 (`bash .ci/run` with an empty HOME, which runs `make check`), with every stage testbench simulating the MDAC core as extracted from its layout and every other cell from its schematic, at tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C), ss_cold (ss, 1.14 V, -40 C) and ff_cold (ff, 1.26 V, -40 C), resistors and capacitors at their matching corners, with the inputs driven through 200 ohm each. The sndr rows come from the error model with parameters simulated at that corner and seed, the model_match rows from the model against the extracted core, the logic rows from Icarus and the flow rows from the routed digital side. Figures are worst over the row's runs at each corner; the pd_current figure is its 125 C run. The table is generated by doc/results.py, and doc/datasheet.rst has the same figures with the model's parameters at each corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Mismatch | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | at most 0.49 mV | 0.10725 |  |  |  |  | extracted core | met |
-| function | at most 0.49 mV | 0.10725 | 0.1325 | 0.10575 | 0.09425 |  | extracted core | met |
-| settle_error | at most 0.49 mV | 0.00325 | 0.01825 | 0.05425 | 0.00075 |  | extracted core | met |
-| gain_error (27 C, 1.2 V) | at most 0.1 % |  |  |  |  |  |  | not run |
-| gain_error_mismatch (27 C, 1.2 V) | at most 0.1 % |  |  |  |  | 0.0154 (sample 5 of 5) | extracted core | met |
-| gain_drift (27 C, 1.2 V) | at most 0.2 % |  |  |  |  |  |  | not run |
-| gain_drift_mismatch (27 C, 1.2 V) | at most 0.2 % |  |  |  |  | 0.0566 (sample 5 of 5) | extracted core | met |
-| ota_pm | at least 60 deg | 68.365 | 69.344 | 68.147 | 67.213 |  | extracted core | met |
-| cm_loop_pm | at least 45 deg | 79.299 | 81.108 | 78.736 | 76.831 |  | extracted core | met |
+| function_tt | at most 0.49 mV | 0.1105 |  |  |  |  | extracted core | met |
+| function | at most 0.49 mV | 0.1105 | 0.13275 | 0.10725 | 0.0995 |  | extracted core | met |
+| settle_error | at most 0.49 mV | 0.0035 | 0.0185 | 0.0555 | 0.001 |  | extracted core | met |
+| gain_error (27 C, 1.2 V) | at most 0.1 % | 0.0127 | 0.0004 |  | 0.0169 |  | extracted core | met |
+| gain_error_mismatch (27 C, 1.2 V) | at most 0.1 % |  |  |  |  | 0.0199 (sample 5 of 5) | extracted core | met |
+| gain_drift (27 C, 1.2 V) | at most 0.2 % | 0.0515 | 0.0825 |  | 0.0973 |  | extracted core | met |
+| gain_drift_mismatch (27 C, 1.2 V) | at most 0.2 % |  |  |  |  | 0.053 (sample 5 of 5) | extracted core | met |
+| ota_pm | at least 60 deg | 67.797 | 68.797 | 67.281 | 66.544 |  | extracted core | met |
+| cm_loop_pm | at least 45 deg | 79.48 | 81.257 | 78.886 | 77.046 |  | extracted core | met |
 | bias_start | 0.95 to 1.05 | 1 | 1 | 1 | 1 |  | schematic | met |
 | wake_time | at most 1000 ns | 496 | 496 | 496 | 496 |  | extracted core | met |
 | wake_time_stretch | at most 300 ns | 496 | 496 | 496 | 496 |  | extracted core | stretch, missed |
-| active_power | at most 2.4 mW | 0.65197 |  |  |  |  | extracted core | met |
-| pd_current | at most 10 uA | 1.5474 at 125 C | 0.50609 at 125 C | 0.50609 at 125 C | 4.8113 at 125 C |  | extracted core | met |
-| sndr | at least 57 dB | 59.211 | 58.943 | 59.584 | 59.425 |  | model | met |
-| sndr_mismatch | at least 57 dB |  |  |  |  | 58.786 (sample 3 of 5) | model | met |
-| sfdr_stretch | at least 70 dB | 81.809 | 81.936 | 84.683 | 82.696 |  | model | stretch, met |
-| model_match | at most 0.1 mV | 0.00279 | 0.02234 | 0.09477 | 0.00075 |  | model and extracted core | met |
+| active_power | at most 2.4 mW | 0.65273 |  |  |  |  | extracted core | met |
+| pd_current | at most 10 uA | 1.5437 at 125 C | 0.46467 at 125 C | 0.46467 at 125 C | 4.805 at 125 C |  | extracted core | met |
+| sndr | at least 57 dB | 59.224 | 58.954 | 59.591 | 59.432 |  | model | met |
+| sndr_mismatch | at least 57 dB |  |  |  |  | 58.767 (sample 3 of 5) | model | met |
+| sfdr_stretch | at least 70 dB | 82.09 | 81.896 | 84.62 | 82.934 |  | model | stretch, met |
+| model_match | at most 0.1 mV | 0.00331 | 0.02286 | 0.09621 | 0.00089 |  | model and extracted core | met |
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL | met |
 | logic_unknowns | at most 0 | 0 |  |  |  |  | RTL | met |
 | flow_violations | at most 0 | 0 |  |  |  |  | OpenROAD flow | met |
 | flow_setup_slack | at least 0 ns | 158.41 |  |  |  |  | OpenROAD flow | met |
 | flow_hold_slack | at least 0 ns | 0.107 |  |  |  |  | OpenROAD flow | met |
-| model_match_short (project) | at most 1 | 1.0104 | 2.835 | 2.7614 | 0.1974 |  | model and extracted core | missed; pending: at a 50 ns amplify phase the linear model misses the extracted transistors by 1.01 (tt), 2.84 (ss_hot) and 2.76 (ss_cold) times its allowance and holds at ff_cold (0.20), after three recorded attempts (a DAC step alone; DAC and load steps; a third step on Cf's charge); the next stage's sampling switches let go of a large previous residue at a rate that depends on its swing, which a small step cannot hold |
-| wake_residues (project) | at most 0.49 mV | 0.00275 | 0.00275 | 0.0415 | 0.0045 |  | extracted core | met |
-| reading (project) | at most 10 uV | 10 |  |  |  |  | extracted core | met |
-| reading_zero (project) | at most 10 uV | 0.40184 | 1.4334 | 3.5101 | 1.5845 |  | extracted core | met |
-| wake_hold_common (project) | at most 20 mV | 0.13049 | 6.3253 | 3.5573 | 0.019205 |  | extracted core | met |
-| wake_hold_differential (project) | at most 20 mV | 0.002731 | 0.19285 | 2.5014 | 4.3e-05 |  | extracted core | met |
+| model_match_short (project) | at most 1 | 1.0604 | 2.912 | 2.6513 | 0.2006 |  | model and extracted core | missed; pending: at a 50 ns amplify phase the linear model misses the extracted transistors by 1.01 (tt), 2.84 (ss_hot) and 2.76 (ss_cold) times its allowance and holds at ff_cold (0.20), after three recorded attempts (a DAC step alone; DAC and load steps; a third step on Cf's charge); the next stage's sampling switches let go of a large previous residue at a rate that depends on its swing, which a small step cannot hold |
+| wake_residues (project) | at most 0.49 mV | 0.001 | 0.00275 | 0.04175 | 0.0025 |  | extracted core | met |
+| reading (project) | at most 10 uV | 18.7 |  |  |  |  | extracted core | missed; pending: at tt the next stage now holds its residue 16.7 to 22.9 uV from outp - outn as ph2 falls, after three recorded attempts on the comparators' held-input gates that R5-1 asked for (2 um / 4 um gates 22.9 uV, 1 um / 2 um 18.7 uV, 1 um / 2 um with 35 fF holds 16.7 uV; conv at tt, signoff sim): the next stage's comparators hold their inputs through faster gates, so the outputs' settling tail is steeper as ph2 falls and the next stage's sampling switches lag it by more; the reading is what the next stage holds, and the residue rows include the lag |
+| reading_zero (project) | at most 10 uV | 0.72264 | 1.3175 | 2.5249 | 1.1569 |  | extracted core | met |
+| wake_hold_common (project) | at most 20 mV | 0.14438 | 6.7094 | 3.6987 | 0.019465 |  | extracted core | met |
+| wake_hold_differential (project) | at most 20 mV | 0.002848 | 0.21475 | 2.5135 | 5.3e-05 |  | extracted core | met |
 | bias_current (project) | 5 to 15 uA | 10.059 | 11.332 | 7.0014 | 9.8867 |  | schematic | met |
-| threshold_shift (project) | at most 15 mV | 9.995 | 9.996 | 9.995 | 10 |  | extracted core | met |
-| threshold_shift_mismatch (project) | at most 40 mV |  |  |  |  | 19.998 (sample 1 of 5) | extracted core | met |
-| output_offset (project) | at most 6 mV | 0.0095328 | 0.015893 | 0.010248 | 0.0074122 |  | extracted core | met |
-| output_offset_mismatch (project) | at most 6 mV |  |  |  |  | 2.352 (sample 2 of 5) | extracted core | met |
+| threshold_shift (project) | at most 15 mV | 10.003 | 10.001 | 10.005 | 10.001 |  | extracted core | met |
+| threshold_shift_mismatch (project) | at most 40 mV |  |  |  |  | 20.003 (sample 4 of 5) | extracted core | met |
+| output_offset (project) | at most 6 mV | 0.0095325 | 0.015921 | 0.010572 | 0.0081243 |  | extracted core | met |
+| output_offset_mismatch (project) | at most 6 mV |  |  |  |  | 2.353 (sample 2 of 5) | extracted core | met |
 | switch_stress (project) | at most 1 | 1 | 1 | 1 | 1 |  | schematic | met |
+| sndr_typical (project) | at least 57 dB | 59.224 |  |  |  |  | model | met |
+| input_tracking (project) | at most 10 mV | 3.6523 | 5.0221 | 5.46 | 2.9624 |  | extracted core | met |
 
-That run did not pass. signoff/core.toml ended in SIGNOFF PASS (DRC, LVS, extraction, core_settle_error and the layout fault). In signoff/lonmdac.toml 30 of 33 specification items passed; model_match_short missed at tt, ss_hot and ss_cold and is on the pending list, and gain_error and gain_drift had no value at tt, because the trim procedure's drift run at 1.26 V and -40 C stopped with a time step too small 1.1 ns into the run (doc/failures.rst). The trim procedure now runs such a deck once more with reltol of 1e-4. That change, on commit 12c269a, was run on the trim bench alone at tt (signoff sim): the drift run at 1.26 V and -40 C stopped again and ran through on the retry, and the procedure keeps code 15 with a gain error of 0.0115% and a drift of 0.054%, both met. Every other deck that the trim procedure writes is unchanged, and no other bench changed after d271700, so the other figures of the table stand for it; a whole clean-clone run of the final commit was not made.
+The run ended in SIGNOFF PASS for signoff/core.toml (DRC, LVS, extraction, core_settle_error and the layout fault) and SIGNOFF OPEN for signoff/lonmdac.toml: 33 of 35 specification items passed, and the two that failed are on the pending list. model_match_short misses at tt, ss_hot and ss_cold, as in Release 0.4, and the project's reading row misses at tt (18.7 uV against 10 uV, see Known weaknesses). The four planted faults of signoff/lonmdac.toml were caught: the start-up injector's gate on vss (tests/faults/bias_startup_gate.patch) fails bias_current and bias_start, the priority encoder in place of the ones count (tests/faults/bubble_correction.patch) fails the logic testbench, and dac unit 3 drawn 1 um short in schematic and layout (tests/faults/dac_unit_size.patch) takes the model's SNDR at tt below 57 dB (row sndr_typical); the missing via under the capacitors' top plates (tests/faults/layout_cap_top_via.patch) fails LVS of the core. The stretch row for wake-up within 300 ns is missed (496 ns, a release in the gap before a ph2 edge) and the SFDR stretch row is met; stretch rows gate nothing.
 
-The stretch row for wake-up within 300 ns is missed (496 ns at every corner for a release in the gap before a ph2 edge) and the stretch row for SFDR is met (81.8 to 84.7 dB); stretch rows gate nothing. The reading row checks the held residue against outp - outn as ph2 falls at tt, where it reads 10 uV over conv's 18 points, at its limit; at the other corners conv prints 5 (ff_cold), 68 (ss_hot) and 98 uV (ss_cold), because the next stage's small input switches still lag a moving output there, and that lag is part of what the next stage holds. The wake_hold rows read the outputs where the next stage samples them; between those instants the next stage's comparators kick the clamped outputs by up to about 0.2 V of common mode at every ph1 edge, which is printed and not judged.
+.ci/run itself exited 1 on that commit, after every check above had passed or stood on the pending list: the CPU report that it prints after `make check` stopped on processes without a command line (kernel threads). Commit 1d78ae9 names such a process by its stat name; its report, run on that CI run's own samples, gives the table below. The whole CI was not run again after that change, which touches only the report.
 
-Three of the four planted faults of signoff/lonmdac.toml were caught in that run, and the layout fault of signoff/core.toml too. The start-up injector's gate on vss (tests/faults/bias_startup_gate.patch) fails bias_current (5.0e-6 uA) and bias_start (7.2e-7) at ss_cold, the encoder with a priority encoder in place of the ones count (tests/faults/bubble_correction.patch) fails 14 of the logic testbench's vectors, and the missing via under the capacitors' top plates (tests/faults/layout_cap_top_via.patch) fails LVS of the core. Dac unit 3 of the positive side drawn 8.13 um long instead of 9.13 um, in schematic and layout alike (tests/faults/dac_unit_size.patch), takes the model's SNDR to 46.5 dB at ss_hot, ss_cold and ff_cold, but at tt the model's amplifier deck stopped with a time step too small 0.4 ns into its step response, and a crash is no catch. The model's block simulations now run such a deck once more with reltol of 1e-4 as well; that change, on commit d40dbf0, was run on a copy with the fault applied, at tt alone (signoff sim): the amplifier deck stopped again, ran through on the retry, and the model's SNDR reads 46.5 dB, so the fault is caught at every corner.
+The run took 60.8 minutes on 8 cores and 406.5 CPU-minutes (user and system time of .ci/run's children, from the shell's `times`), against 74 minutes and 469 CPU-minutes for Release 0.4. That is still far over the 30 minutes and 180 CPU-minutes that CI aims at, and a machine of 2 cores would not finish it within 120 minutes, so R3-7 stays on the pending list (doc/run_time.rst gives the cuts made and the ones that were tried and dropped). The CPU minutes of each bench are summed over its runs from the user and system time of every process, sampled from /proc once a second by lonmdac/cputime.py during the run:
 
-The thresholds figures are the far ends of 10 mV bisection brackets, so they bound the shift rather than measure it; with 200 ohm per input every threshold lies inside its bracket, inward of ideal, at every corner (doc/redundancy.rst). With the residue read as the next stage holds it, the trim bench chooses code 15 at tt, ss_hot and ff_cold and 13 to 18 on the five mismatch samples; the step is about 0.045% and the span 1.4%. The model also trims to code 15 at tt. The flow places 146 cells (29 flip-flops) on 6439 um2 with no violation, 158.4 ns of setup slack at the slow corner and 0.107 ns of hold slack at the fast one (doc/flow.rst).
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| thresholds | 4 corners and 5 mismatch samples | 70.9 |
+| trim | 3 corners and 5 mismatch samples | 67.1 |
+| agree | 4 corners | 50.8 |
+| conv | 4 corners | 36.9 |
+| wake | 4 corners | 35.5 |
+| model | 4 corners and 5 mismatch samples | 35.2 |
+| settle | 4 corners | 23.6 |
+| loop | 4 corners | 19.8 |
+| tracking | 4 corners | 14.8 |
+| offset | 4 corners and 5 mismatch samples | 14.6 |
+| core (signoff/core.toml) | 4 corners | 10.1 |
+| pd | 4 corners at -40 and 125 C | 7.9 |
+| power | tt | 4.5 |
+| planted faults of signoff/lonmdac.toml | model at tt, start at 4 corners twice, logic | 4.5 |
+| stress | 4 corners | 2.3 |
+| flow | once | 2.0 |
+| start, logic, build, unit tests, DRC, LVS and extraction | | about 3 |
+| all processes sampled | | 406.1 |
 
-The CI run on d271700 took 74.0 minutes on 8 cores and 469 CPU-minutes from a clean clone (user and system time of .ci/run), with the core's configuration, the build and the unit tests in under three minutes and the four faults of the stage in 13.3 minutes (the wrong DAC unit reruns the model at four corners). That is far over the 30 minutes and 180 CPU-minutes that CI aims at, and on a 2-core machine it would take about four hours, past CI's limit of 120 minutes. Release 0.3 took 33 to 37 minutes and 233 to 256 CPU-minutes. Per period of simulated time the stage testbenches now run about twice as slowly: the comparators' held inputs add 120 devices to the stage and its next stage, and the grid's new window adds about 6% of time points; the rest is not yet explained. The trim procedure (87 CPU-minutes), the thresholds testbench (76), the model (55), agree (51) and wake (48) are the largest.
-
-| Bench | Runs | Minutes each (with eight or more runs at once on 8 cores) | Minutes in all |
-|---|---|---|---|
-| conv | 4 corners | 8.2 to 8.7 | 33.7 |
-| settle | 4 corners | 4.9 to 5.7 | 20.7 |
-| loop | 4 corners | 5.8 to 7.4 | 26.3 |
-| wake | 4 corners | 11.8 to 12.3 | 48.4 |
-| start | 4 corners | under 0.1 | 0.2 |
-| power | tt | 5.3 | 5.3 |
-| pd | 4 corners at -40 and 125 C | 2.1 to 2.8 | 18.5 |
-| offset | 4 corners and 5 mismatch samples | 1.8 to 2.4 | 17.1 |
-| stress | 4 corners | 0.4 to 0.5 | 1.8 |
-| thresholds | 4 corners and 5 mismatch samples | 8.1 to 8.8 | 76.2 |
-| trim | 3 corners and 5 mismatch samples | 8.0 to 12.6 | 86.7 |
-| model | 4 corners and 5 mismatch samples | 5.1 to 6.8 | 54.5 |
-| agree | 4 corners | 11.5 to 14.3 | 51.0 |
-| logic | once | under 0.1 | under 0.1 |
-| flow | once, on two threads | 2.4 | 2.4 |
-
-The minutes are wall-clock minutes of each run while eight or more ran at once, read from the run folders' file times; each run is one ngspice process on one thread (the flow uses two), so they are close to its CPU minutes, a little over while other processes shared the machine. Runs of the same bench on this machine vary by 10 to 30% from one CI run to the next.
+Each stage run shares the machine with seven others in CI, and its CPU time is then 1.3 to 1.5 times that of the same run beside four others: conv at tt took 545 CPU-seconds in CI and 385 s in signoff sim (with klu, which saves about 5%), thresholds at ss_cold 485 and 307 s, tracking at ss_cold 214 and 163 s. A machine of 2 cores, which runs two at a time, would need less CPU time than the figure above, about 290 CPU-minutes by that ratio (an estimate, not a measurement). Earlier releases, their CI runs and the faults found in them are in doc/history.rst.
 
 ## Known weaknesses
 
-- The first residue after a release is the least accurate of a wake-up: 0.042 mV input-referred at ss_cold (CI run on d271700), against the 0.49 mV of the project's wake_residues row, because the amplifier and the CMFB replica now come up in the init phase and the control node sits about 13 mV above its steady value at its end.
+- The first residue after a release is the least accurate of a wake-up: 0.042 mV input-referred at ss_cold (CI run on c6cde76), against the 0.49 mV of the project's wake_residues row, because the amplifier and the CMFB replica now come up in the init phase and the control node sits about 13 mV above its steady value at its end.
 - The output common mode sits 10 mV above vcm at ss_hot and 10 to 16 mV below it at the other corners (offset testbench, CI run on f6e3511), because the CMFB replica does not track the output stage exactly. At full-scale residue at ss_hot the outputs then reach about 0.84 V, which leaves about 0.3 V across the output PMOS at 1.14 V; conv passes at ±0.98 Vref there.
-- The extracted core has less phase margin than its schematic (67.2 to 69.3 degrees in the CI run on d271700, with the next stage's held comparator inputs in the load, against about 81 degrees on the schematic core with Release 0.3's load) because the summing nodes and the compensation nodes carry 76 to 128 fF of wiring; every row still holds.
+- The extracted core has less phase margin than its schematic (66.5 to 69.0 degrees in the CI run on c6cde76, with the next stage's held comparator inputs in the load, against about 81 degrees on the schematic core with Release 0.3's load) because the summing nodes and the compensation nodes carry 76 to 128 fF of wiring; every row still holds.
 - The stress figure of the bootstrapped switch is taken against the larger of the supply and the swing that reaches the cell's own pins, because the kit's clock buffers and clkgen overshoot the rails by 2 to 4 percent; against the supply alone it reads 1.021 to 1.039. The boosted gate sits 1.87 to 2.00 V above the grounded substrate, which an NMOS bootstrapped switch without an isolated well cannot avoid; that figure is printed and not judged.
 - The clock generator takes a release that falls in the 2.5 ns gap before a ph2 rising edge one period later, so the wake-up time depends on the release phase: 300.5 to 496.5 ns at tt (make sweeps). The 300 ns stretch row is missed by 0.5 ns at the best phase.
-- ngspice retries a rejected time step from the failed Newton iterate, and the OSDI PSP devices start from it, so once one attempt diverges to NaN every retry fails and the run ends (doc/failures.rst). The testbed's time-step grid keeps the attempts across the latches' regeneration short, and now also covers 1.0 to 2.4 ns after each ph1 edge, where the next stage's comparators regenerate late on clamped outputs; a regeneration outside the grid's windows can still end a run, and in the CI run on d271700 one trim drift run stopped inside the new window. The trim procedure reruns such a deck with reltol of 1e-4; the decks that signoff runs have no retry. The earlier numerical options stay beside the grid (1 Tohm and 0.1 fF from every node to ground, gmin of 1e-11 S, a 2 ns step limit).
-- The comparators' held inputs move their sampling point 0.28 to 0.62 ns ahead of cmp (strongarm_aperture_tb), and their 3 sigma offset is 24.7 mV on 32 samples; the amplifier offset is the worst of five mismatch samples rather than a 3 sigma figure, and comparator noise is not measured (doc/redundancy.rst).
+- ngspice retries a rejected time step from the failed Newton iterate, and the OSDI PSP devices start from it, so once one attempt diverges to NaN every retry fails and the run ends (doc/failures.rst). The testbed's time-step grid keeps the attempts across the latches' regeneration short, and now also covers 1.0 to 2.4 ns after each ph1 edge, where the next stage's comparators regenerate late on clamped outputs; a regeneration outside the grid's windows can still end a run, and in the CI run on d271700 one trim drift run stopped inside the new window. The trim procedure reruns such a deck with reltol of 1e-4; the decks that signoff runs have no retry. The earlier numerical options stay beside the grid (1 Tohm and 0.1 fF from every node to ground, gmin of 1e-11 S), and the decks whose figures or runs the faster options moved keep the 2 ns step limit (doc/run_time.rst).
+- The comparators' held inputs move their sampling point 0.20 to 0.49 ns ahead of cmp (strongarm_aperture_tb), while the MDAC samples 0.4 to 1 ns before p1a falls, so on a -1 dBFS sine at 2.489 MHz the held input differs from the MDAC's sample by up to 5.5 mV at ss_cold (input_tracking). Their 3 sigma offset is 25.4 mV on 16 samples at tt; the amplifier offset is the worst of five mismatch samples rather than a 3 sigma figure, and comparator noise is an estimate from kT/C (doc/redundancy.rst).
+- The next stage's comparators load the outputs through the same faster held-input gates, and the next stage's own sampling switches now hold the residue 18.7 uV from outp - outn as ph2 falls at tt, over the 10 uV of the project's reading row, which is on the pending list after three recorded attempts (doc/failures.rst). The residue rows include that lag and moved little (settle_error at tt 0.0035 mV against 0.0033 mV in Release 0.4).
 - Copies made with m share one mismatch draw, which overstates the mismatch of current mirrors and binary trim units; the matched pairs are separate instances.
 - SNDR is held by noise: the amplify phase's output noise (about 0.17 mV rms input-referred at tt) and the sampling noise (0.10 mV, on a summing node of 1.27 times the sampling units with its wiring, trim units and devices) leave the model about 2 dB above the 57 dB limit. Flicker noise below 1 kHz, the bin width of the 4096-point record, is left out of the estimate.
-- The model's settling is linear, from small steps in the frozen amplify state, and misses the extracted transistors at a 50 ns amplify phase: 1.01 times its allowance at tt, 2.84 at ss_hot and 2.76 at ss_cold, while ff_cold holds (0.20; CI run on d271700). The next stage's sampling switches lag the output and start from the previous residue, and at the slow corners they let go of a large residue at a rate that depends on its swing, which a small step cannot hold; model_match_short is on the pending list. At 95 ns the model's load term reads more than the transistors at ss_cold, and model_match there is 0.095 mV against its 0.1 mV limit.
+- The model's settling is linear, from small steps in the frozen amplify state, and misses the extracted transistors at a 50 ns amplify phase: 1.06 times its allowance at tt, 2.91 at ss_hot and 2.65 at ss_cold, while ff_cold holds (0.20; CI run on c6cde76). The next stage's sampling switches lag the output and start from the previous residue, and at the slow corners they let go of a large residue at a rate that depends on its swing, which a small step cannot hold; model_match_short is on the pending list. At 95 ns the model's load term reads more than the transistors at ss_cold, and model_match there is 0.096 mV against its 0.1 mV limit (CI run on c6cde76).
 - The model's frozen amplifier and its comparator testbench draw their own mismatch at each seed, not the stage's; the sampling units are the stage's own. The model leaves out the amplifier's gain variation over the swing, the sampling switch's distortion and bandwidth, comparator noise and the amplifier's offset.
-- CI takes about 70 minutes on 8 cores and over 400 CPU-minutes (CI run on d271700), far over its 30-minute and 180 CPU-minute aims, and would not finish within 120 minutes on a 2-core machine. Release 0.3 took 33 to 37 minutes and 233 to 256 CPU-minutes. The stage simulates about twice as slowly per period as in Release 0.3: the comparators' held inputs add 120 devices to the stage and its next stage, and the grid's new window adds about 6% of time points; the rest of the slowdown is not yet explained. The cuts made (wake 5 us instead of 6.4 us, settle's reference phase 400 ns instead of 1 us and five conversions instead of seven) did not make up for it.
+- CI takes 60.8 minutes on 8 cores and 406.5 CPU-minutes (CI run on c6cde76), far over its 30-minute and 180 CPU-minute aims, and would not finish within 120 minutes on a 2-core machine (R3-7 on the pending list). Three recorded rounds of cuts (transient options, shorter runs, cheaper model decks; doc/run_time.rst) took 13% off Release 0.4's 469 CPU-minutes; the comparators' resized held-input gates made every stage period about 10% dearer again, and klu, the charge tolerance and the faster options on conv, settle and wake had to go because they moved a row or stopped a run.
 - The kit's slow standard-cell library is characterised at 1.08 V, below the 1.14 V supply minimum, so the flow's setup slack is pessimistic; its hold slack at the fast corner is 0.107 ns.
 
