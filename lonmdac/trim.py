@@ -95,8 +95,8 @@ def choose_code(measure):
         raise TrimError("gain at code 16 is %.3f steps off the line through codes 0 and 31: trim bits out of order"
                         % ((g16 - predicted) / step))
 
-    # the two codes either side of the line's crossing share one run, which brackets the ideal gain
-    # unless a unit's mismatch moved a code off the line
+    # the two codes either side of the line's crossing share one run; it brackets the ideal gain
+    # where the line holds, and a unit's mismatch or an uneven bit weight sends the walk on
     crossing = CENTRE + (IDEAL_GAIN - g16) / step
     low = max(0, min(CODES - 2, math.floor(crossing)))
     gains = measure([low, low + 1])

@@ -175,11 +175,11 @@ Each stage run shares the machine with seven others in CI, and its CPU time is t
 ## Known weaknesses
 
 - The first residue after a release is the least accurate of a wake-up: 0.042 mV input-referred at ss_cold (CI run on c6cde76), against the 0.49 mV of the project's wake_residues row, because the amplifier and the CMFB replica now come up in the init phase and the control node sits about 13 mV above its steady value at its end.
-- The output common mode sits 10 mV above vcm at ss_hot and 10 to 16 mV below it at the other corners (offset testbench, CI run on f6e3511), because the CMFB replica does not track the output stage exactly. At full-scale residue at ss_hot the outputs then reach about 0.84 V, which leaves about 0.3 V across the output PMOS at 1.14 V; conv passes at ±0.98 Vref there.
+- The output common mode sits 12 to 14 mV above vcm at ss_hot and 10 to 25 mV below it at the other corners, 25 mV at ff_cold (offset testbench, second and third conversions, CI run on c6cde76), because the CMFB replica does not track the output stage exactly. At full-scale residue at ss_hot the outputs then reach about 0.84 V, which leaves about 0.3 V across the output PMOS at 1.14 V; conv passes at ±0.98 Vref there.
 - The extracted core has less phase margin than its schematic (66.5 to 69.0 degrees in the CI run on c6cde76, with the next stage's held comparator inputs in the load, against about 81 degrees on the schematic core with Release 0.3's load) because the summing nodes and the compensation nodes carry 76 to 128 fF of wiring; every row still holds.
 - The stress figure of the bootstrapped switch is taken against the larger of the supply and the swing that reaches the cell's own pins, because the kit's clock buffers and clkgen overshoot the rails by 2 to 4 percent; against the supply alone it reads 1.021 to 1.039. The boosted gate sits 1.87 to 2.00 V above the grounded substrate, which an NMOS bootstrapped switch without an isolated well cannot avoid; that figure is printed and not judged.
 - The clock generator takes a release that falls in the 2.5 ns gap before a ph2 rising edge one period later, so the wake-up time depends on the release phase: 300.5 to 496.5 ns at tt (make sweeps). The 300 ns stretch row is missed by 0.5 ns at the best phase.
-- ngspice retries a rejected time step from the failed Newton iterate, and the OSDI PSP devices start from it, so once one attempt diverges to NaN every retry fails and the run ends (doc/failures.rst). The testbed's time-step grid keeps the attempts across the latches' regeneration short, and now also covers 1.0 to 2.4 ns after each ph1 edge, where the next stage's comparators regenerate late on clamped outputs; a regeneration outside the grid's windows can still end a run, and in the CI run on d271700 one trim drift run stopped inside the new window. The trim procedure reruns such a deck with reltol of 1e-4; the decks that signoff runs have no retry. The earlier numerical options stay beside the grid (1 Tohm and 0.1 fF from every node to ground, gmin of 1e-11 S), and the decks whose figures or runs the faster options moved keep the 2 ns step limit (doc/run_time.rst).
+- ngspice retries a rejected time step from the failed Newton iterate, and the OSDI PSP devices start from it, so once one attempt diverges to NaN every retry fails and the run ends (doc/failures.rst). The testbed's time-step grid keeps the attempts across the latches' regeneration short, and now also covers 1.0 to 2.4 ns after each ph1 edge, where the next stage's comparators regenerate late on clamped outputs; a regeneration outside the grid's windows can still end a run: in the CI run on d271700 one trim drift run stopped inside the new window, and with looser transient options two wake runs stopped (doc/failures.rst). The trim procedure reruns such a deck with reltol of 1e-4; the decks that signoff runs have no retry. The earlier numerical options stay beside the grid (1 Tohm and 0.1 fF from every node to ground, gmin of 1e-11 S), and the decks whose figures or runs the faster options moved keep the 2 ns step limit (doc/run_time.rst).
 - The comparators' held inputs move their sampling point 0.20 to 0.49 ns ahead of cmp (strongarm_aperture_tb), while the MDAC samples 0.4 to 1 ns before p1a falls, so on a -1 dBFS sine at 2.489 MHz the held input differs from the MDAC's sample by up to 5.5 mV at ss_cold (input_tracking). Their 3 sigma offset is 25.4 mV on 16 samples at tt; the amplifier offset is the worst of five mismatch samples rather than a 3 sigma figure, and comparator noise is an estimate from kT/C (doc/redundancy.rst).
 - The next stage's comparators load the outputs through the same faster held-input gates, and the next stage's own sampling switches now hold the residue 18.7 uV from outp - outn as ph2 falls at tt, over the 10 uV of the project's reading row, which is on the pending list after three recorded attempts (doc/failures.rst). The residue rows include that lag and moved little (settle_error at tt 0.0035 mV against 0.0033 mV in Release 0.4).
 - Copies made with m share one mismatch draw, which overstates the mismatch of current mirrors and binary trim units; the matched pairs are separate instances.
