@@ -40,8 +40,9 @@ def owner(command):
     return (os.path.basename(words[0]) if words else "unknown"), ""
 
 
-def sample(processes, root="/proc"):
-    """Adds the newest ticks of every live process to processes, keyed by pid and start time."""
+def sample(processes, root="/proc", since=0):
+    """Adds the newest ticks of every live process that started at or after since (clock ticks after
+    boot) to processes, keyed by pid and start time."""
     for name in os.listdir(root):
         if not name.isdigit():
             continue
@@ -49,8 +50,10 @@ def sample(processes, root="/proc"):
             with open(os.path.join(root, name, "stat")) as handle:
                 comm, start, ticks = parse_stat(handle.read())
             with open(os.path.join(root, name, "cmdline"), "rb") as handle:
-                command = handle.read().replace(b"\0", b" ").decode(errors="replace").strip()
+                command = " ".join(handle.read().replace(b"\0", b" ").decode(errors="replace").split())
         except (OSError, CpuError):
+            continue
+        if start < since:
             continue
         # kernel threads and exited processes have no command line, only their name
         command = command or "[%s]" % comm
@@ -61,16 +64,19 @@ def sample(processes, root="/proc"):
 
 
 def watch(path, interval=1.0):
-    """Samples until SIGTERM or SIGINT, then writes one line a process: seconds and command line."""
+    """Samples the processes that start after it until SIGTERM or SIGINT, then writes one line a process:
+    seconds and command line."""
     own = os.getpid()
+    with open("/proc/self/stat") as handle:
+        since = parse_stat(handle.read())[1]
     processes = {}
     stopped = []
     signal.signal(signal.SIGTERM, lambda *_: stopped.append(True))
     signal.signal(signal.SIGINT, lambda *_: stopped.append(True))
     while not stopped:
-        sample(processes)
+        sample(processes, since=since)
         time.sleep(interval)
-    sample(processes)
+    sample(processes, since=since)
     with open(path, "w") as handle:
         for (pid, _), (command, ticks) in sorted(processes.items()):
             if pid != own and ticks:

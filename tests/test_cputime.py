@@ -73,3 +73,24 @@ def test_process_without_command_line_is_named_by_its_stat_name(tmp_path):
     processes = {}
     sample(processes, str(tmp_path))
     assert processes == {(44, 3): ("[kworker/0:1]", 7)}
+
+
+def test_command_line_with_newlines_and_tabs_stays_on_one_line(tmp_path):
+    process = tmp_path / "45"
+    process.mkdir()
+    (process / "cmdline").write_bytes(b"python3\0-c\0import os\n\tos.getpid()\0")
+    (process / "stat").write_text(stat_line("python3", 9, 1, 4))
+    processes = {}
+    sample(processes, str(tmp_path))
+    assert processes == {(45, 4): ("python3 -c import os os.getpid()", 10)}
+
+
+def test_processes_older_than_the_watcher_are_left_out(tmp_path):
+    for pid, start in ((46, 100), (47, 300)):
+        process = tmp_path / str(pid)
+        process.mkdir()
+        (process / "cmdline").write_bytes(b"ngspice\0")
+        (process / "stat").write_text(stat_line("ngspice", 5, 0, start))
+    processes = {}
+    sample(processes, str(tmp_path), since=200)
+    assert list(processes) == [(47, 300)]
