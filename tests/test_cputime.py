@@ -52,45 +52,40 @@ def test_samples_garbled_or_empty_fail():
         read_samples("")
 
 
-def test_sample_keeps_the_largest_reading_of_each_process(tmp_path):
-    process = tmp_path / "321"
-    process.mkdir()
-    (process / "cmdline").write_bytes(b"ngspice\0-b\0/b/spec/wake/tt/run.sp\0")
-    (process / "stat").write_text(stat_line("ngspice", 300, 10, 55))
-    (tmp_path / "self").mkdir()
+def fake_process(root, pid, command, name, utime, stime, start):
+    """A /proc entry under root with the given command line and stat figures."""
+    process = root / str(pid)
+    process.mkdir(exist_ok=True)
+    (process / "cmdline").write_bytes(command)
+    (process / "stat").write_text(stat_line(name, utime, stime, start))
+
+
+def sampled(root, since=0):
     processes = {}
-    sample(processes, str(tmp_path))
-    (process / "stat").write_text(stat_line("ngspice", 500, 20, 55))
+    sample(processes, str(root), since)
+    return processes
+
+
+def test_sample_keeps_the_largest_reading_of_each_process(tmp_path):
+    fake_process(tmp_path, 321, b"ngspice\0-b\0/b/spec/wake/tt/run.sp\0", "ngspice", 300, 10, 55)
+    (tmp_path / "self").mkdir()
+    processes = sampled(tmp_path)
+    fake_process(tmp_path, 321, b"ngspice\0-b\0/b/spec/wake/tt/run.sp\0", "ngspice", 500, 20, 55)
     sample(processes, str(tmp_path))
     assert processes == {(321, 55): ("ngspice -b /b/spec/wake/tt/run.sp", 520)}
 
 
 def test_process_without_command_line_is_named_by_its_stat_name(tmp_path):
-    process = tmp_path / "44"
-    process.mkdir()
-    (process / "cmdline").write_bytes(b"")
-    (process / "stat").write_text(stat_line("kworker/0:1", 7, 0, 3))
-    processes = {}
-    sample(processes, str(tmp_path))
-    assert processes == {(44, 3): ("[kworker/0:1]", 7)}
+    fake_process(tmp_path, 44, b"", "kworker/0:1", 7, 0, 3)
+    assert sampled(tmp_path) == {(44, 3): ("[kworker/0:1]", 7)}
 
 
 def test_command_line_with_newlines_and_tabs_stays_on_one_line(tmp_path):
-    process = tmp_path / "45"
-    process.mkdir()
-    (process / "cmdline").write_bytes(b"python3\0-c\0import os\n\tos.getpid()\0")
-    (process / "stat").write_text(stat_line("python3", 9, 1, 4))
-    processes = {}
-    sample(processes, str(tmp_path))
-    assert processes == {(45, 4): ("python3 -c import os os.getpid()", 10)}
+    fake_process(tmp_path, 45, b"python3\0-c\0import os\n\tos.getpid()\0", "python3", 9, 1, 4)
+    assert sampled(tmp_path) == {(45, 4): ("python3 -c import os os.getpid()", 10)}
 
 
 def test_processes_older_than_the_watcher_are_left_out(tmp_path):
-    for pid, start in ((46, 100), (47, 300)):
-        process = tmp_path / str(pid)
-        process.mkdir()
-        (process / "cmdline").write_bytes(b"ngspice\0")
-        (process / "stat").write_text(stat_line("ngspice", 5, 0, start))
-    processes = {}
-    sample(processes, str(tmp_path), since=200)
-    assert list(processes) == [(47, 300)]
+    fake_process(tmp_path, 46, b"ngspice\0", "ngspice", 5, 0, 100)
+    fake_process(tmp_path, 47, b"ngspice\0", "ngspice", 5, 0, 300)
+    assert list(sampled(tmp_path, since=200)) == [(47, 300)]
