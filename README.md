@@ -81,15 +81,15 @@ make check    # unit tests, then signoff run on every configuration in signoff/
 | cells/ | leaf cells and the core, xschem schematics and symbols |
 | layout/ | the core's Magic script, the EXTBlock fix-up for its resistors and the picture script |
 | stage/lonmdac.spice | the stage, instantiating the cells |
-| benches/ | testbenches of the stage (conv, settle, loop, wake, start, power, pd, offset, stress, thresholds), of the core (core) and the shared testbed |
+| benches/ | testbenches of the stage (conv, settle, loop, wake, start, power, pd, offset, stress, thresholds, tracking), of the core (core) and the shared testbed |
 | benches/cells/ | block testbenches and the switch sweep |
 | benches/crossed/, benches/sweeps/ | the crossed-corner configuration and the swept wake-up deck, outside CI |
-| lonmdac/ | measurement code (measure.py, stress.py), the trim procedure (trim.py), the error model (model.py), its block simulations (blocks.py) and long runs (sweeps.py), the logic testbench's runner (logic.py) and vector writer (vectors.py) |
+| lonmdac/ | measurement code (measure.py, stress.py), the trim procedure (trim.py), the error model (model.py), its block simulations (blocks.py) and long runs (sweeps.py), the logic testbench's runner (logic.py) and vector writer (vectors.py), and the CPU-time sampler of .ci/run (cputime.py) |
 | benches/model/, benches/logic/ | the model's amplifier and comparator testbenches, the logic testbench |
 | rtl/, flow/ | the digital side in SystemVerilog, and the OpenROAD flow script with its constraints |
 | signoff/ | configurations of the stage and the core, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, the model, the trim procedure, the block parsers, the logic runner and the results table; tests/cases holds their inputs and tests/faults the planted faults |
-| doc/ | datasheet, results table and plots with their generators (results.py, plots.py), digital side, design review, design failures, redundancy budget, switch sweep, crossed corners |
+| doc/ | datasheet, results table and plots with their generators (results.py, plots.py), digital side, design review, design failures, redundancy budget, run time, switch sweep, crossed corners, release history |
 
 Every testbench drives the inputs through 200 ohm each, the largest source impedance that the datasheet names, and the references through 25 ohm, buffers the clock pins through kit standard cells, and loads the residue with the next stage (one subcircuit, nextstage, in benches/testbed.spice): 0.5 pF of cap_cmim per side, bottom-plate sampled on ph2 with its top plates held at 0.35 V in ph1 as its own summing node would hold them, and six StrongARM comparators. The residue is read as the next stage holds it: the difference across its two load capacitors once its top plates have opened at the falling edge of ph2 and before its input switches open 0.3 ns later (after that both plates of each capacitor float and their difference is no longer the residue, doc/failures.rst). conv and offset print that reading against outp - outn as ph2 falls, and the project's reading rows hold the two within 10 uV. The testbenches start asleep and release pd at 90 ns, so the first conversion goes through the CMFB's init phase as in use. The testbed also places a source corner every 0.2 ns in the few nanoseconds after each clock edge where the latches regenerate, so that ngspice never takes one long time step across the start of a regeneration (doc/failures.rst, "Time step collapse, the cause"). Devices that must mismatch (unit capacitors, comparator input pairs, ladder units, the amplifier's input and output pairs) are separate instances; devices drawn with m > 1 (current mirrors, the binary trim units) share one mismatch draw, which overstates their mismatch.
 
