@@ -99,10 +99,13 @@ def choose_code(measure):
     # where the line holds, and a unit's mismatch or an uneven bit weight sends the walk on
     crossing = CENTRE + (IDEAL_GAIN - g16) / step
     low = max(0, min(CODES - 2, math.floor(crossing)))
-    gains = measure([low, low + 1])
+    gains = {each: first[each] for each in (low, low + 1) if each in first}
+    missing = [each for each in (low, low + 1) if each not in gains]
+    if missing:
+        gains.update(measure(missing))
     code = start = min(gains, key=lambda each: abs(gains[each] - IDEAL_GAIN))
 
-    # walk from the predicted code towards the ideal gain until two measured neighbours bracket it;
+    # walk from the better of the two towards the ideal gain until two measured neighbours bracket it;
     # a unit's mismatch can move a code off the line by more than a step
     for _ in range(WALK):
         toward = 1 if (IDEAL_GAIN - gains[code]) / step > 0 else -1

@@ -52,6 +52,18 @@ def test_codes_either_side_of_the_line_share_one_run():
     assert found["code"] == 20
 
 
+def test_code_of_the_first_run_is_not_measured_again():
+    # an error of 0.4 steps crosses the ideal gain between codes 16 and 17; code 16 is already known
+    calls = []
+    line = plant(0.4 * STEP)
+    def measure(codes):
+        calls.append(list(codes))
+        return line(codes)
+    found = choose_code(measure)
+    assert calls == [[0, CENTRE, 31], [17]]
+    assert found["code"] == CENTRE
+
+
 def test_trim_that_never_reaches_the_ideal_gain_stops():
     # codes 18 to 26 stick at the gain of code 17: no code within the walk brackets the ideal gain
     line = plant(0.0031)
