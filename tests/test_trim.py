@@ -39,14 +39,19 @@ def test_code_off_its_prediction_is_walked_to_the_best():
     assert found["code"] != 20
 
 
-def test_codes_either_side_of_the_line_share_one_run():
-    # an error of 4.3 steps crosses the ideal gain between codes 20 and 21, so the second run holds
-    # both and no third is needed
+def recorded(line):
+    """A measure that keeps the codes of each call."""
     calls = []
-    line = plant(4.3 * STEP)
     def measure(codes):
         calls.append(list(codes))
         return line(codes)
+    return measure, calls
+
+
+def test_codes_either_side_of_the_line_share_one_run():
+    # an error of 4.3 steps crosses the ideal gain between codes 20 and 21, so the second run holds
+    # both and no third is needed
+    measure, calls = recorded(plant(4.3 * STEP))
     found = choose_code(measure)
     assert calls == [[0, CENTRE, 31], [20, 21]]
     assert found["code"] == 20
@@ -54,11 +59,7 @@ def test_codes_either_side_of_the_line_share_one_run():
 
 def test_code_of_the_first_run_is_not_measured_again():
     # an error of 0.4 steps crosses the ideal gain between codes 16 and 17; code 16 is already known
-    calls = []
-    line = plant(0.4 * STEP)
-    def measure(codes):
-        calls.append(list(codes))
-        return line(codes)
+    measure, calls = recorded(plant(0.4 * STEP))
     found = choose_code(measure)
     assert calls == [[0, CENTRE, 31], [17]]
     assert found["code"] == CENTRE
