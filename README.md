@@ -145,7 +145,7 @@ The table is the clean-clone CI run on commit c6cde76 (`bash .ci/run` with an em
 
 The run ended in SIGNOFF PASS for signoff/core.toml (DRC, LVS, extraction, core_settle_error and the layout fault) and SIGNOFF OPEN for signoff/lonmdac.toml: 33 of 35 specification items passed, and the two that failed are on the pending list. model_match_short misses at tt, ss_hot and ss_cold, as in Release 0.4, and the project's reading row misses at tt (18.7 uV against 10 uV, see Known weaknesses). The four planted faults of signoff/lonmdac.toml were caught: the start-up injector's gate on vss (tests/faults/bias_startup_gate.patch) fails bias_current and bias_start, the priority encoder in place of the ones count (tests/faults/bubble_correction.patch) fails the logic testbench, and dac unit 3 drawn 1 um short in schematic and layout (tests/faults/dac_unit_size.patch) takes the model's SNDR at tt below 57 dB (row sndr_typical); the missing via under the capacitors' top plates (tests/faults/layout_cap_top_via.patch) fails LVS of the core. The stretch row for wake-up within 300 ns is missed (496 ns, a release in the gap before a ph2 edge) and the SFDR stretch row is met; stretch rows gate nothing.
 
-.ci/run itself exited 1 on that commit, after every check above had passed or stood on the pending list: the CPU report that it prints after `make check` stopped on processes without a command line (kernel threads). Commits 1d78ae9 and 9f82178 name such a process by its stat name, keep every command line on one line of the samples and count only the processes that start after the sampler; the table below is the report on that CI run's own samples, with the 43 lines that had no command line named as unnamed. The whole CI was not run again after those changes, which touch only the report.
+.ci/run itself exited 1 on that commit, after every check above had passed or stood on the pending list: the CPU report that it prints after `make check` stopped on processes without a command line (kernel threads). Commits 1d78ae9 and 9f82178 name such a process by its stat name, keep every command line on one line of the samples and count only the processes that start after the sampler; the table below is the report on that CI run's own samples, with the 43 lines that had no command line named as unnamed. The whole CI was not run again after those changes, nor after 7889c16, where the trim procedure takes a code that its first run already measured from that run instead of simulating it again (at ss_hot in that CI run code 16 was simulated twice and read 3.99823 and 3.99821); a clean-clone run takes about an hour, more than was left of the session. That change was run on the trim bench alone at ss_hot on 0773fa9 (signoff sim): code 16 was not simulated again, and the procedure keeps code 15 with a gain error of 0.0002% (0.0004% in the CI run, where code 15 read 3.99998 against 3.99999 now) and a drift of 0.0825%, as in the CI run.
 
 The run took 60.8 minutes on 8 cores and 406.5 CPU-minutes (user and system time of .ci/run's children, from the shell's `times`), against 74 minutes and 469 CPU-minutes for Release 0.4. That is still far over the 30 minutes and 180 CPU-minutes that CI aims at, and a machine of 2 cores would not finish it within 120 minutes, so R3-7 stays on the pending list (doc/run_time.rst gives the cuts made and the ones that were tried and dropped). The CPU minutes of each bench are summed over its runs from the user and system time of every process, sampled from /proc once a second by lonmdac/cputime.py during the run:
 
