@@ -46,7 +46,7 @@ Pins
      - analog input, 1.0 Vpp differential (Vin = inp - inn within +-Vref) about 0.6 V
    * - outp, outn
      - out
-     - residue R = 4 Vin - D Vref, valid at the falling edge of ph2; drives 0.5 pF per side and the next stage's comparators
+     - residue R = 4 Vin - D Vref, valid at the falling edge of ph2; drives the next stage: 0.5 pF per side, sampled through transmission gates of NMOS 1 um / 0.3 um and PMOS 2 um / 0.3 um, and six comparators
    * - vrefp, vrefn, vcm
      - in
      - references of 0.85, 0.35 and 0.6 V from 25 ohm; Vref is vrefp - vrefn at the pins (0.4958 V at tt in the model bench of the CI run on c6cde76, because the ladder draws 83 uA)
@@ -97,8 +97,8 @@ Operating conditions
      - 25 ohm
      - as in every testbench
    * - Residue load
-     - 0.5 pF per side and six comparators
-     - the next stage, sampled on ph2
+     - 0.5 pF per side, sampled through transmission gates of NMOS 1 um / 0.3 um and PMOS 2 um / 0.3 um, and six comparators
+     - the next stage, sampled on ph2. The phase margin, the power-down current and the held outputs are specified with this next stage; a next stage that samples through a lower-resistance switch, such as a bootstrapped one, is not covered.
 
 The corners of every figure below are tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C), ss_cold (ss, 1.14 V, -40 C) and ff_cold (ff, 1.26 V, -40 C), with resistors and capacitors at their matching corners (wcs with ss, bcs with ff); the power-down current adds 125 C and -40 C at every corner, and the trim rows run at 27 C and 1.2 V.
 

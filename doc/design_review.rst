@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, each hunting one kind of fault across the whole design: ordinary operation, limits and mode changes, and the budgets. Every finding below was worked as a concrete case with numbers, and the plan was fixed before the circuits were drawn. A second reading of the plan and the specification added the cases R2-1 to R2-4, none of them simulated when found; each was then checked against the circuit as built. A review of the first release's netlists, testbenches and measurement code, confirmed by short single-corner runs, added R3-1 to R3-7. A review of Releases 0.2 and 0.3, of the as-built netlists, testbenches, layout script, extracted core and model, confirmed by short runs of copies of the project's own testbenches, added R4-1 to R4-7; Release 0.4 repairs R4-1, R4-2, R4-4 and R4-7, and the core's redraw in Release 0.5 covers R4-3, R4-5 and R4-6, which stay on the pending list until then. A review of Release 0.4, confirmed by short single-corner runs of copies of the project's testbenches and by ngspice's own counts of the run time, added R5-1 to R5-5, which Release 0.4.1 repairs.
+The plan was reviewed before any design work by reviewers who had no part in it, each hunting one kind of fault across the whole design: ordinary operation, limits and mode changes, and the budgets. Every finding below was worked as a concrete case with numbers, and the plan was fixed before the circuits were drawn. A second reading of the plan and the specification added the cases R2-1 to R2-4, none of them simulated when found; each was then checked against the circuit as built. A review of the first release's netlists, testbenches and measurement code, confirmed by short single-corner runs, added R3-1 to R3-7. A review of Releases 0.2 and 0.3, of the as-built netlists, testbenches, layout script, extracted core and model, confirmed by short runs of copies of the project's own testbenches, added R4-1 to R4-7; Release 0.4 repairs R4-1, R4-2, R4-4 and R4-7, and the core's redraw in Release 0.5 covers R4-3, R4-5 and R4-6, which stay on the pending list until then. A review of Release 0.4, confirmed by short single-corner runs of copies of the project's testbenches and by ngspice's own counts of the run time, added R5-1 to R5-5, which Release 0.4.1 repairs. A check of the residue load that the documents name added L1.
 
 The last column says which run covers each finding and whether that run has been made. A run that has not been made yet is listed as such, and its row stays on the pending list.
 
@@ -184,4 +184,8 @@ The last column says which run covers each finding and whether that run has been
      - minor
      - The testbench was shortened (three residues a window, three periods asleep between windows, R5-4), and its length is given in one place, the README's description of the testbench, as the deck has it.
      - benches/wake.sp and the README's Use section.
-
+   * - L1
+     - The documents named the residue load without the next stage's sampling switch, on which the phase margin, the power-down current and the held outputs depend.
+     - minor
+     - The README and the datasheet name the transmission gates.
+     - none needed; documents only.

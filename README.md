@@ -29,7 +29,7 @@ lonmdac is a hard macro for IHP SG13G2: the 2.5-bit first stage of a 10-bit, 5 M
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V |
 | inp, inn | in | input, 1.0 Vpp differential about 0.6 V, from at most 200 ohm each |
-| outp, outn | out | residue, valid at the falling edge of ph2; drives 0.5 pF per side and the next stage's comparators; held at vcm from power-down until the first ph1 after the release |
+| outp, outn | out | residue, valid at the falling edge of ph2; drives the next stage: 0.5 pF per side, sampled through transmission gates of NMOS 1 um / 0.3 um and PMOS 2 um / 0.3 um, and six comparators; held at vcm from power-down until the first ph1 after the release |
 | vrefp, vrefn, vcm | in | references of 0.85, 0.35 and 0.6 V from 25 ohm; Vref is vrefp - vrefn at the pins |
 | ph1, ph2 | in | two-phase non-overlapping clock, 5 MHz, 95 ns high, 2.5 ns apart |
 | pd | in | power-down, active high; the release is taken at a ph2 rising edge and the clocks restart at the next ph1 rising edge |
