@@ -56,11 +56,13 @@ def sample(processes, root="/proc", since=0):
         if start < since:
             continue
         # kernel threads and exited processes have no command line, only their name
-        command = command or "[%s]" % comm
         key = (int(name), start)
         known = processes.get(key)
-        if known is None or ticks > known[1]:
-            processes[key] = (command, ticks)
+        if known is None:
+            processes[key] = (command or "[%s]" % comm, ticks)
+        elif ticks > known[1]:
+            # an exiting process has lost its command line; keep the one seen before
+            processes[key] = (command or known[0], ticks)
 
 
 def watch(path, interval=1.0):

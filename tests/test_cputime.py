@@ -80,6 +80,14 @@ def test_process_without_command_line_is_named_by_its_stat_name(tmp_path):
     assert sampled(tmp_path) == {(44, 3): ("[kworker/0:1]", 7)}
 
 
+def test_exiting_process_keeps_its_command_line_and_adds_its_last_ticks(tmp_path):
+    fake_process(tmp_path, 322, b"ngspice\0-b\0/b/spec/conv/tt/run.sp\0", "ngspice", 300, 10, 56)
+    processes = sampled(tmp_path)
+    fake_process(tmp_path, 322, b"", "ngspice", 400, 10, 56)
+    sample(processes, str(tmp_path))
+    assert processes == {(322, 56): ("ngspice -b /b/spec/conv/tt/run.sp", 410)}
+
+
 def test_command_line_with_newlines_and_tabs_stays_on_one_line(tmp_path):
     fake_process(tmp_path, 45, b"python3\0-c\0import os\n\tos.getpid()\0", "python3", 9, 1, 4)
     assert sampled(tmp_path) == {(45, 4): ("python3 -c import os os.getpid()", 10)}
