@@ -36,6 +36,8 @@ def owner(command):
     if run:
         bench = ("fault %s: " % fault.group(1) if fault else "") + run.group(1)
         return bench, run.group(2)
+    if command.startswith("["):
+        return command, ""
     words = command.split()
     return (os.path.basename(words[0]) if words else "unknown"), ""
 

@@ -32,6 +32,7 @@ def test_owner_of_deck_and_command_bench_runs():
     assert owner("ngspice -b /w/build/signoff/lonmdac/faults/dac_unit_size/build/signoff/x/spec/model/tt/amplifier.sp")[0] \
         == "fault dac_unit_size: model"
     assert owner("/usr/bin/magic -dnull core.tcl") == ("magic", "")
+    assert owner("[kworker/u32:4-writeback]") == ("[kworker/u32:4-writeback]", "")
 
 
 def test_totals_sum_each_bench_and_count_its_runs_in_either_order():
