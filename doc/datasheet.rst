@@ -372,7 +372,7 @@ The interstage gain is trimmed once in production, at 27 C and 1.2 V, with the p
 
 In this release the second step measures both codes either side of the crossing in one run, where the procedure of Release 0.4 measured the predicted code alone and walked from it.
 
-The pass criterion is a gain within 0.1% of four at the code kept. On the extracted core the procedure keeps code 15 at tt, ss_hot and ff_cold, with gain errors of 0.013 (tt), 0.0004 (ss_hot) and 0.017% (ff_cold), and codes 14, 18, 13, 15 and 16 on the five mismatch samples (at most 0.020%, sample 5). The two codes either side of the crossing bracketed the ideal gain at tt, at ff_cold and on samples 2, 4 and 5. At ss_hot and on samples 1 and 3 both lay on the same side, and one more code (14, 13 and 12) closed the bracket. With the code kept, the gain stays within 0.097% over 1.14 to 1.26 V and -40 to 125 C (ff_cold; 0.052% at tt, 0.083% at ss_hot, at most 0.053% on the mismatch samples). No trim deck needed the retry with reltol of 1e-4. These figures are the trim bench's of the CI run on c6cde76 (spec/trim/CORNER/command.log). At tt the gain of outp - outn as ph2 falls agrees with the held residue's within 0.0002 at every code measured. At ss_hot the held residue's gain at 1.14 V and -40 C reads 0.0031 above the output's, and that point sets ss_hot's drift. One step is about 0.045% of the gain and the span about 1.4%, from +0.67% at code 0 to -0.73% at code 31 at tt, so the transistors' gain at the nominal code 16 is 0.05% low. The procedure makes five to nine gain measurements (codes 0, 16 and 31, the two codes either side of the crossing, which may repeat code 16, and at most four in the walk), two conversions each, so the stage itself needs at most 18 conversions of 200 ns after its first conversion from a wake-up; the tester's settling of its DC inputs, not the stage, sets the test time. A missing, garbled or unreadable residue record stops the procedure (tests/test_model.py and tests/test_trim.py hold cases of each in tests/cases/).
+The pass criterion is a gain within 0.1% of four at the code kept. On the extracted core the procedure keeps code 15 at tt, ss_hot and ff_cold, with gain errors of 0.013 (tt), 0.0004 (ss_hot) and 0.017% (ff_cold), and codes 14, 18, 13, 15 and 16 on the five mismatch samples (at most 0.020%, sample 5). The two codes either side of the crossing bracketed the ideal gain at tt, at ff_cold and on samples 2, 4 and 5. At ss_hot and on samples 1 and 3 both lay on the same side, and one more code (14, 13 and 12) closed the bracket. With the code kept, the gain stays within 0.097% over 1.14 to 1.26 V and -40 to 125 C (ff_cold; 0.052% at tt, 0.083% at ss_hot, at most 0.053% on the mismatch samples). No trim deck needed the retry with reltol of 1e-4. These figures are the trim bench's of the CI run on c6cde76 (spec/trim/CORNER/command.log). At tt the gain of outp - outn as ph2 falls agrees with the held residue's within 0.0002 at every code measured. At ss_hot the held residue's gain at 1.14 V and -40 C reads 0.0031 above the output's, and that point sets ss_hot's drift. One step is about 0.045% of the gain and the span about 1.4%, from +0.67% at code 0 to -0.73% at code 31 at tt, so the transistors' gain at the nominal code 16 is 0.05% low. The procedure makes four to nine gain measurements (codes 0, 16 and 31, the two codes either side of the crossing, of which code 16 is taken from its first measurement, and at most four in the walk), two conversions each, so the stage itself needs at most 18 conversions of 200 ns after its first conversion from a wake-up; the tester's settling of its DC inputs, not the stage, sets the test time. A missing, garbled or unreadable residue record stops the procedure (tests/test_model.py and tests/test_trim.py hold cases of each in tests/cases/).
 
 Error-and-noise model
 ---------------------
