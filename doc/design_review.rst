@@ -178,7 +178,7 @@ The last column says which run covers each finding and whether that run has been
      - A clean-clone CI run took about 74 minutes on 8 cores, and the README counted wall-clock minutes of runs that shared the cores; a machine of 2 cores would not finish within 120 minutes.
      - serious
      - Transient options by what each deck reads, shorter wake, pd and trim runs, a cheaper amplifier, loop and comparator deck for the model, and the DAC-unit fault on a typical-only row (doc/run_time.rst). .ci/run samples every process's CPU time from /proc and prints it by bench.
-     - the clean-clone CI run on c6cde76 took 60.8 minutes and 406.5 CPU-minutes (user and system time from .ci/run's own report), against 74 minutes and 469 CPU-minutes on d271700: over 180 CPU-minutes after three recorded rounds of cuts, so R3-7 stays on the pending list. The clean-clone runs on 09a5189 and 727c80b, with the same decks on a faster machine, took 22.2 and 24.9 minutes and 155.5 and 176.3 CPU-minutes (README, Results; doc/run_time.rst).
+     - the clean-clone CI run on c6cde76 took 60.8 minutes and 406.5 CPU-minutes (user and system time from .ci/run's own report), against 74 minutes and 469 CPU-minutes on d271700: over 180 CPU-minutes after three recorded rounds of cuts, so R3-7 stays on the pending list. The clean-clone runs on 09a5189, 727c80b and ed5fc0b, with the same decks on a faster machine, took 22.2 to 24.9 minutes and 155.5 to 176.3 CPU-minutes (README, Results; doc/run_time.rst).
    * - R5-5
      - The wake testbench ran 6.4 us while the README and this table said 5 us.
      - minor

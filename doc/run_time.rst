@@ -71,6 +71,6 @@ The thresholds testbench without the next stage would take 17% off it with the s
 Attempts
 --------
 
-The run time was cut in three recorded rounds, each measured on the benches it touched: the transient options on the stage decks (klu, trtol of 14, a 5 ns step limit and a 0.1 pC charge tolerance, measured per deck as above); the shorter wake, pd and trim runs; and the model, agree and loop decks with the comparator bisection and the DAC-unit fault on one model run. A clean-clone CI run on 5265a36 with all of them lost eight runs to klu's operating point and two wake runs to time-step collapses, so klu went everywhere and conv, settle and wake went back to the options of Release 0.4. The clean-clone CI run on c6cde76 then took 60.8 minutes and 406.5 CPU-minutes on 8 cores, against 74 minutes and 469 CPU-minutes for Release 0.4, with every row, corner, mismatch sample and fault kept. Two later clean-clone runs on 09a5189 and 727c80b, with the same decks on a quiet machine of the same kind that ran every bench 2.0 to 3.3 times faster in CPU time, took 22.2 and 24.9 minutes and 155.5 and 176.3 CPU-minutes (README, Results), inside both aims; the figures below are those of the run on c6cde76.
+The run time was cut in three recorded rounds, each measured on the benches it touched: the transient options on the stage decks (klu, trtol of 14, a 5 ns step limit and a 0.1 pC charge tolerance, measured per deck as above); the shorter wake, pd and trim runs; and the model, agree and loop decks with the comparator bisection and the DAC-unit fault on one model run. A clean-clone CI run on 5265a36 with all of them lost eight runs to klu's operating point and two wake runs to time-step collapses, so klu went everywhere and conv, settle and wake went back to the options of Release 0.4. The clean-clone CI run on c6cde76 then took 60.8 minutes and 406.5 CPU-minutes on 8 cores, against 74 minutes and 469 CPU-minutes for Release 0.4, with every row, corner, mismatch sample and fault kept. Three later clean-clone runs on 09a5189, 727c80b and ed5fc0b, with the same decks on a quiet machine of the same kind that ran every bench 2.0 to 3.3 times faster in CPU time, took 22.2 to 24.9 minutes and 155.5 to 176.3 CPU-minutes (README, Results), inside both aims; the figures below are those of the run on c6cde76.
 
 That is 13% less, well short of 180 CPU-minutes. The comparators' held-input gates, resized in the same release for a moving input, made each stage period about 10% dearer (conv at tt, same options), and the CI run's CPU figures are 1.3 to 1.5 times those of the same runs beside four others, because eight runs share the machine. The largest benches are thresholds (70.9 CPU-minutes), trim (67.1) and agree (50.8); their periods are set by the rows they serve (three bisection tests for each of six comparators at four corners and five samples; five codes and four drift corners for each of eight trim runs; three amplify phases of six periods each for agree).

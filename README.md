@@ -145,9 +145,9 @@ The table is the clean-clone CI run on commit c6cde76 (`bash .ci/run` with an em
 
 The run ended in SIGNOFF PASS for signoff/core.toml (DRC, LVS, extraction, core_settle_error and the layout fault) and SIGNOFF OPEN for signoff/lonmdac.toml: 33 of 35 specification items passed, and the two that failed are on the pending list. model_match_short misses at tt, ss_hot and ss_cold, as in Release 0.4, and the project's reading row misses at tt (18.7 uV against 10 uV, see Known weaknesses). The four planted faults of signoff/lonmdac.toml were caught: the start-up injector's gate on vss (tests/faults/bias_startup_gate.patch) fails bias_current and bias_start, the priority encoder in place of the ones count (tests/faults/bubble_correction.patch) fails the logic testbench, and dac unit 3 drawn 1 um short in schematic and layout (tests/faults/dac_unit_size.patch) takes the model's SNDR at tt below 57 dB (row sndr_typical); the missing via under the capacitors' top plates (tests/faults/layout_cap_top_via.patch) fails LVS of the core. The stretch row for wake-up within 300 ns is missed (496 ns, a release in the gap before a ph2 edge) and the SFDR stretch row is met; stretch rows gate nothing.
 
-.ci/run itself exited 1 on that commit, after every check above had passed or stood on the pending list, because the CPU report that it prints after `make check` stopped on processes without a command line (kernel threads); the c6cde76 column of the run table below is that report on the run's own samples, with the 43 lines that had no command line named as unnamed. A second clean-clone run, on 09a5189 (the report fixed, the trim procedure taking a code that its first run already measured from that run instead of simulating it again, and documentation), ended with the same verdicts and the same four faults caught, and .ci/run exited 0; so did a third, on 727c80b (two fixes of the CPU report and documentation), with the same figures as the second. Those figures equal the table above in every row but two, both of the trim change: gain_error at ss_hot reads 0.0002% (code 15 kept) and gain_error_mismatch 0.0209% (sample 5, code 16 kept, as before). The pending text of model_match_short in the table above is older than its figures; signoff/pending gives the figures.
+.ci/run itself exited 1 on that commit, after every check above had passed or stood on the pending list, because the CPU report that it prints after `make check` stopped on processes without a command line (kernel threads); the c6cde76 column of the run table below is that report on the run's own samples, with the 43 lines that had no command line named as unnamed. A second clean-clone run, on 09a5189 (the report fixed, the trim procedure taking a code that its first run already measured from that run instead of simulating it again, and documentation), ended with the same verdicts and the same four faults caught, and .ci/run exited 0; so did a third, on 727c80b (two fixes of the CPU report and documentation), and a fourth, on ed5fc0b (documentation), with the same figures as the second. Those figures equal the table above in every row but two, both of the trim change: gain_error at ss_hot reads 0.0002% (code 15 kept) and gain_error_mismatch 0.0209% (sample 5, code 16 kept, as before). The pending text of model_match_short in the table above is older than its figures; signoff/pending gives the figures.
 
-The run on c6cde76 took 60.8 minutes on 8 cores and 406.5 CPU-minutes (user and system time of .ci/run's children, from the shell's `times`), against 74 minutes and 469 CPU-minutes for Release 0.4. The runs on 09a5189 and 727c80b, with the same decks on a quiet machine of the same kind with 8 cores, took 22.2 and 24.9 minutes and 155.5 and 176.3 CPU-minutes, inside the 30 minutes and 180 CPU-minutes that CI aims at, 14% and 2% under the CPU aim; every bench took 2.0 to 3.3 times less CPU time there than on c6cde76, so the figure depends on the machine at least as much as on the decks, and it moved 13% between two runs of the same decks on one machine. R3-7 stays on the pending list with these figures (doc/run_time.rst gives the cuts made and the ones that were tried and dropped). The CPU minutes of each bench are summed over its runs from the user and system time of every process, sampled from /proc once a second by lonmdac/cputime.py during the run:
+The run on c6cde76 took 60.8 minutes on 8 cores and 406.5 CPU-minutes (user and system time of .ci/run's children, from the shell's `times`), against 74 minutes and 469 CPU-minutes for Release 0.4. The runs on 09a5189, 727c80b and ed5fc0b, with the same decks on a quiet machine of the same kind with 8 cores, took 22.2, 24.9 and 24.2 minutes and 155.5, 176.3 and 168.6 CPU-minutes, inside the 30 minutes and 180 CPU-minutes that CI aims at, 2 to 14% under the CPU aim; every bench took 2.0 to 3.3 times less CPU time there than on c6cde76, so the figure depends on the machine at least as much as on the decks, and it moved 13% between runs of the same decks on one machine. R3-7 stays on the pending list with these figures (doc/run_time.rst gives the cuts made and the ones that were tried and dropped). The CPU minutes of each bench are summed over its runs from the user and system time of every process, sampled from /proc once a second by lonmdac/cputime.py during the run:
 
 | Bench | Runs | CPU minutes on c6cde76 | CPU minutes on 727c80b |
 |---|---|---|---|
@@ -186,6 +186,6 @@ Since a810155 the sampler keeps the command line of an exiting process, so every
 - SNDR is held by noise: the amplify phase's output noise (about 0.17 mV rms input-referred at tt) and the sampling noise (0.10 mV, on a summing node of 1.27 times the sampling units with its wiring, trim units and devices) leave the model about 2 dB above the 57 dB limit. Flicker noise below 1 kHz, the bin width of the 4096-point record, is left out of the estimate.
 - The model's settling is linear, from small steps in the frozen amplify state, and misses the extracted transistors at a 50 ns amplify phase: 1.06 times its allowance at tt, 2.91 at ss_hot and 2.65 at ss_cold, while ff_cold holds (0.20; CI run on c6cde76). The next stage's sampling switches lag the output and start from the previous residue, and at the slow corners they let go of a large residue at a rate that depends on its swing, which a small step cannot hold; model_match_short is on the pending list. At 95 ns the model's load term reads more than the transistors at ss_cold, and model_match there is 0.096 mV against its 0.1 mV limit (CI run on c6cde76).
 - The model's frozen amplifier and its comparator testbench draw their own mismatch at each seed, not the stage's; the sampling units are the stage's own. The model leaves out the amplifier's gain variation over the swing, the sampling switch's distortion and bandwidth, comparator noise and the amplifier's offset.
-- CI took 60.8 minutes on 8 cores and 406.5 CPU-minutes in the clean-clone run on c6cde76, far over its 30-minute and 180 CPU-minute aims, and 22.2 and 24.9 minutes and 155.5 and 176.3 CPU-minutes with the same decks on a faster machine in the runs on 09a5189 and 727c80b, 14% and 2% under the CPU aim; since the figure moves with the machine by more than its margin, R3-7 stays on the pending list. Three recorded rounds of cuts (transient options, shorter runs, cheaper model decks; doc/run_time.rst) took 13% off Release 0.4's 469 CPU-minutes; the comparators' resized held-input gates made every stage period about 10% dearer again, and klu, the charge tolerance and the faster options on conv, settle and wake had to go because they moved a row or stopped a run.
+- CI took 60.8 minutes on 8 cores and 406.5 CPU-minutes in the clean-clone run on c6cde76, far over its 30-minute and 180 CPU-minute aims, and 22.2 to 24.9 minutes and 155.5 to 176.3 CPU-minutes with the same decks on a faster machine in the runs on 09a5189, 727c80b and ed5fc0b, 2 to 14% under the CPU aim; since the figure moves with the machine by more than its margin, R3-7 stays on the pending list. Three recorded rounds of cuts (transient options, shorter runs, cheaper model decks; doc/run_time.rst) took 13% off Release 0.4's 469 CPU-minutes; the comparators' resized held-input gates made every stage period about 10% dearer again, and klu, the charge tolerance and the faster options on conv, settle and wake had to go because they moved a row or stopped a run.
 - The kit's slow standard-cell library is characterised at 1.08 V, below the 1.14 V supply minimum, so the flow's setup slack is pessimistic; its hold slack at the fast corner is 0.107 ns.
 
